@@ -1,0 +1,106 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from netlist_edit import Netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Lines of an ngspice log that void the run, since ngspice -b often exits with 0 after them.
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|iteration limit reached|"
+    r"is not available or has zero length|no such vector|unable to open|undefined parameter|"
+    r"too (few|many) parameters|singular matrix|transient op",
+    re.IGNORECASE | re.MULTILINE,
+)
+PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setting:
+    folder: Path
+    header: Path
+    netlist: Path
+
+    def parameter(self, name):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}", "")
+        try:
+            return float(value)
+        except ValueError:
+            raise SpiceError(f"SIGNOFF_{name.upper()} is {value!r}, not a number") from None
+
+
+def setting():
+    """Where signoff asks the bench to work, and what it simulates."""
+    places = {}
+    for name in ("dir", "header", "netlist"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if not value or not Path(value).exists():
+            raise SpiceError(f"SIGNOFF_{name.upper()} is not set or does not exist; run this bench through signoff")
+        places[name] = Path(value).resolve()
+    return Setting(places["dir"], places["header"], places["netlist"])
+
+
+def run(folder, name, body):
+    """Run one deck in folder and return its log, or raise SpiceError naming the first fault."""
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(f"* {name.replace('_', ' ')}\n" + "\n".join(body) + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+    if fault := FAILURE.search(done.stdout):
+        line = done.stdout[done.stdout.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
+        raise SpiceError(f"ngspice reported '{line}' on {deck}; see {log}")
+    return done.stdout
+
+
+def printed(log, names):
+    """The values that the deck printed under names, each exactly once."""
+    values = {}
+    for match in PRINTED.finditer(log):
+        values.setdefault(match[1].lower(), []).append(float(match[2]))
+    missing = [name for name in names if len(values.get(name, [])) != 1]
+    if missing:
+        raise SpiceError(f"the log does not print {', '.join(missing)} exactly once")
+    return {name: values[name][0] for name in names}
+
+
+# NETLISTS AND DECKS
+
+def deck_lines(setting, name, texts, stimulus, control):
+    """Deck body that includes each text from its own file, or from a copy in the run folder where it was edited."""
+    includes = [f".include {setting.header}"]
+    for key, text in texts.items():
+        path = original_path(setting, key)
+        if path.read_text() != text:
+            path = setting.folder / f"{name}_{key}.spice"
+            path.write_text(text)
+        includes.append(f".include {path}")
+    return includes + [f".include {ROOT / 'benches/board.spice'}", *stimulus, ".control", "set num_threads=1", "set numdgt=10", *control, ".endc"]
+
+
+def original_path(setting, key):
+    return setting.netlist if key == "cells" else ROOT / ("circuit/caelum_lna.spice" if key == "top" else f"circuit/{key}.spice")
+
+
+def netlist_texts(setting):
+    """The configured cells, then the schematics of the cells that the configuration left out, then the top."""
+    texts = {"cells": setting.netlist.read_text()}
+    defined = Netlist(texts["cells"]).subckts
+    for cell in ("input_match", "output_match"):
+        if cell not in defined:
+            print(f"note: {cell} is taken from circuit/{cell}.spice, since the bench's netlist does not hold it")
+            texts[cell] = original_path(setting, cell).read_text()
+    texts["top"] = original_path(setting, "top").read_text()
+    return texts
+
+
+def whole(texts):
+    return Netlist("\n".join([*texts.values(), (ROOT / "benches/board.spice").read_text()]))

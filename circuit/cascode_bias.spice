@@ -1,0 +1,24 @@
+.subckt cascode_bias vcc vcc_sw vb2 pd gnd
+
+* MAIN DIVIDER
+* vb2 near 0.89 vcc_sw: Q1 keeps 0.5 V at 1.65 V and -40 C, Q2 stays under 1.4 V at 1.95 V
+xmtop vcc_sw pd n0 vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+xrtop n0 n1 gnd rppd w=0.5e-6 l=5.0e-6
+xmbot n1 pd n2 vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xrbot n2 gnd gnd rppd w=0.5e-6 l=42.8e-6
+* Both legs open in power-down. Closed, the lower leg would load vb2 and the upper one would tie
+* it to vcc_sw, which is grounded then, and the weak divider could hold vb2 against neither.
+
+* SUPPLY FILTER
+* 8 kohm and 14 pF put the corner near 1.4 MHz, under 2 MHz at bcs passives
+xrfilt n1 vb2 gnd rppd w=0.5e-6 l=10.7e-6
+xcb2 vb2 gnd cap_cmim w=96.6e-6 l=96.6e-6
+
+* POWER-DOWN HOLD
+* 400 kohm from vcc keeps vb2 near 0.6 vcc, so Q1 and Q2 share the supply with the stack off
+xrw1 vcc vb2 gnd rppd w=0.5e-6 l=311e-6
+xrw2 vb2 gnd gnd rppd w=0.5e-6 l=467e-6
+
+* vb2 route to the Q2 bases, 40 um of Metal2
+xcvb2 vb2 gnd cparasitic c=6f
+.ends cascode_bias
