@@ -1,0 +1,49 @@
+from measure import BenchError, crossing, main, read_columns, report, run_folder, settled_mean
+
+SUPPLY = "i(vamm)"
+IREF_SOURCE = "i(viref)"
+IREF_SHUNT = "@riref[i]"
+IREF_PIN = "v(iref)"
+TANK = "l.xdut.xout.xlc.l1#branch"
+PD = "v(pd_drive)"
+
+# Q1 emitters over reference emitters. It must follow input_device and bias_mirror.
+EMITTER_RATIO = 150 / 3
+
+# The normal window ends just before pd rises, and the power-down window closes the run.
+NORMAL_SPAN = 2e-6
+POWER_DOWN_SPAN = 8e-6
+GUARD = 20e-9
+SETTLED = 0.01
+
+
+def measure():
+    data = read_columns(run_folder() / "idd.txt", ["time", SUPPLY, IREF_SOURCE, IREF_SHUNT, IREF_PIN, TANK, PD])
+    time = data["time"]
+
+    rise = crossing(time, data[PD], 0.5 * data[PD].max(), rising=True)
+    normal = (rise - GUARD - NORMAL_SPAN, rise - GUARD)
+    power_down = (time[-1] - POWER_DOWN_SPAN, time[-1])
+    if normal[0] < time[0] or power_down[0] < rise:
+        raise BenchError("the run is too short for both averaging windows")
+
+    supply = settled_mean(time, data[SUPPLY], *normal, SETTLED)
+    standby = settled_mean(time, data[SUPPLY], *power_down, SETTLED)
+    reference = settled_mean(time, data[IREF_SOURCE] + data[IREF_SHUNT], *normal, SETTLED)
+    reference_pin = settled_mean(time, data[IREF_PIN], *normal, SETTLED)
+    stack = settled_mean(time, data[TANK], *normal, SETTLED)
+    if reference <= 0:
+        raise BenchError("no current flows into the iref pin in normal operation")
+
+    print(f"stack current (Lc) {stack * 1e3:.4f} mA, emitter ratio {EMITTER_RATIO:g}")
+    report({
+        "idd_ma": supply * 1e3,
+        "ipd_ua": standby * 1e6,
+        "iref_ua": reference * 1e6,
+        "viref_v": reference_pin,
+        "mirror_ratio": stack / (EMITTER_RATIO * reference),
+    })
+
+
+if __name__ == "__main__":
+    main(measure)

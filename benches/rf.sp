@@ -1,0 +1,32 @@
+caelum-lna S-parameters and noise figure
+.include ../circuit/caelum_lna.spice
+.include board.spice
+
+* SUPPLY AND BIAS
+vsup vdd_board 0 {vdd}
+iref vdd_board iref {iref}
+vpd pd_drive 0 0
+
+* PORTS
+* Port resistances are noiseless in .noise, so the noise bench sees the amplifier alone
+* and the post script adds the 50 ohm source at 290 K.
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* S-PARAMETERS
+* 10 MHz steps from 0.1 to 20 GHz, which puts 21 points across 5.7 to 5.9 GHz
+sp lin 1991 0.1g 20g
+let Rbase = 50
+wrs2p rf.s2p
+
+* NOISE
+noise v(rf_out) vport1 lin 1 5.8g 5.8g
+setplot noise1
+wrdata rf_noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,32 @@
+caelum-lna wake-up and gain of a 5.8 GHz tone
+.include ../circuit/caelum_lna.spice
+.include board.spice
+
+* STIMULUS
+* 6.32 mV peak from 50 ohm is -40 dBm available
+.param tone_frequency = 5.8g
+.param tone_amplitude = {sqrt(8 * 50 * 1e-7)}
+.param t_pd_fall = 100n
+.param edge = 1n
+
+* SUPPLY AND BIAS
+* The run starts in power-down with iref already on, as the SoC turns iref on before pd falls.
+vsup vdd_board 0 {vdd}
+iref vdd_board iref {iref}
+vpd pd_drive 0 pwl(0 {vdd} {t_pd_fall} {vdd} {t_pd_fall + edge} 0)
+
+* RF SOURCE AND LOAD
+vtone rf_source 0 sin(0 {tone_amplitude} {tone_frequency})
+rsource rf_source rf_in 50
+rload rf_out 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_source) v(rf_out) v(pd_drive)
+* 16 steps a period at most, so that the tone is resolved throughout
+tran 10p 3.1u 0 10.8p
+wrdata tran.txt v(rf_source) v(rf_out) v(pd_drive)
+.endc
+.end

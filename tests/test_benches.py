@@ -1,0 +1,358 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import idd_post  # noqa: E402
+import rf_post  # noqa: E402
+import tran_post  # noqa: E402
+import vce_post  # noqa: E402
+from measure import (BenchError, available_gain_db, crossing, greatest, main, mean_over,  # noqa: E402
+                     read_columns, settle_time, settled_mean, tone_phasors, value_at, worst_in_band)
+
+FREQUENCY = 5.8e9
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([np.atleast_1d(columns[name]) for name in names])
+    np.savetxt(path, table, fmt="%.10e", header=" ".join(names), comments=" ")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if "=" in line:
+            name, value = line.split("=")
+            found[name.strip()] = float(value)
+    return found
+
+
+def run_post(module, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    main(module.measure)
+    return figures(capsys.readouterr().out)
+
+
+def assert_post_fails(module, folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    with pytest.raises(SystemExit) as exit_info:
+        main(module.measure)
+    assert exit_info.value.code == 1
+    out, err = capsys.readouterr()
+    assert "=" not in out
+    assert "post script failed" in err
+
+
+# WRDATA FILES
+
+def test_read_columns_takes_columns_by_name():
+    columns = read_columns(CASES / "bench_columns.txt", ["v(b)", "time"])
+    assert columns["time"] == pytest.approx([0, 1e-9, 2e-9])
+    assert columns["v(b)"] == pytest.approx([-2, -2.5, -3])
+
+
+def test_read_columns_refuses_a_missing_file(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        read_columns(tmp_path / "none.txt", ["time"])
+
+
+def test_read_columns_refuses_a_garbled_file():
+    with pytest.raises(BenchError):
+        read_columns(CASES / "bench_columns_garbled.txt", ["time", "v(a)"])
+
+
+def test_read_columns_refuses_a_missing_column():
+    with pytest.raises(BenchError, match="no column"):
+        read_columns(CASES / "bench_columns.txt", ["time", "v(c)"])
+
+
+def test_read_columns_refuses_nan(tmp_path):
+    write_wrdata(tmp_path / "nan.txt", {"time": [0, 1, 2], "v(a)": [1, math.nan, 2]})
+    with pytest.raises(BenchError, match="finite"):
+        read_columns(tmp_path / "nan.txt", ["time", "v(a)"])
+
+
+# EDGES
+
+def test_crossing_tells_the_edges_apart():
+    time = np.array([0, 1, 2, 3, 4, 5.0])
+    pulse = np.array([0, 0, 1, 1, 0, 0.0])
+    assert crossing(time, pulse, 0.5, rising=True) == pytest.approx(1.5)
+    assert crossing(time, pulse, 0.5, rising=False) == pytest.approx(3.5)
+    with pytest.raises(BenchError):
+        crossing(time, pulse, 0.5, rising=True, after=2)
+
+
+# AVERAGES
+
+def test_mean_over_a_ramp_on_an_uneven_grid():
+    time = np.array([0, 0.5, 3, 3.1, 7, 10])
+    assert mean_over(time, time, 2, 6) == pytest.approx(4)
+    assert mean_over(time, 3 * time, 1, 2) == pytest.approx(4.5)
+
+
+def test_mean_over_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(BenchError):
+        mean_over(time, time, 0.5, 1.5)
+
+
+def test_settled_mean_refuses_a_moving_signal():
+    time = np.linspace(0, 10, 101)
+    assert settled_mean(time, np.full_like(time, 5e-3), 2, 10, 0.01) == pytest.approx(5e-3)
+    with pytest.raises(BenchError, match="moving"):
+        settled_mean(time, 1 + 0.01 * time, 2, 10, 0.01)
+
+
+# TONES
+
+def test_tone_phasor_on_an_uneven_grid():
+    rng = np.random.default_rng(1)
+    period = 1 / FREQUENCY
+    time = np.cumsum(rng.uniform(0.5, 1.0, 4000)) * period / 12
+    signal = 0.7 + 0.3 * np.cos(2 * np.pi * FREQUENCY * time + math.radians(40))
+    _, _, phasors = tone_phasors(time, signal, FREQUENCY, 29)
+    assert np.abs(phasors) == pytest.approx(0.3, rel=1e-4)
+    assert np.degrees(np.angle(phasors)) == pytest.approx(40, abs=0.05)
+
+
+def test_available_gain_of_a_matched_load():
+    # a matched load takes half the open-circuit voltage of the source at 0 dB
+    assert available_gain_db(0.5, 1.0) == pytest.approx(0, abs=1e-12)
+    assert available_gain_db(5.0, 1.0) == pytest.approx(20, abs=1e-12)
+    assert available_gain_db(0.05j, 1.0) == pytest.approx(-20, abs=1e-12)
+    with pytest.raises(BenchError):
+        available_gain_db(1.0, 0.0)
+
+
+# SETTLING
+
+def wake_curve(event, tau, ends):
+    grown = 1 - np.exp(-np.clip(ends - event, 0, None) / tau)
+    return 20 + 20 * np.log10(np.maximum(grown, 1e-3))
+
+
+def test_settle_time_of_an_exponential():
+    ends = np.arange(1, 5001) * 1e-9
+    # within 0.5 dB of the end once 1 - exp(-t / tau) exceeds 10^(-0.5 / 20)
+    expected = 0.3e-6 * math.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert settle_time(ends, wake_curve(0.2e-6, 0.3e-6, ends), 0.2e-6, 0.5, 20) == pytest.approx(expected, abs=2e-9)
+    assert settle_time(ends, wake_curve(1.2e-6, 0.3e-6, ends), 1.2e-6, 0.5, 20) == pytest.approx(expected, abs=2e-9)
+
+
+def test_settle_time_takes_the_last_excursion():
+    ends = np.arange(1, 5001) * 1e-9
+    gain = wake_curve(0.2e-6, 0.1e-6, ends)
+    gain[(ends > 2e-6) & (ends < 2.1e-6)] -= 1.0
+    assert settle_time(ends, gain, 0.2e-6, 0.5, 20) == pytest.approx(2.1e-6 - 0.2e-6, abs=2e-9)
+
+
+def test_settle_time_refuses_an_unsettled_end():
+    ends = np.arange(1, 1001) * 1e-9
+    with pytest.raises(BenchError, match="settled"):
+        settle_time(ends, wake_curve(0.2e-6, 1e-6, ends), 0.2e-6, 0.5, 20)
+
+
+# WORST CASES
+
+def test_worst_in_band_in_both_orders():
+    frequency = np.array([5.6, 5.7, 5.8, 5.9, 6.0]) * 1e9
+    rising = np.array([9, 1, 2, 3, 9.0])
+    assert worst_in_band(frequency, rising, 5.7e9, 5.9e9) == (3, 5.9e9)
+    assert worst_in_band(frequency, rising[::-1], 5.7e9, 5.9e9) == (3, 5.7e9)
+    assert worst_in_band(frequency, rising, 5.7e9, 5.9e9, worst=min) == (1, 5.7e9)
+    assert worst_in_band(frequency, rising[::-1], 5.7e9, 5.9e9, worst=min) == (1, 5.9e9)
+
+
+def test_worst_in_band_refuses_an_empty_band():
+    with pytest.raises(BenchError):
+        worst_in_band([1e9, 2e9], [1, 2], 5.7e9, 5.9e9)
+
+
+def test_value_at_needs_the_point():
+    frequency = np.array([5.7e9, 5.8e9, 5.9e9])
+    assert value_at(frequency, [1, 2, 3], 5.8e9) == 2
+    with pytest.raises(BenchError):
+        value_at(frequency, [1, 2, 3], 5.85e9)
+
+
+def test_greatest_in_both_orders():
+    time = np.array([0, 1, 2.0])
+    assert greatest({"a": (time, [1, 3, 2]), "b": (time, [2, 2.5, 2])}) == (3, "a", 1)
+    assert greatest({"a": (time, [2, 2.5, 2]), "b": (time, [1, 3, 2])}) == (3, "b", 1)
+    assert greatest({"a": (time, [1, 3, 2]), "b": ("operating point", [4])}) == (4, "b", "operating point")
+    with pytest.raises(BenchError):
+        greatest({"a": (time, [1, math.nan, 2])})
+
+
+# RF POST
+
+def rf_folder(tmp_path, s2p="bench_rf.s2p", noise="bench_rf_noise.txt"):
+    for name, target in ((s2p, "rf.s2p"), (noise, "rf_noise.txt")):
+        if name:
+            (tmp_path / target).write_bytes((CASES / name).read_bytes())
+    return tmp_path
+
+
+def test_rf_post_known_network(tmp_path, monkeypatch, capsys):
+    found = run_post(rf_post, rf_folder(tmp_path), monkeypatch, capsys)
+    assert found["s21_db"] == pytest.approx(20 * math.log10(5), abs=1e-4)
+    # S11 of 0.9 at 1 GHz is outside the band
+    assert found["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-4)
+    # at 10 GHz, (1 - 0.25 - 0.25 + 0.05^2) / (2 * 0.1 * 3)
+    assert found["k_min"] == pytest.approx(0.8375, rel=1e-5)
+    # at 0.1 GHz, 0.9 * 0.9 - 0.001 * 0.1
+    assert found["delta_max"] == pytest.approx(0.8099, rel=1e-5)
+    # the case file holds inoise^2 = 4 k 290 K 50 ohm, so F = 2
+    assert found["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+def test_noise_figure_is_referred_to_290_kelvin():
+    density = 4 * 1.380649e-23 * 290 * 50
+    assert rf_post.noise_figure_db(math.sqrt(3 * density)) == pytest.approx(10 * math.log10(4), abs=1e-9)
+    with pytest.raises(BenchError):
+        rf_post.noise_figure_db(0.0)
+
+
+@pytest.mark.parametrize("s2p, noise", [
+    (None, "bench_rf_noise.txt"),
+    ("bench_rf_garbled.s2p", "bench_rf_noise.txt"),
+    ("bench_rf.s2p", None),
+    ("bench_rf.s2p", "bench_columns_garbled.txt"),
+])
+def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys, s2p, noise):
+    assert_post_fails(rf_post, rf_folder(tmp_path, s2p, noise), monkeypatch, capsys)
+
+
+# IDD POST
+
+def idd_run(folder, standby_tau=1e-6):
+    time = np.arange(0, 34e-6 + 1e-12, 10e-9)
+    rise = 10e-6
+    after = np.clip(time - rise, 0, None)
+    normal = time < rise
+    write_wrdata(folder / "idd.txt", {
+        "time": time,
+        "i(vamm)": np.where(normal, 5e-3, 4e-6 + 5e-3 * np.exp(-after / standby_tau)),
+        "i(viref)": np.where(time < 14e-6, 1e-4, 0),
+        "@riref[i]": np.where(normal, 6e-6, 18e-6),
+        "v(iref)": np.where(normal, 1.1, 0.05),
+        "l.xdut.xout.xlc.l1#branch": np.where(normal, 4.9e-3, 1e-9),
+        "v(pd_drive)": np.where(normal, 0, 1.8),
+    })
+    return folder
+
+
+def test_idd_post_averages_each_mode(tmp_path, monkeypatch, capsys):
+    found = run_post(idd_post, idd_run(tmp_path), monkeypatch, capsys)
+    assert found["idd_ma"] == pytest.approx(5.0, rel=1e-6)
+    assert found["ipd_ua"] == pytest.approx(4.0, rel=1e-4)
+    assert found["iref_ua"] == pytest.approx(106.0, rel=1e-6)
+    assert found["viref_v"] == pytest.approx(1.1, rel=1e-6)
+    assert found["mirror_ratio"] == pytest.approx(4.9e-3 / (50 * 106e-6), rel=1e-6)
+
+
+def test_idd_post_refuses_an_unsettled_power_down(tmp_path, monkeypatch, capsys):
+    assert_post_fails(idd_post, idd_run(tmp_path, standby_tau=10e-6), monkeypatch, capsys)
+
+
+def test_idd_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
+    assert_post_fails(idd_post, tmp_path, monkeypatch, capsys)
+
+
+# VCE POST
+
+def vce_run(folder, op_mid=0.97):
+    time = np.arange(0, 14e-6 + 1e-12, 2e-9)
+    # pd edges from 2 to 2.002 us and from 10 to 10.002 us, so each crossing falls 1 ns in
+    pd = np.interp(time, [0, 2e-6, 2.002e-6, 10e-6, 10.002e-6, 14e-6], [0, 0, 1.95, 1.95, 0, 0])
+    bump = np.exp(-(((time - 10.1e-6) / 20e-9) ** 2))
+    spike = np.exp(-(((time - 2.5e-6) / 20e-9) ** 2))
+    write_wrdata(folder / "vce_tran.txt", {
+        "time": time,
+        "v(xdut.emit)": np.zeros_like(time),
+        "v(xdut.xcore.xstage.mid)": np.full_like(time, 0.9),
+        "v(xdut.coll)": 1.9 + 0.5 * bump,
+        "v(iref)": np.full_like(time, 1.0),
+        "v(xdut.xcore.xmirror.re)": np.zeros_like(time),
+        "v(xdut.xcore.xmirror.hd)": 1.6 + 0.7 * spike,
+        "v(xdut.xcore.xmirror.hs)": np.full_like(time, 0.75),
+        "v(pd_drive)": pd,
+    })
+    write_wrdata(folder / "vce_op.txt", {
+        "vdd_board": 1.95,
+        "v(xdut.emit)": 0.0,
+        "v(xdut.xcore.xstage.mid)": op_mid,
+        "v(xdut.coll)": 1.95,
+        "v(iref)": 0.03,
+        "v(xdut.xcore.xmirror.re)": 0.0,
+        "v(xdut.xcore.xmirror.hd)": 1.16,
+        "v(xdut.xcore.xmirror.hs)": 0.02,
+        "v(pd_drive)": 1.95,
+    })
+    return folder
+
+
+def test_vce_post_finds_the_edge_peaks(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(vce_run(tmp_path)))
+    main(vce_post.measure)
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["vce_max_v"] == pytest.approx(1.5, abs=1e-4)
+    assert found["vlv_max_v"] == pytest.approx(1.55, abs=1e-4)
+    assert "Q2 (coll - mid) at 10.1000 us, 99.0 ns after pd falls" in out
+    assert "helper Vds (hd - hs) at 2.5000 us, 499.0 ns after pd rises" in out
+
+
+def test_vce_post_counts_the_power_down_operating_point(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(vce_run(tmp_path, op_mid=1.7)))
+    main(vce_post.measure)
+    out = capsys.readouterr().out
+    assert figures(out)["vce_max_v"] == pytest.approx(1.7, abs=1e-9)
+    assert "Q1 (mid - emit) in the power-down operating point" in out
+
+
+def test_vce_post_refuses_a_missing_operating_point(tmp_path, monkeypatch, capsys):
+    vce_run(tmp_path)
+    (tmp_path / "vce_op.txt").unlink()
+    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
+
+
+# TRAN POST
+
+def tran_run(folder, tau):
+    # 12 points a period for 1.2 us, with pd falling at 0.1 us and the tone growing to 20 dB
+    period = 1 / FREQUENCY
+    time = np.arange(0, 1.2e-6, period / 12)
+    fall = 0.1e-6
+    source = math.sqrt(8 * 50 * 1e-7)
+    envelope = 5 * source * np.maximum(1 - np.exp(-np.clip(time - fall - 0.5e-9, 0, None) / tau), 1e-3)
+    write_wrdata(folder / "tran.txt", {
+        "time": time,
+        "v(rf_source)": source * np.sin(2 * np.pi * FREQUENCY * time),
+        "v(rf_out)": envelope * np.sin(2 * np.pi * FREQUENCY * time + 1.0),
+        "v(pd_drive)": np.interp(time, [0, fall, fall + 1e-9, 1.2e-6], [1.8, 1.8, 0, 0]),
+    })
+    return folder
+
+
+def test_tran_post_gain_and_wake(tmp_path, monkeypatch, capsys):
+    found = run_post(tran_post, tran_run(tmp_path, 0.1e-6), monkeypatch, capsys)
+    assert found["gain_db"] == pytest.approx(20, abs=0.01)
+    expected = 0.1 * math.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert found["wake_us"] == pytest.approx(expected, abs=0.01)
+
+
+def test_tran_post_refuses_a_run_that_has_not_settled(tmp_path, monkeypatch, capsys):
+    assert_post_fails(tran_post, tran_run(tmp_path, 1e-6), monkeypatch, capsys)
+
+
+def test_tran_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
+    assert_post_fails(tran_post, tmp_path, monkeypatch, capsys)
