@@ -1,4 +1,10 @@
+import sys
+from pathlib import Path
+
 from measure import BenchError, crossing, main, read_columns, report, run_folder, settled_mean
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from caelum.netlist import emitter_counts  # noqa: E402
 
 SUPPLY = "i(vamm)"
 IREF_SOURCE = "i(viref)"
@@ -6,9 +12,6 @@ IREF_SHUNT = "@riref[i]"
 IREF_PIN = "v(iref)"
 TANK = "l.xdut.xout.xlc.l1#branch"
 PD = "v(pd_drive)"
-
-# Q1 emitters over reference emitters. It must follow input_device and bias_mirror.
-EMITTER_RATIO = 150 / 3
 
 # The normal window ends just before pd rises, and the power-down window closes the run.
 NORMAL_SPAN = 2e-6
@@ -32,16 +35,24 @@ def measure():
     reference = settled_mean(time, data[IREF_SOURCE] + data[IREF_SHUNT], *normal, SETTLED)
     reference_pin = settled_mean(time, data[IREF_PIN], *normal, SETTLED)
     stack = settled_mean(time, data[TANK], *normal, SETTLED)
+    cells = run_folder() / "cells.spice"
+    if not cells.is_file():
+        raise BenchError(f"{cells} not found, so the emitter ratio is unknown")
+    try:
+        q1, reference_emitters = emitter_counts(cells.read_text())
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    emitter_ratio = q1 / reference_emitters
     if reference <= 0:
         raise BenchError("no current flows into the iref pin in normal operation")
 
-    print(f"stack current (Lc) {stack * 1e3:.4f} mA, emitter ratio {EMITTER_RATIO:g}")
+    print(f"stack current (Lc) {stack * 1e3:.4f} mA, emitter ratio {q1}/{reference_emitters}")
     report({
         "idd_ma": supply * 1e3,
         "ipd_ua": standby * 1e6,
         "iref_ua": reference * 1e6,
         "viref_v": reference_pin,
-        "mirror_ratio": stack / (EMITTER_RATIO * reference),
+        "mirror_ratio": stack / (emitter_ratio * reference),
     })
 
 

@@ -22,7 +22,8 @@ def collector_emitter(nodes):
 
 
 def helper_terminals(nodes):
-    # The helper is an NMOS with drain hd, gate iref and source hs.
+    # The helper is an NMOS with drain hd, gate iref and source hs. The start-up clamp, the
+    # other sg13_lv device, sits from iref to hs, so the helper's Vgs covers it as well.
     return {
         "helper Vds (hd - hs)": np.abs(nodes[HELPER_DRAIN] - nodes[HELPER_SOURCE]),
         "helper Vgs (iref - hs)": np.abs(nodes[REF] - nodes[HELPER_SOURCE]),
@@ -66,6 +67,11 @@ def measure():
         value, name, place = greatest(candidates)
         print(f"worst of {figure}: {value:.4f} V on {name.removesuffix(', power-down')} {describe(place, edges)}")
         results[figure] = value
+
+    # Power-down alone, where the middle nodes have no charge left from operation
+    value, name, _ = greatest({name: (label, values) for name, values in collector_emitter(operating).items()})
+    print(f"worst of vce_pd_v: {value:.4f} V on {name} in the power-down operating point")
+    results["vce_pd_v"] = value
     report(results)
 
 

@@ -1,12 +1,11 @@
 .subckt bias_mirror vcc_sw ref base gnd
 
 * REFERENCE
-* three single emitters at iref/3 set Q1 at the same 36 uA per emitter, M = 150/3 = 50
+* two single emitters at iref/2 set Q1 at the same 50 uA per emitter, M = 59/2 = 29.5
 xqref1 ref rb re gnd npn13G2 Nx=1
 xqref2 ref rb re gnd npn13G2 Nx=1
-xqref3 ref rb re gnd npn13G2 Nx=1
-* 73 ohm, M times the 1.46 ohm that the Le model keeps at DC, so both Vbe see the same drop
-xrre re gnd gnd rppd w=2.8e-6 l=0.5e-6
+* M times the DC resistance of the Le model, so that both Vbe see the same drop
+xrre re gnd gnd rppd w=7.4e-6 l=0.5e-6
 
 * BETA HELPER
 * wide, in weak inversion at about 10 uA, so that ref stays near Vbe + 0.35 V
@@ -18,10 +17,10 @@ xchd hd gnd cap_cmim w=63e-6 l=63e-6
 xrbl hs gnd gnd rppd w=0.5e-6 l=389e-6
 
 * BASE FEEDS
-* Rf = 5 kohm is the only resistor in the Q1 base path, and Rref = M Rf = 250 kohm feeds the
-* reference bases from the same node, so both drop Ib Rf, about 30 mV at typical
+* Rf = 5 kohm is the only resistor in the Q1 base path, and Rref = M Rf = 148 kohm feeds the
+* reference bases from the same node, so both drop Ib Rf, about 20 mV at typical
 xrf hs base gnd rppd w=0.5e-6 l=9.6e-6
-xrref hs rb gnd rppd w=0.5e-6 l=487e-6
+xrref hs rb gnd rppd w=0.5e-6 l=287e-6
 * Cf carries no DC and filters the helper source, 10 pF
 xcf hs gnd cap_cmim w=81.6e-6 l=81.6e-6
 * Cm = 1 pF around the reference makes Rref Cm the dominant pole of the mirror loop

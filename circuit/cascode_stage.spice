@@ -4,12 +4,9 @@
 xq1 mid base emit gnd input_device
 
 * CASCODE
-* 50 emitters, a third of Q1, so that its collector capacitance loads the tank little
+* 20 emitters, a third of Q1, at 150 uA each, so that its collector capacitance loads the tank little
 xq2a coll vb2 mid gnd npn13G2 Nx=10
 xq2b coll vb2 mid gnd npn13G2 Nx=10
-xq2c coll vb2 mid gnd npn13G2 Nx=10
-xq2d coll vb2 mid gnd npn13G2 Nx=10
-xq2e coll vb2 mid gnd npn13G2 Nx=10
 
 * Q1 to Q2 link, 20 um of Metal2
 xcmid mid gnd cparasitic c=5f

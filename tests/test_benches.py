@@ -233,7 +233,24 @@ def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys,
 
 # IDD POST
 
-def idd_run(folder, standby_tau=1e-6):
+IDD_CELLS = """
+.subckt input_device c b e gnd
+xq1 c b e gnd npn13G2 Nx=10
+xq2 c b e gnd npn13G2 Nx=10
+xq3 c b e gnd npn13G2 Nx=10
+xq4 c b e gnd npn13G2 Nx=10
+xq5 c b e gnd npn13G2 Nx=10
+xcb b gnd cparasitic c=6f
+.ends input_device
+.subckt bias_mirror vcc_sw ref base gnd
+xqref1 ref rb re gnd npn13G2 Nx=1
+.ends bias_mirror
+"""
+
+
+def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS):
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
     time = np.arange(0, 34e-6 + 1e-12, 10e-9)
     rise = 10e-6
     after = np.clip(time - rise, 0, None)
@@ -265,6 +282,15 @@ def test_idd_post_refuses_an_unsettled_power_down(tmp_path, monkeypatch, capsys)
 
 def test_idd_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
     assert_post_fails(idd_post, tmp_path, monkeypatch, capsys)
+
+
+def test_idd_post_refuses_a_run_without_its_cells(tmp_path, monkeypatch, capsys):
+    assert_post_fails(idd_post, idd_run(tmp_path, cells=None), monkeypatch, capsys)
+
+
+def test_idd_post_refuses_cells_without_a_reference(tmp_path, monkeypatch, capsys):
+    cells = IDD_CELLS.replace("xqref1", "xqother")
+    assert_post_fails(idd_post, idd_run(tmp_path, cells=cells), monkeypatch, capsys)
 
 
 # VCE POST

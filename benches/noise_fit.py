@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from caelum import device, netlist, noise, spice  # noqa: E402
+
+VCE = 0.8  # V
+GRID_R = (0.5, 0.7, 1.0, 1.4, 2.0)  # times Rsopt
+GRID_X = (-0.8, -0.4, 0.0, 0.4, 0.8)  # times Rsopt, about Xsopt
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"noise_fit: {name} is not set; run this bench under signoff")
+    return value
+
+
+def source_grid(zsop):
+    """Source impedances around the equations' optimum, one a grid point."""
+    return np.array([complex(zsop.real * r, zsop.imag + zsop.real * x)
+                     for r in GRID_R for x in GRID_X])
+
+
+def main():
+    folder = spice.RunFolder(setting("SIGNOFF_DIR"))
+    header = Path(setting("SIGNOFF_HEADER"))
+    cells = Path(setting("SIGNOFF_NETLIST"))
+    iref = float(setting("SIGNOFF_IREF"))
+    temp_c = float(setting("SIGNOFF_TEMP"))
+    if not cells.is_file():
+        raise SystemExit(f"noise_fit: {cells} not found")
+
+    # DESIGN BIAS
+    q1_emitters, reference_emitters = netlist.emitter_counts(cells.read_text())
+    ic = iref * q1_emitters / reference_emitters
+    models = [f".include {header}", f".include {cells}"]
+    dut = ["xdut coll base 0 0 input_device"]
+    print(f"input_device: {q1_emitters} emitters against {reference_emitters} "
+          f"reference emitters, Ic {ic * 1e3:.4g} mA at Vce {VCE} V")
+
+    # EQUATIONS
+    design, = device.characterise(folder, "device", models, dut, [ic], VCE)
+    equations = device.point_noise(design, temp_c)
+    print(f"equations: rE + rB {design.r_series:.4g} ohm, Rn {equations.rn:.4g} ohm, "
+          f"Zsopt {equations.zsop.real:.4g}{equations.zsop.imag:+.4g}j ohm")
+    print(f"ngspice's own .sp noise gives NFmin {design.nfmin_ieee_db(temp_c):.4f} dB at 290 K")
+
+    # SOURCE-IMPEDANCE SWEEP
+    zs = source_grid(equations.zsop)
+    factor = device.source_sweep(folder, "sweep", models, dut, design.bias, zs)
+    fmin, rn, ysop, spread = noise.fit_noise_parameters(zs, factor)
+    zsop = 1 / ysop
+    print(f"fit over {len(zs)} source impedances: Rn {rn:.4g} ohm at 290 K, "
+          f"Zsopt {zsop.real:.4g}{zsop.imag:+.4g}j ohm, rms residual {spread:.2g}")
+
+    fmin_eq_db = equations.fmin_db
+    fmin_fit_db = 10 * math.log10(fmin)
+    print(f"fmin_error_db = {abs(fmin_fit_db - fmin_eq_db):.4f}")
+    print(f"fmin_eq_db = {fmin_eq_db:.4f}")
+    print(f"fmin_fit_db = {fmin_fit_db:.4f}")
+    print(f"rsopt_ohm = {equations.zsop.real:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, RuntimeError) as error:
+        print(f"noise_fit failed: {error}", file=sys.stderr)
+        sys.exit(1)

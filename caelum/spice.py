@@ -1,0 +1,117 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# Lines of the ngspice log that void a run even when ngspice exits with 0.
+FAILURE = re.compile(
+    r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
+    r"iteration limit reached|no such vector|is not available or has zero length",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_folder():
+    """The kit's ngspice folder, found from PDK_ROOT alone.
+
+    PDK names another kit on this machine, so it is never read.
+    """
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the ihp-sg13g2 models can't be found")
+    folder = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not (folder / "models").is_dir():
+        raise SpiceError(f"no ngspice models under {folder}")
+    return folder
+
+
+def model_lines(process="tt", res="typ", cap="typ", hbt="typ", temp_c=27.0):
+    models = kit_folder() / "models"
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".temp {temp_c:g}",
+    ]
+
+
+class RunFolder:
+    """One folder under build/ for one worker's ngspice runs."""
+
+    def __init__(self, path):
+        self.path = Path(path).resolve()
+        self.path.mkdir(parents=True, exist_ok=True)
+        osdi = kit_folder() / "osdi"
+        lines = ["set num_threads=1"]
+        lines += [f"osdi '{osdi / name}'" for name in OSDI_MODELS]
+        (self.path / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, name, lines, outputs=()):
+        deck = self.path / f"{name}.cir"
+        log = self.path / f"{name}.log"
+        for output in outputs:
+            (self.path / output).unlink(missing_ok=True)
+        deck.write_text("\n".join(lines) + "\n")
+
+        # ngspice reads .spiceinit from SPICE_USERINIT_DIR, not from the deck's folder
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.path))
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=self.path,
+            env=environment,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+        )
+        log.write_text(result.stdout)
+
+        if result.returncode != 0:
+            raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+        failure = FAILURE.search(result.stdout)
+        if failure:
+            raise SpiceError(f"ngspice failed on {deck}: '{failure.group(0).strip()}', see {log}")
+        for output in outputs:
+            if not (self.path / output).is_file():
+                raise SpiceError(f"ngspice wrote no {output} for {deck}, see {log}")
+        return result.stdout
+
+    def table(self, name):
+        return read_wrdata(self.path / name)
+
+
+def read_wrdata(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    A complex vector takes two columns under the same name, real then imaginary.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} not found")
+    text = path.read_text().split("\n")
+    names = text[0].split()
+    values = np.loadtxt(text[1:], ndmin=2)
+    if values.shape[1] != len(names):
+        raise SpiceError(f"{path} has {values.shape[1]} columns under {len(names)} names")
+
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = values[:, index] + 1j * values[:, index + 1]
+            index += 2
+        else:
+            columns[name] = values[:, index]
+            index += 1
+    return columns
