@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all venv test sizing signoff crossings clean
+.PHONY: all venv test sizing signoff crossings results clean
 
 all: test
 
@@ -27,3 +27,9 @@ signoff: venv
 
 clean:
 	rm -rf build
+
+crossings: venv
+	signoff run crossings/caelum_lna.toml
+
+results: venv
+	$(PY) tools/results_table.py

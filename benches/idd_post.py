@@ -12,6 +12,8 @@ IREF_SHUNT = "@riref[i]"
 IREF_PIN = "v(iref)"
 TANK = "l.xdut.xout.xlc.l1#branch"
 PD = "v(pd_drive)"
+BIAS_NODES = {"base": "v(xdut.base)", "emit": "v(xdut.emit)", "mid": "v(xdut.xcore.xstage.mid)",
+              "coll": "v(xdut.coll)", "vb2": "v(xdut.xcore.vb2)", "hs": "v(xdut.xcore.xmirror.hs)"}
 
 # The normal window ends just before pd rises, and the power-down window closes the run.
 NORMAL_SPAN = 2e-6
@@ -21,7 +23,8 @@ SETTLED = 0.01
 
 
 def measure():
-    data = read_columns(run_folder() / "idd.txt", ["time", SUPPLY, IREF_SOURCE, IREF_SHUNT, IREF_PIN, TANK, PD])
+    data = read_columns(run_folder() / "idd.txt",
+                        ["time", SUPPLY, IREF_SOURCE, IREF_SHUNT, IREF_PIN, TANK, PD, *BIAS_NODES.values()])
     time = data["time"]
 
     rise = crossing(time, data[PD], 0.5 * data[PD].max(), rising=True)
@@ -47,6 +50,10 @@ def measure():
         raise BenchError("no current flows into the iref pin in normal operation")
 
     print(f"stack current (Lc) {stack * 1e3:.4f} mA, emitter ratio {q1}/{reference_emitters}")
+    bias = {name: settled_mean(time, data[node], *normal, SETTLED) for name, node in BIAS_NODES.items()}
+    print(f"bias in operation: Q1 Vbe {bias['base'] - bias['emit']:.3f} V, "
+          f"Q1 Vce {bias['mid'] - bias['emit']:.3f} V, Q2 Vce {bias['coll'] - bias['mid']:.3f} V, "
+          f"vb2 {bias['vb2']:.3f} V, helper source {bias['hs']:.3f} V")
     report({
         "idd_ma": supply * 1e3,
         "ipd_ua": standby * 1e6,

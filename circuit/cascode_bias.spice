@@ -1,11 +1,12 @@
 .subckt cascode_bias vcc vcc_sw vb2 pd gnd
 
 * MAIN DIVIDER
-* vb2 near 0.89 vcc_sw: Q1 keeps 0.5 V at 1.65 V and -40 C, Q2 stays under 1.4 V at 1.95 V
-xmtop vcc_sw pd n0 vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+* vb2 near 0.93 vcc_sw, less the Q2 base current in 8 kohm: Q1 keeps 0.5 V at 1.65 V and -40 C,
+* Q2 stays under 1.4 V at 1.95 V
+xmtop vcc_sw pd n0 vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=4 as=7.2e-12 ad=7.2e-12 ps=34.7e-6 pd=34.7e-6
 xrtop n0 n1 gnd rppd w=0.5e-6 l=5.0e-6
-xmbot n1 pd n2 vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xrbot n2 gnd gnd rppd w=0.5e-6 l=42.8e-6
+xmbot n1 pd n2 vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 as=3.4e-12 ad=3.4e-12 ps=20.7e-6 pd=20.7e-6
+xrbot n2 gnd gnd rppd w=0.5e-6 l=68.5e-6
 * Both legs open in power-down. Closed, the lower leg would load vb2 and the upper one would tie
 * it to vcc_sw, which is grounded then, and the weak divider could hold vb2 against neither.
 
@@ -15,9 +16,9 @@ xrfilt n1 vb2 gnd rppd w=0.5e-6 l=10.7e-6
 xcb2 vb2 gnd cap_cmim w=96.6e-6 l=96.6e-6
 
 * POWER-DOWN HOLD
-* 400 kohm from vcc keeps vb2 near 0.6 vcc, so Q1 and Q2 share the supply with the stack off
-xrw1 vcc vb2 gnd rppd w=0.5e-6 l=311e-6
-xrw2 vb2 gnd gnd rppd w=0.5e-6 l=467e-6
+* 400 kohm from vcc keeps vb2 near 0.65 vcc, so Q1 and Q2 share the supply with the stack off
+xrw1 vcc vb2 gnd rppd w=0.5e-6 l=272e-6
+xrw2 vb2 gnd gnd rppd w=0.5e-6 l=506e-6
 
 * vb2 route to the Q2 bases, 40 um of Metal2
 xcvb2 vb2 gnd cparasitic c=6f

@@ -263,6 +263,12 @@ def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS):
         "v(iref)": np.where(normal, 1.1, 0.05),
         "l.xdut.xout.xlc.l1#branch": np.where(normal, 4.9e-3, 1e-9),
         "v(pd_drive)": np.where(normal, 0, 1.8),
+        "v(xdut.base)": np.where(normal, 0.76, 0.0),
+        "v(xdut.emit)": np.where(normal, 0.003, 0.0),
+        "v(xdut.xcore.xstage.mid)": np.where(normal, 0.66, 0.7),
+        "v(xdut.coll)": np.where(normal, 1.76, 1.8),
+        "v(xdut.xcore.vb2)": np.where(normal, 1.47, 1.1),
+        "v(xdut.xcore.xmirror.hs)": np.where(normal, 0.78, 0.0),
     })
     return folder
 

@@ -1,0 +1,47 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import results_table  # noqa: E402
+
+
+def test_worst_of_a_lower_bound_is_the_least_in_both_orders():
+    row = {"name": "s21", "min": 10}
+    assert results_table.worst(row, [(18.0, "tt"), (16.0, "ss_hot")]) == (16.0, "ss_hot")
+    assert results_table.worst(row, [(16.0, "ss_hot"), (18.0, "tt")]) == (16.0, "ss_hot")
+
+
+def test_worst_of_an_upper_bound_is_the_greatest_in_both_orders():
+    row = {"name": "nf", "max": 3.8}
+    assert results_table.worst(row, [(1.3, "tt"), (1.9, "ss_hot")]) == (1.9, "ss_hot")
+    assert results_table.worst(row, [(1.9, "ss_hot"), (1.3, "tt")]) == (1.9, "ss_hot")
+
+
+def test_worst_of_a_window_is_the_value_nearest_either_edge():
+    row = {"name": "rsopt", "min": 47.5, "max": 52.5}
+    assert results_table.worst(row, [(48.0, "a"), (51.0, "b")]) == (48.0, "a")
+    assert results_table.worst(row, [(52.2, "b"), (48.0, "a")]) == (52.2, "b")
+
+
+def test_a_miss_counts_as_negative_margin():
+    assert results_table.margin({"name": "k", "min": 1}, 0.8) == pytest.approx(-0.2)
+    assert results_table.margin({"name": "nf", "max": 3.8}, 4.0) == pytest.approx(-0.2)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(results_table.TableError, match="not found"):
+        results_table.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_values_file_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns21,tt,high,dB,schematic\n")
+    with pytest.raises(results_table.TableError, match="unreadable"):
+        results_table.read_values(path)
+
+
+def test_row_without_values_fails():
+    with pytest.raises(results_table.TableError, match="no value"):
+        results_table.worst({"name": "s21", "min": 10}, [])

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Writes the table of results in README.md from a sign-off run's spec/values.csv."""
+import csv
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "caelum_lna.toml"
+RUN = ROOT / "build" / "signoff" / "caelum_lna"
+README = ROOT / "README.md"
+BEGIN = "<!-- results: written by tools/results_table.py, do not edit by hand -->"
+END = "<!-- end of results -->"
+
+
+class TableError(Exception):
+    pass
+
+
+def rows(config_path):
+    """Every [[spec]] row of the configuration and the files it includes, in order."""
+    config = tomllib.loads(config_path.read_text())
+    found = []
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        found += rows(ROOT / include)
+    return found + config.get("spec", [])
+
+
+def margin(row, value):
+    """Distance from the nearer bound, negative when the value misses it."""
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    if not margins:
+        raise TableError(f"row {row['name']} has no bound")
+    return min(margins)
+
+
+def worst(row, values):
+    """The (value, place) of a row's values that lies nearest its bounds, or past them."""
+    if not values:
+        raise TableError(f"row {row['name']} has no value")
+    return min(values, key=lambda item: margin(row, item[0]))
+
+
+def read_values(path):
+    if not path.is_file():
+        raise TableError(f"{path} not found; run the sign-off first")
+    values = {}
+    with path.open(newline="") as stream:
+        for record in csv.DictReader(stream):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise TableError(f"{path}: unreadable line {record}") from None
+            values.setdefault(record["row"], []).append((value, record["where"], record["netlist"]))
+    return values
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}{unit}")
+    return ", ".join(parts)
+
+
+def table(config_path, values_path):
+    values = read_values(values_path)
+    stamp = datetime.fromtimestamp(values_path.stat().st_mtime, timezone.utc)
+    run = f"`signoff run` {stamp:%Y-%m-%d %H:%M} UTC"
+    lines = [
+        f"Figures from the {run} of {config_path.relative_to(ROOT)}.",
+        "",
+        "| Row | Limit | Worst | Where | Source | Status |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in rows(config_path):
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        found = values.get(row["name"], [])
+        if not found:
+            lines.append(f"| {name} | {limit_text(row)} | | | | not measured, pending |")
+            continue
+        value, where = worst(row, [(value, where) for value, where, _ in found])
+        sources = sorted({netlist for _, _, netlist in found})
+        status = "met" if margin(row, value) >= 0 else "unmet"
+        lines.append(f"| {name} | {limit_text(row)} | {value:.4g} | {where} | "
+                     f"{', '.join(sources)} | {status} |")
+    return "\n".join(lines)
+
+
+def main():
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        raise TableError(f"{README} has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    README.write_text(f"{head}{BEGIN}\n{table(CONFIG, RUN / 'spec' / 'values.csv')}\n{END}{tail}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except TableError as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)
