@@ -20,34 +20,34 @@ caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receiv
 Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. None is extracted yet: the drawn core is still to come, and signoff/pending lists it with every other part not built.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-24 04:21 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-24 04:38 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_tt | >= 10 dB | 18.19 | tt | schematic | met |
-| main_all | >= 10 dB | 16.33 | ss_hot | schematic | met |
-| s21 | >= 10 dB | 16.46 | ss_hot | schematic | met |
-| nf | <= 3.8 dB | 1.887 | ss_hot | schematic | met |
-| s11 | <= -8 dB | -12.91 | ff_cold | schematic | met |
-| k | >= 1 | 11.79 | ss_cold | schematic | met |
+| main_tt | >= 10 dB | 18.24 | tt | schematic | met |
+| main_all | >= 10 dB | 16.41 | ss_hot | schematic | met |
+| s21 | >= 10 dB | 16.54 | ss_hot | schematic | met |
+| nf | <= 3.8 dB | 1.87 | ss_hot | schematic | met |
+| s11 | <= -8 dB | -12.63 | ff_cold | schematic | met |
+| k | >= 1 | 11.76 | ss_cold | schematic | met |
 | delta | <= 1 | 0.9773 | ff_cold | schematic | met |
-| ripple_sideband | <= -50 dBc | -72.25 | ss_hot | schematic | met |
-| idd | <= 9 mA | 3.153 | tt | schematic | met |
-| vce | <= 1.5 V | 1.356 | ss_cold temp=-40 vdd=1.95 | schematic | met |
+| ripple_sideband | <= -50 dBc | -71.35 | ss_hot | schematic | met |
+| idd | <= 9 mA | 3.16 | tt | schematic | met |
+| vce | <= 1.5 V | 1.318 | ss_cold temp=-40 vdd=1.95 | schematic | met |
 | bias_loop | >= 45 deg | 80.79 | ff_cold | schematic | met |
 | noise_fit | <= 0.3 dB | 0.0338 | ss_hot | schematic | met |
-| s21_mismatch | >= 10 dB | 18 | tt sample 7 | schematic | met |
-| nf_mismatch | <= 3.8 dB | 1.376 | tt sample 10 | schematic | met |
-| idd_mismatch | <= 9 mA | 3.293 | tt sample 2 | schematic | met |
+| s21_mismatch | >= 10 dB | 18.05 | tt sample 7 | schematic | met |
+| nf_mismatch | <= 3.8 dB | 1.369 | tt sample 10 | schematic | met |
+| idd_mismatch | <= 9 mA | 3.301 | tt sample 2 | schematic | met |
 | model_s21 | <= 0.5 dB | | | | not measured, pending |
 | iip3 (stretch) | >= -12 dBm | | | | not measured, pending |
-| nf_stretch (stretch) | <= 3.2 dB | 1.361 | tt | schematic | met |
+| nf_stretch (stretch) | <= 3.2 dB | 1.354 | tt | schematic | met |
 | ipd | <= 10 uA | 5.533 | ff_cold | schematic | met |
-| vlv | <= 1.32 V | 1.077 | ff_cold temp=85 vdd=1.95 | schematic | met |
+| vlv | <= 1.32 V | 1.078 | ff_cold temp=85 vdd=1.95 | schematic | met |
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 48.47 | tt | schematic | met |
 | wake | <= 2 us | 0.9395 | ss_cold | schematic | met |
-| vce_pd | <= 1.5 V | 1.249 | ss_cold temp=-40 vdd=1.95 | schematic | met |
-| mirror | >= 0.9, <= 1.1 | 0.9452 | ss_cold | schematic | met |
+| vce_pd | <= 1.5 V | 1.154 | ss_cold temp=-40 vdd=1.95 | schematic | met |
+| mirror | >= 0.9, <= 1.1 | 0.9462 | ss_cold | schematic | met |
 | viref | <= 1.35 V | 1.287 | ss_cold | schematic | met |
 <!-- end of results -->
 
