@@ -29,7 +29,7 @@ def source_grid(zsop):
 
 
 def main():
-    folder = spice.RunFolder(setting("SIGNOFF_DIR"))
+    folder = spice.RunFolder(setting("SIGNOFF_DIR"), own_init=False)
     header = Path(setting("SIGNOFF_HEADER"))
     cells = Path(setting("SIGNOFF_NETLIST"))
     iref = float(setting("SIGNOFF_IREF"))

@@ -1,25 +1,17 @@
 import os
 import re
-import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from netlist_edit import Netlist
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from caelum.spice import SpiceError, run_deck  # noqa: E402,F401
+
 ROOT = Path(__file__).resolve().parents[1]
 
-# Lines of an ngspice log that void the run, since ngspice -b often exits with 0 after them.
-FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|iteration limit reached|"
-    r"is not available or has zero length|no such vector|unable to open|undefined parameter|"
-    r"too (few|many) parameters|singular matrix|transient op",
-    re.IGNORECASE | re.MULTILINE,
-)
 PRINTED = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE | re.MULTILINE)
-
-
-class SpiceError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -49,16 +41,7 @@ def setting():
 
 def run(folder, name, body):
     """Run one deck in folder and return its log, or raise SpiceError naming the first fault."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(f"* {name.replace('_', ' ')}\n" + "\n".join(body) + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
-    if fault := FAILURE.search(done.stdout):
-        line = done.stdout[done.stdout.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
-        raise SpiceError(f"ngspice reported '{line}' on {deck}; see {log}")
-    return done.stdout
+    return run_deck(folder, name, f"* {name.replace('_', ' ')}\n" + "\n".join(body) + "\n.end\n")
 
 
 def printed(log, names):

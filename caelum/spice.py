@@ -8,10 +8,11 @@ import numpy as np
 KIT = "ihp-sg13g2"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# Lines of the ngspice log that void a run even when ngspice exits with 0.
+# Lines of the ngspice log that void a run, since ngspice -b often exits with 0 after them.
 FAILURE = re.compile(
-    r"^\s*error\b|simulation\(s\) aborted|timestep too small|"
-    r"iteration limit reached|no such vector|is not available or has zero length",
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|iteration limit reached|"
+    r"is not available or has zero length|no such vector|unable to open|undefined parameter|"
+    r"too (few|many) parameters|singular matrix|transient op",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -46,45 +47,52 @@ def model_lines(process="tt", res="typ", cap="typ", hbt="typ", temp_c=27.0):
     ]
 
 
-class RunFolder:
-    """One folder under build/ for one worker's ngspice runs."""
+def run_deck(folder, name, text, environment=None):
+    """Run one deck in folder and return its log, or raise SpiceError naming the first fault."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.cir", folder / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    fault = FAILURE.search(result.stdout)
+    if fault:
+        line = result.stdout[result.stdout.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
+        raise SpiceError(f"ngspice reported '{line}' on {deck}, see {log}")
+    return result.stdout
 
-    def __init__(self, path):
+
+class RunFolder:
+    """One folder for one worker's ngspice runs.
+
+    Outside signoff the folder gets its own .spiceinit with the kit's OSDI models. Under
+    signoff, own_init=False keeps the init that signoff points SPICE_USERINIT_DIR at.
+    """
+
+    def __init__(self, path, own_init=True):
         self.path = Path(path).resolve()
         self.path.mkdir(parents=True, exist_ok=True)
-        osdi = kit_folder() / "osdi"
-        lines = ["set num_threads=1"]
-        lines += [f"osdi '{osdi / name}'" for name in OSDI_MODELS]
-        (self.path / ".spiceinit").write_text("\n".join(lines) + "\n")
+        self.environment = None
+        if own_init:
+            osdi = kit_folder() / "osdi"
+            lines = ["set num_threads=1"]
+            lines += [f"osdi '{osdi / name}'" for name in OSDI_MODELS]
+            (self.path / ".spiceinit").write_text("\n".join(lines) + "\n")
+            # ngspice reads .spiceinit from SPICE_USERINIT_DIR, not from the deck's folder
+            self.environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.path))
+        elif not os.environ.get("SPICE_USERINIT_DIR"):
+            raise SpiceError("SPICE_USERINIT_DIR is not set, so ngspice would load no OSDI models")
 
     def run(self, name, lines, outputs=()):
-        deck = self.path / f"{name}.cir"
-        log = self.path / f"{name}.log"
         for output in outputs:
             (self.path / output).unlink(missing_ok=True)
-        deck.write_text("\n".join(lines) + "\n")
-
-        # ngspice reads .spiceinit from SPICE_USERINIT_DIR, not from the deck's folder
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.path))
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=self.path,
-            env=environment,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-        )
-        log.write_text(result.stdout)
-
-        if result.returncode != 0:
-            raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-        failure = FAILURE.search(result.stdout)
-        if failure:
-            raise SpiceError(f"ngspice failed on {deck}: '{failure.group(0).strip()}', see {log}")
+        log = run_deck(self.path, name, "\n".join(lines) + "\n", self.environment)
         for output in outputs:
             if not (self.path / output).is_file():
-                raise SpiceError(f"ngspice wrote no {output} for {deck}, see {log}")
-        return result.stdout
+                raise SpiceError(f"ngspice wrote no {output} for {name}, see {self.path / name}.log")
+        return log
 
     def table(self, name):
         return read_wrdata(self.path / name)
