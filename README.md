@@ -72,7 +72,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | rf_out | RF output | 50 ohm, DC-blocked on chip by Cout |
 | vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
 | gnd | ground | RF, substrate and bias ground |
-| iref | bias input | 100 uA into the pin. The pin sits at up to 1.29 V on the schematic (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.35 V across it at 1.65 V; the viref row holds the pin at 1.35 V or less. iref must flow from before pd falls until at least 1 us after pd rises. |
+| iref | bias input | 100 uA into the pin. The pin sits at up to 1.29 V on the schematic (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.35 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. iref must flow from before pd falls until at least 1 us after pd rises. |
 | pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven |
 
 ## Layout of the project
