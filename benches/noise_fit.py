@@ -66,6 +66,7 @@ def main():
     print(f"fmin_eq_db = {fmin_eq_db:.4f}")
     print(f"fmin_fit_db = {fmin_fit_db:.4f}")
     print(f"rsopt_ohm = {equations.zsop.real:.3f}")
+    print(f"rsopt_fit_ohm = {zsop.real:.3f}")
 
 
 if __name__ == "__main__":

@@ -38,10 +38,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.emit) v(xdut.xcore.xstage.mid) v(xdut.coll) v(iref) v(xdut.xcore.xmirror.re)
-+ v(xdut.xcore.xmirror.hd) v(xdut.xcore.xmirror.hs) v(pd_drive)
++ v(xdut.xcore.xmirror.hd) v(xdut.xcore.xmirror.hs) v(pd_drive) i(vamm)
 tran 1n 14u 0 2n
 wrdata vce_tran.txt v(xdut.emit) v(xdut.xcore.xstage.mid) v(xdut.coll) v(iref) v(xdut.xcore.xmirror.re)
-+ v(xdut.xcore.xmirror.hd) v(xdut.xcore.xmirror.hs) v(pd_drive)
++ v(xdut.xcore.xmirror.hd) v(xdut.xcore.xmirror.hs) v(pd_drive) i(vamm)
 
 alterparam powered_down = 1
 reset

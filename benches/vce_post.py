@@ -10,6 +10,7 @@ REF_EMIT = "v(xdut.xcore.xmirror.re)"
 HELPER_DRAIN = "v(xdut.xcore.xmirror.hd)"
 HELPER_SOURCE = "v(xdut.xcore.xmirror.hs)"
 PD = "v(pd_drive)"
+SUPPLY = "i(vamm)"
 NODES = [EMIT, MID, COLL, REF, REF_EMIT, HELPER_DRAIN, HELPER_SOURCE, PD]
 
 
@@ -22,8 +23,9 @@ def collector_emitter(nodes):
 
 
 def helper_terminals(nodes):
-    # The helper is an NMOS with drain hd, gate iref and source hs. The start-up clamp, the
-    # other sg13_lv device, sits from iref to hs, so the helper's Vgs covers it as well.
+    # The helper is an NMOS with drain hd, gate iref and source hs. Its bulk is an isolated
+    # p-well tied to hs, so Vgb, Vdb and Vsb equal Vgs, Vds and 0. The start-up clamp, the other
+    # sg13_lv device, sits from iref to hs in the same well, so the helper's Vgs covers it too.
     return {
         "helper Vds (hd - hs)": np.abs(nodes[HELPER_DRAIN] - nodes[HELPER_SOURCE]),
         "helper Vgs (iref - hs)": np.abs(nodes[REF] - nodes[HELPER_SOURCE]),
@@ -45,7 +47,7 @@ def describe(place, edges):
 
 def measure():
     folder = run_folder()
-    tran = read_columns(folder / "vce_tran.txt", ["time", *NODES])
+    tran = read_columns(folder / "vce_tran.txt", ["time", *NODES, SUPPLY])
     operating = read_columns(folder / "vce_op.txt", NODES, rows=1)
     time = tran["time"]
 
@@ -72,6 +74,10 @@ def measure():
     value, name, _ = greatest({name: (label, values) for name, values in collector_emitter(operating).items()})
     print(f"worst of vce_pd_v: {value:.4f} V on {name} in the power-down operating point")
     results["vce_pd_v"] = value
+
+    # Greatest supply current after pd falls, the wake-up overshoot of the stack
+    woken = time >= fall
+    results["wake_peak_ma"] = float(tran[SUPPLY][woken].max()) * 1e3
     report(results)
 
 

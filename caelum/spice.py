@@ -9,10 +9,12 @@ KIT = "ihp-sg13g2"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # Lines of the ngspice log that void a run, since ngspice -b often exits with 0 after them.
+# A singular-matrix warning inside gmin stepping that then completes is not among them; a
+# stepping that fails, or an operating point that falls back to a transient, is.
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|iteration limit reached|"
     r"is not available or has zero length|no such vector|unable to open|undefined parameter|"
-    r"too (few|many) parameters|singular matrix|transient op",
+    r"too (few|many) parameters|stepping failed|transient op",
     re.IGNORECASE | re.MULTILINE,
 )
 
@@ -52,14 +54,16 @@ def run_deck(folder, name, text, environment=None):
     folder = Path(folder)
     deck, log = folder / f"{name}.cir", folder / f"{name}.log"
     deck.write_text(text)
+    # stderr is kept apart, because its notes can land in the middle of a printed line
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    text = result.stdout + "\n" + result.stderr
+    log.write_text(text)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    fault = FAILURE.search(result.stdout)
+    fault = FAILURE.search(text)
     if fault:
-        line = result.stdout[result.stdout.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
+        line = text[text.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
         raise SpiceError(f"ngspice reported '{line}' on {deck}, see {log}")
     return result.stdout
 

@@ -11,9 +11,10 @@ xrbot n2 gnd gnd rppd w=0.5e-6 l=68.5e-6
 * it to vcc_sw, which is grounded then, and the weak divider could hold vb2 against neither.
 
 * SUPPLY FILTER
-* 8 kohm and 14 pF put the corner near 1.4 MHz, under 2 MHz at bcs passives
+* 8 kohm and 5.6 pF, 45 ns, a third of the mirror's time constant, so that vb2 leads the mirror
+* at wake-up. The corner of 3.5 MHz still gives 15 dB at 20 MHz.
 xrfilt n1 vb2 gnd rppd w=0.5e-6 l=10.7e-6
-xcb2 vb2 gnd cap_cmim w=96.6e-6 l=96.6e-6
+xcb2 vb2 gnd cap_cmim w=61.1e-6 l=61.1e-6
 
 * POWER-DOWN HOLD
 * 400 kohm from vcc keeps vb2 near 0.65 vcc, so Q1 and Q2 share the supply with the stack off

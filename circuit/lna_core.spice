@@ -2,10 +2,12 @@
 .include cascode_bias.spice
 .include bias_mirror.spice
 .include pd_switch.spice
+.include pd_buffer.spice
 
 .subckt lna_core base emit coll vcc gnd iref pd
-xswitch pd vcc vcc_sw iref gnd pd_switch
-xbias vcc vcc_sw vb2 pd gnd cascode_bias
+xbuffer pd vcc pd_int gnd pd_buffer
+xswitch pd_int vcc vcc_sw iref gnd pd_switch
+xbias vcc vcc_sw vb2 pd_int gnd cascode_bias
 xmirror vcc_sw iref base gnd bias_mirror
 xstage coll base emit vb2 gnd cascode_stage
 

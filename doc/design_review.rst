@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card. The table keeps every failing case that held for the plan, with the fix that went into the design and the row, bench figure or test that covers it. Cases found later by simulation of the circuit are in doc/failures.
+The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
 
 .. list-table::
    :header-rows: 1
@@ -85,5 +85,35 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 15
      - The iref pin sits near 1.3 V at 1.65 V and -40 C, which leaves the SoC's current source about 0.35 V, and an ideal bench source hides any shortfall.
      - minor
-     - The pin table gives the greatest iref pin voltage and the headroom left. The idd bench prints the pin voltage.
+     - The pin table gives the greatest iref pin voltage and the headroom left. The idd bench prints the pin voltage. The isolated p-well of case 19 later lowered the pin by about 0.1 V.
      - viref row (at most 1.35 V at every corner)
+   * - 16
+     - A slow pd falling edge (1 us) releases the ref clamp near 1.8 V but turns the head switch on only near 1 V, so Cf charges with vcc_sw down and the stack surges when it comes up. The reference HBT reached 1.51 V and Q2 1.49 V at ss transistors with bcs passives, -40 C and 1.95 V.
+     - risks vce
+     - A pd_buffer block of two sg13_hv inverters squares pd up, and every gate and RC in pd_switch and cascode_bias takes the buffered pd. With a 1 us edge the same case now stays at 1.35 V.
+     - vce row (1 ns edges), a 1 us edge run once by hand at three corners
+   * - 17
+     - vcc ramping up in 1 to 10 us with pd high leaves vb2 behind on its 1.3 us hold divider, and Q2 reaches 1.72 V (1 us ramp) or 1.44 V (10 us).
+     - risks vce
+     - No compensating capacitor across the hold divider, because it would slow vb2 at wake-up and take 26 pF. Cutting Cb2 to 5.6 pF for case 18 shortened the hold time constant to 0.5 us, and a 10 us ramp now gives 1.36 V on Q2 on the schematic. The pin table asks for a supply ramp of 10 us or more.
+     - a ramp run once by hand at ss transistors with bcs passives, -40 C; no bench ramps the supply (pending)
+   * - 18
+     - With Cm cut to 1 pF, Rref Cm is 148 ns against 112 ns for the vb2 filter, so vb2 no longer leads the mirror by a factor of three, and the stack overshoots at wake-up.
+     - minor
+     - The vb2 filter was cut to 45 ns (5.6 pF), a third of the mirror's time constant. Its corner moves to 3.5 MHz, above the plan's 2 MHz budget, which the ripple row allows with 15 dB to spare. A larger Cm, tried first, held the wake-up to 1.8 us at ss_cold. The overshoot remains, and the vce bench prints it as wake_peak_ma.
+     - wake row, ripple_sideband row, vce.wake_peak_ma figure
+   * - 19
+     - The helper's drain sits 1.6 to 1.8 V above its grounded bulk at 1.95 V, and the gate-to-bulk voltage reaches 1.37 V at wake-up, so the rule that every terminal pair of an sg13_lv device stays under 1.32 V fails on the bulk pairs.
+     - minor
+     - The helper and the start-up clamp sit in an isolated p-well (the kit's isolbox) tied to hs, with its n-type box on the filtered helper drain. Vgb, Vdb and Vsb then equal Vgs, Vds and 0.
+     - vlv row
+   * - 20
+     - The rE + rB intercept of Re(1/Y11) reads about 20 % low for Re(Zsopt). The equations give 48.5 ohm for the 59-emitter array at tt while the source-impedance fit in .noise gives 52.5 ohm, so the rsopt row checks the equations against themselves.
+     - minor
+     - No resize. Fmin agrees within 0.02 dB, and the noise figure cost of the 4 ohm is under 0.001 dB. The noise_fit bench prints the fitted value as rsopt_fit_ohm beside the equations' rsopt_ohm.
+     - noise_fit bench figures
+   * - 21
+     - iref arriving after pd falls, from a source that opens when off, puts 1.8 V on the helper and up to 1.54 V on Q1. The bench's 100 kohm keeps current flowing when iref is off, which hides it.
+     - minor
+     - The pin table forbids the order. No bench runs it.
+     - pin table

@@ -317,6 +317,9 @@ def vce_run(folder, op_mid=0.97):
         "v(xdut.xcore.xmirror.hd)": 1.6 + 0.7 * spike,
         "v(xdut.xcore.xmirror.hs)": np.full_like(time, 0.75),
         "v(pd_drive)": pd,
+        # 10 mA before pd rises, which the wake-up peak must not take, and 7 mA after pd falls
+        "i(vamm)": 3e-3 + 7e-3 * np.exp(-(((time - 1e-6) / 50e-9) ** 2))
+        + 4e-3 * np.exp(-(((time - 10.3e-6) / 50e-9) ** 2)),
     })
     write_wrdata(folder / "vce_op.txt", {
         "vdd_board": 1.95,
@@ -341,6 +344,12 @@ def test_vce_post_finds_the_edge_peaks(tmp_path, monkeypatch, capsys):
     assert found["vlv_max_v"] == pytest.approx(1.55, abs=1e-4)
     assert "Q2 (coll - mid) at 10.1000 us, 99.0 ns after pd falls" in out
     assert "helper Vds (hd - hs) at 2.5000 us, 499.0 ns after pd rises" in out
+
+
+def test_vce_post_takes_the_wake_peak_after_pd_falls(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(vce_run(tmp_path)))
+    main(vce_post.measure)
+    assert figures(capsys.readouterr().out)["wake_peak_ma"] == pytest.approx(7.0, rel=1e-3)
 
 
 def test_vce_post_counts_the_power_down_operating_point(tmp_path, monkeypatch, capsys):

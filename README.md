@@ -20,35 +20,35 @@ caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receiv
 Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. None is extracted yet: the drawn core is still to come, and signoff/pending lists it with every other part not built.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-24 04:38 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-24 05:33 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| main_tt | >= 10 dB | 18.24 | tt | schematic | met |
-| main_all | >= 10 dB | 16.41 | ss_hot | schematic | met |
-| s21 | >= 10 dB | 16.54 | ss_hot | schematic | met |
-| nf | <= 3.8 dB | 1.87 | ss_hot | schematic | met |
-| s11 | <= -8 dB | -12.63 | ff_cold | schematic | met |
-| k | >= 1 | 11.76 | ss_cold | schematic | met |
+| main_tt | >= 10 dB | 18.13 | tt | schematic | met |
+| main_all | >= 10 dB | 16.3 | ss_hot | schematic | met |
+| s21 | >= 10 dB | 16.43 | ss_hot | schematic | met |
+| nf | <= 3.8 dB | 1.871 | ss_hot | schematic | met |
+| s11 | <= -8 dB | -13.25 | ff_cold | schematic | met |
+| k | >= 1 | 9.128 | ss_cold | schematic | met |
 | delta | <= 1 | 0.9773 | ff_cold | schematic | met |
-| ripple_sideband | <= -50 dBc | -71.35 | ss_hot | schematic | met |
-| idd | <= 9 mA | 3.16 | tt | schematic | met |
-| vce | <= 1.5 V | 1.318 | ss_cold temp=-40 vdd=1.95 | schematic | met |
-| bias_loop | >= 45 deg | 80.79 | ff_cold | schematic | met |
+| ripple_sideband | <= -50 dBc | -67.99 | ff_cold | schematic | met |
+| idd | <= 9 mA | 3.181 | tt | schematic | met |
+| vce | <= 1.5 V | 1.323 | ss_cold temp=-40 vdd=1.95 | schematic | met |
+| bias_loop | >= 45 deg | 84.24 | ff_cold | schematic | met |
 | noise_fit | <= 0.3 dB | 0.0338 | ss_hot | schematic | met |
-| s21_mismatch | >= 10 dB | 18.05 | tt sample 7 | schematic | met |
-| nf_mismatch | <= 3.8 dB | 1.369 | tt sample 10 | schematic | met |
-| idd_mismatch | <= 9 mA | 3.301 | tt sample 2 | schematic | met |
+| s21_mismatch | >= 10 dB | 17.91 | tt sample 8 | schematic | met |
+| nf_mismatch | <= 3.8 dB | 1.381 | tt sample 10 | schematic | met |
+| idd_mismatch | <= 9 mA | 3.334 | tt sample 10 | schematic | met |
 | model_s21 | <= 0.5 dB | | | | not measured, pending |
 | iip3 (stretch) | >= -12 dBm | | | | not measured, pending |
 | nf_stretch (stretch) | <= 3.2 dB | 1.354 | tt | schematic | met |
 | ipd | <= 10 uA | 5.533 | ff_cold | schematic | met |
-| vlv | <= 1.32 V | 1.078 | ff_cold temp=85 vdd=1.95 | schematic | met |
+| vlv | <= 1.32 V | 1.01 | ff_cold temp=85 vdd=1.95 | schematic | met |
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 48.47 | tt | schematic | met |
-| wake | <= 2 us | 0.9395 | ss_cold | schematic | met |
+| wake | <= 2 us | 1.01 | ss_cold | schematic | met |
 | vce_pd | <= 1.5 V | 1.154 | ss_cold temp=-40 vdd=1.95 | schematic | met |
-| mirror | >= 0.9, <= 1.1 | 0.9462 | ss_cold | schematic | met |
-| viref | <= 1.35 V | 1.287 | ss_cold | schematic | met |
+| mirror | >= 0.9, <= 1.1 | 0.9509 | ss_cold | schematic | met |
+| viref | <= 1.35 V | 1.217 | ss_cold | schematic | met |
 <!-- end of results -->
 
 ## Using it
@@ -70,9 +70,9 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 |---|---|---|
 | rf_in | RF input | 50 ohm, DC-blocked on chip by Cin |
 | rf_out | RF output | 50 ohm, DC-blocked on chip by Cout |
-| vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
+| vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire. It must ramp up over 10 us or more, with pd high. |
 | gnd | ground | RF, substrate and bias ground |
-| iref | bias input | 100 uA into the pin. The pin sits at up to 1.29 V on the schematic (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.35 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. iref must flow from before pd falls until at least 1 us after pd rises. |
+| iref | bias input | 100 uA into the pin. The pin sits at up to 1.22 V on the schematic (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.43 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. iref must flow from before pd falls until at least 1 us after pd rises. |
 | pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven |
 
 ## Layout of the project

@@ -8,4 +8,4 @@ The mirror loop integrates on Cm through Rref. At wake-up Cm lifts the reference
 
 ## Fix
 
-A diode-connected sg13_lv NMOS from ref to hs limits the wind-up to about 0.75 V above hs and passes the excess of iref into Cf. Cf was cut from 20 pF to 10 pF and Cm from 2 pF to 1 pF, so that Cf charges and the loop settles together. On the resized amplifier the vce bench gives at most 1.36 V on any HBT at 1.95 V, and the tran bench's wake_us figure holds the settling. The diode passes under 1 uA in operation, which the mirror ratio absorbs.
+A diode-connected sg13_lv NMOS from ref to hs limits the wind-up to about 0.75 V above hs and passes the excess of iref into Cf. Cf was cut from 20 pF to 10 pF and Cm from 2 pF to 1 pF, so that Cf charges and the loop settles together. A later trial of Cm = 2 pF on the resized amplifier slowed the wake-up at ss_cold to 1.8 us in the tran bench, so Cm stayed at 1 pF and the vb2 filter was made faster instead (doc/design_review.rst, case 18). On the resized amplifier the vce bench gives at most 1.36 V on any HBT at 1.95 V, and the tran bench's wake_us figure holds the settling. The diode passes under 1 uA in operation, which the mirror ratio absorbs.
