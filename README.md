@@ -79,7 +79,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 
 | Folder | Contents |
 |---|---|
-| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, lna_core, input_match, output_match, inductor_q10 and the top caelum_lna |
+| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10 and the top caelum_lna |
 | benches/ | ngspice decks (tran, rf, idd, vce) with their post scripts, and the command benches ripple, loop and noise_fit |
 | caelum/ | The noise-parameter equations, the device characterisation and the sizing flow |
 | signoff/ | The configuration, the locked limits copy and the pending list |
