@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,17 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from caelum import device, netlist, noise, spice  # noqa: E402
+from spice_run import setting  # noqa: E402
 
 VCE = 0.8  # V
 GRID_R = (0.5, 0.7, 1.0, 1.4, 2.0)  # times Rsopt
 GRID_X = (-0.8, -0.4, 0.0, 0.4, 0.8)  # times Rsopt, about Xsopt
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"noise_fit: {name} is not set; run this bench under signoff")
-    return value
 
 
 def source_grid(zsop):
@@ -29,13 +22,11 @@ def source_grid(zsop):
 
 
 def main():
-    folder = spice.RunFolder(setting("SIGNOFF_DIR"), own_init=False)
-    header = Path(setting("SIGNOFF_HEADER"))
-    cells = Path(setting("SIGNOFF_NETLIST"))
-    iref = float(setting("SIGNOFF_IREF"))
-    temp_c = float(setting("SIGNOFF_TEMP"))
-    if not cells.is_file():
-        raise SystemExit(f"noise_fit: {cells} not found")
+    signoff = setting()
+    folder = spice.RunFolder(signoff.folder, own_init=False)
+    header, cells = signoff.header, signoff.netlist
+    iref = signoff.parameter("iref")
+    temp_c = signoff.parameter("temp")
 
     # DESIGN BIAS
     q1_emitters, reference_emitters = netlist.emitter_counts(cells.read_text())

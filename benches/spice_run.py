@@ -40,7 +40,7 @@ def setting():
 
 
 def run(folder, name, body):
-    """Run one deck in folder and return its log, or raise SpiceError naming the first fault."""
+    """Run one deck of body lines in folder and return what ngspice printed."""
     return run_deck(folder, name, f"* {name.replace('_', ' ')}\n" + "\n".join(body) + "\n.end\n")
 
 

@@ -50,20 +50,23 @@ def model_lines(process="tt", res="typ", cap="typ", hbt="typ", temp_c=27.0):
 
 
 def run_deck(folder, name, text, environment=None):
-    """Run one deck in folder and return its log, or raise SpiceError naming the first fault."""
+    """Run one deck in folder and return what ngspice printed, or raise SpiceError naming the first fault.
+
+    The log file holds stdout and stderr. Only stdout is returned, because stderr's notes can
+    land in the middle of a printed line.
+    """
     folder = Path(folder)
     deck, log = folder / f"{name}.cir", folder / f"{name}.log"
     deck.write_text(text)
-    # stderr is kept apart, because its notes can land in the middle of a printed line
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    text = result.stdout + "\n" + result.stderr
-    log.write_text(text)
+    everything = result.stdout + "\n" + result.stderr
+    log.write_text(everything)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    fault = FAILURE.search(text)
+    fault = FAILURE.search(everything)
     if fault:
-        line = text[text.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
+        line = everything[everything.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
         raise SpiceError(f"ngspice reported '{line}' on {deck}, see {log}")
     return result.stdout
 
