@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all venv test sizing signoff crossings results clean
+.PHONY: all venv test sizing signoff crossings results rules clean
 
 all: test
 
@@ -33,3 +33,6 @@ crossings: venv
 
 results: venv
 	$(PY) tools/results_table.py
+
+rules: venv
+	$(PY) rules/layout_rules.py build/layout/lna_core.gds

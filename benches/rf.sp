@@ -19,8 +19,9 @@ set wr_singlescale
 set wr_vecnames
 
 * S-PARAMETERS
-* 10 MHz steps from 0.1 to 20 GHz, which puts 21 points across 5.7 to 5.9 GHz
-sp lin 1991 0.1g 20g
+* 10 MHz steps from 0.1 to 40 GHz, which puts 21 points across 5.7 to 5.9 GHz. The rows
+* judge k and Delta to 20 GHz, and the post prints k up to 40 GHz, where Q2 still has gain.
+sp lin 3991 0.1g 40g
 let Rbase = 50
 wrs2p rf.s2p
 

@@ -4,19 +4,20 @@
 .include pd_switch.spice
 .include pd_buffer.spice
 
-.subckt lna_core base emit coll vcc gnd iref pd
-xbuffer pd vcc pd_int gnd pd_buffer
-xswitch pd_int vcc vcc_sw iref gnd pd_switch
-xbias vcc vcc_sw vb2 pd_int gnd cascode_bias
-xmirror vcc_sw iref base gnd bias_mirror
-xstage coll base emit vb2 gnd cascode_stage
+.subckt lna_core base emit coll vcc vss iref pd
+xbuffer pd vcc pd_int vss pd_buffer
+xswitch pd_int vcc vcc_sw iref vss pd_switch
+xbias vcc vcc_sw vb2 pd_int vss cascode_bias
+xmirror vcc_sw iref base vss bias_mirror
+xstage coll base emit vb2 vss cascode_stage
 
 * DECOUPLING
-xcdec vcc gnd cap_cmim w=81.6e-6 l=81.6e-6
-xcdsw vcc_sw gnd cap_cmim w=36.5e-6 l=36.5e-6
+xcdec vcc vss cap_cmim w=81.6e-6 l=81.6e-6
+xcdsw vcc_sw vss cap_cmim w=36.5e-6 l=36.5e-6
 
-* WIRING
-* vcc and vcc_sw run about 150 um across the core
-xcwvcc vcc gnd cparasitic c=20f
-xcwsw vcc_sw gnd cparasitic c=15f
+* SUPPLY SNUBBER
+* The 1 nH bond wire and the 12 pF on vcc resonate near 1.5 GHz. 10 ohm, near sqrt(Lbond / Cdec),
+* in series with another 10 pF damps it, which took k from 0.38 to 2.2 with 0.1 nH of ground return.
+xrsnub vcc nsnub vss rppd w=20e-6 l=0.5e-6
+xcsnub nsnub vss cap_cmim w=81.6e-6 l=81.6e-6
 .ends lna_core

@@ -212,6 +212,24 @@ def test_rf_post_known_network(tmp_path, monkeypatch, capsys):
     assert found["delta_max"] == pytest.approx(0.8099, rel=1e-5)
     # the case file holds inoise^2 = 4 k 290 K 50 ohm, so F = 2
     assert found["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+    # at 30 GHz, (1 - 0.49 - 0.49 + 0.29^2) / (2 * 0.1 * 2), beyond the rows' 20 GHz
+    assert found["k_min_40"] == pytest.approx(0.26025, rel=1e-5)
+
+
+def test_rf_post_k_to_40_ghz_keeps_a_lower_k_below_20_ghz(tmp_path, monkeypatch, capsys):
+    folder = rf_folder(tmp_path)
+    text = (folder / "rf.s2p").read_text()
+    (folder / "rf.s2p").write_text(text.replace("3.0e10  0.7 0.0   2.0 0.0", "3.0e10  0.5 0.0   1.0 0.0"))
+    found = run_post(rf_post, folder, monkeypatch, capsys)
+    assert found["k_min_40"] == pytest.approx(0.8375, rel=1e-5)
+    assert found["k_min"] == pytest.approx(0.8375, rel=1e-5)
+
+
+def test_rf_post_refuses_a_sweep_short_of_40_ghz(tmp_path, monkeypatch, capsys):
+    folder = rf_folder(tmp_path)
+    lines = (folder / "rf.s2p").read_text().splitlines()
+    (folder / "rf.s2p").write_text("\n".join(line for line in lines if not line.startswith("4.0e10")) + "\n")
+    assert_post_fails(rf_post, folder, monkeypatch, capsys)
 
 
 def test_noise_figure_is_referred_to_290_kelvin():
