@@ -5,7 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PATH := $(abspath $(VENV)/bin):$(PATH)
 
-.PHONY: all venv test sizing signoff crossings results rules clean
+# KLayout's Python is the EDA install's where there is one, else the venv's pinned package
+KLAYOUT_PY := $(or $(PYTHON_EXE),$(PY))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all venv test sizing signoff crossings results rules clean layout layout-png
 
 all: test
 
@@ -36,3 +40,15 @@ results: venv
 
 rules: venv
 	$(PY) rules/layout_rules.py build/layout/lna_core.gds
+
+# Magic draws the core around the kit's npn13G2 cells, and its GDS then gets EXTBlock over the rppd.
+# The Magic GDS is removed first, so that a script that stops early leaves nothing to finish.
+layout: $(if $(PYTHON_EXE),,venv)
+	mkdir -p build/layout
+	rm -f build/layout/lna_core_magic.gds build/layout/lna_core.gds
+	$(KLAYOUT_PY) layout/kit_cells.py pcells build/layout/kit_cells.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(KLAYOUT_PY) layout/kit_cells.py extblock build/layout/lna_core_magic.gds build/layout/lna_core.gds
+
+layout-png: layout
+	$(KLAYOUT_PY) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core.png

@@ -26,8 +26,8 @@ rload rf_out 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(xdut.base) v(xdut.emit) v(xdut.xcore.xstage.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.xmirror.hs)
+save i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(xdut.base) v(xdut.emit) v(xdut.xcore.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.hs)
 tran 5n 34u 0 20n
-wrdata idd.txt i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(xdut.base) v(xdut.emit) v(xdut.xcore.xstage.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.xmirror.hs)
+wrdata idd.txt i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(xdut.base) v(xdut.emit) v(xdut.xcore.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.hs)
 .endc
 .end

@@ -12,8 +12,8 @@ IREF_SHUNT = "@riref[i]"
 IREF_PIN = "v(iref)"
 TANK = "l.xdut.xout.xlc.l1#branch"
 PD = "v(pd_drive)"
-BIAS_NODES = {"base": "v(xdut.base)", "emit": "v(xdut.emit)", "mid": "v(xdut.xcore.xstage.mid)",
-              "coll": "v(xdut.coll)", "vb2": "v(xdut.xcore.vb2)", "hs": "v(xdut.xcore.xmirror.hs)"}
+BIAS_NODES = {"base": "v(xdut.base)", "emit": "v(xdut.emit)", "mid": "v(xdut.xcore.mid)",
+              "coll": "v(xdut.coll)", "vb2": "v(xdut.xcore.vb2)", "hs": "v(xdut.xcore.hs)"}
 
 # The normal window ends just before pd rises, and the power-down window closes the run.
 NORMAL_SPAN = 2e-6

@@ -447,7 +447,10 @@ def write_note(record, path, run, command):
     tuned = tuned_values()
     first = {"q1": result.get("q1_emitters"), "le": result.get("le_h"), "lb": result.get("lb_h")}
     reasons = {
-        "q1": "not moved",
+        "q1": "not moved" if tuned["q1"] == first["q1"] else
+              "rounded to whole Nx=10 instances, because the extraction splits an array of mixed Nx "
+              "into single emitters, each with its own mismatch draw, and a uniform row also draws "
+              "symmetrically",
         "le": "Re(Zin) of the array grows more slowly than 2 pi fT Le, so Le is raised until "
               "the input resistance is 50 ohm",
         "lb": "cancels the input reactance that is left with the larger Le and Cin in place",

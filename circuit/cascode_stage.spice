@@ -1,6 +1,6 @@
 .include input_device.spice
 
-.subckt cascode_stage coll base emit vb2 vss
+.subckt cascode_stage coll base emit vb2 mid vss
 xq1 mid base emit vss input_device
 
 * CASCODE

@@ -8,8 +8,10 @@
 xbuffer pd vcc pd_int vss pd_buffer
 xswitch pd_int vcc vcc_sw iref vss pd_switch
 xbias vcc vcc_sw vb2 pd_int vss cascode_bias
-xmirror vcc_sw iref base vss bias_mirror
-xstage coll base emit vb2 vss cascode_stage
+xmirror vcc_sw iref base hd hs re vss bias_mirror
+xstage coll base emit vb2 mid vss cascode_stage
+* mid, hd, hs and re are brought out to this level, so that the benches probe them by one
+* name on the schematic and on the flat extracted core, which renames xmirror/hs xmirror_hs
 
 * DECOUPLING
 xcdec vcc vss cap_cmim w=81.6e-6 l=81.6e-6

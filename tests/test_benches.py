@@ -283,10 +283,10 @@ def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS):
         "v(pd_drive)": np.where(normal, 0, 1.8),
         "v(xdut.base)": np.where(normal, 0.76, 0.0),
         "v(xdut.emit)": np.where(normal, 0.003, 0.0),
-        "v(xdut.xcore.xstage.mid)": np.where(normal, 0.66, 0.7),
+        "v(xdut.xcore.mid)": np.where(normal, 0.66, 0.7),
         "v(xdut.coll)": np.where(normal, 1.76, 1.8),
         "v(xdut.xcore.vb2)": np.where(normal, 1.47, 1.1),
-        "v(xdut.xcore.xmirror.hs)": np.where(normal, 0.78, 0.0),
+        "v(xdut.xcore.hs)": np.where(normal, 0.78, 0.0),
     })
     return folder
 
@@ -319,68 +319,122 @@ def test_idd_post_refuses_cells_without_a_reference(tmp_path, monkeypatch, capsy
 
 # VCE POST
 
-def vce_run(folder, op_mid=0.97):
-    time = np.arange(0, 14e-6 + 1e-12, 2e-9)
-    # pd edges from 2 to 2.002 us and from 10 to 10.002 us, so each crossing falls 1 ns in
-    pd = np.interp(time, [0, 2e-6, 2.002e-6, 10e-6, 10.002e-6, 14e-6], [0, 0, 1.95, 1.95, 0, 0])
-    bump = np.exp(-(((time - 10.1e-6) / 20e-9) ** 2))
-    spike = np.exp(-(((time - 2.5e-6) / 20e-9) ** 2))
-    write_wrdata(folder / "vce_tran.txt", {
+def vce_nodes(time, coll, hd, pd, supply=None):
+    columns = {
         "time": time,
         "v(xdut.emit)": np.zeros_like(time),
-        "v(xdut.xcore.xstage.mid)": np.full_like(time, 0.9),
-        "v(xdut.coll)": 1.9 + 0.5 * bump,
+        "v(xdut.xcore.mid)": np.full_like(time, 0.9),
+        "v(xdut.coll)": coll,
         "v(iref)": np.full_like(time, 1.0),
-        "v(xdut.xcore.xmirror.re)": np.zeros_like(time),
-        "v(xdut.xcore.xmirror.hd)": 1.6 + 0.7 * spike,
-        "v(xdut.xcore.xmirror.hs)": np.full_like(time, 0.75),
+        "v(xdut.xcore.re)": np.zeros_like(time),
+        "v(xdut.xcore.hd)": hd,
+        "v(xdut.xcore.hs)": np.full_like(time, 0.75),
         "v(pd_drive)": pd,
-        # 10 mA before pd rises, which the wake-up peak must not take, and 7 mA after pd falls
-        "i(vamm)": 3e-3 + 7e-3 * np.exp(-(((time - 1e-6) / 50e-9) ** 2))
-        + 4e-3 * np.exp(-(((time - 10.3e-6) / 50e-9) ** 2)),
-    })
+    }
+    if supply is not None:
+        columns["i(vamm)"] = supply
+    return columns
+
+
+def pulse(time, at, width):
+    return np.exp(-(((time - at) / width) ** 2))
+
+
+def vce_run(folder, op_mid=0.97, ramp_peak_ma=5.0, ramp_asleep_coll=1.9, tone_coll=1.9):
+    # pd sequence: edges from 2 to 2.002 us and from 10 to 10.002 us, so each crossing falls 1 ns in
+    time = np.arange(0, 14e-6 + 1e-12, 2e-9)
+    pd = np.interp(time, [0, 2e-6, 2.002e-6, 10e-6, 10.002e-6, 14e-6], [0, 0, 1.95, 1.95, 0, 0])
+    # 10 mA before pd rises, which the wake-up peak must not take, and 7 mA after pd falls
+    supply = 3e-3 + 7e-3 * pulse(time, 1e-6, 50e-9) + 4e-3 * pulse(time, 10.3e-6, 50e-9)
+    write_wrdata(folder / "vce_tran.txt", vce_nodes(time, 1.9 + 0.5 * pulse(time, 10.1e-6, 20e-9),
+                                                    1.6 + 0.7 * pulse(time, 2.5e-6, 20e-9), pd, supply))
+
+    # supply ramp: pd ramps with the supply over 10 us and falls at 14 us
+    time = np.arange(0, 18e-6 + 1e-12, 2e-9)
+    pd = np.interp(time, [0, 10e-6, 14e-6, 14.002e-6, 18e-6], [0, 1.95, 1.95, 0, 0])
+    supply = 3e-3 * (time > 14e-6) + 12e-3 * pulse(time, 12e-6, 50e-9) + (ramp_peak_ma - 3) * 1e-3 * pulse(time, 14.3e-6, 50e-9)
+    coll = 1.9 + (ramp_asleep_coll - 1.9) * pulse(time, 9e-6, 50e-9) + 0.4 * pulse(time, 16e-6, 50e-9)
+    write_wrdata(folder / "vce_ramp.txt", vce_nodes(time, coll, np.full_like(time, 1.6), pd, supply))
+
+    # tone in operation
+    time = np.arange(0, 30e-9 + 1e-15, 2e-12)
+    coll = 1.9 + (tone_coll - 1.9) * np.sin(2 * np.pi * FREQUENCY * time) ** 2
+    write_wrdata(folder / "vce_tone.txt", vce_nodes(time, coll, np.full_like(time, 1.6), np.zeros_like(time)))
+
     write_wrdata(folder / "vce_op.txt", {
-        "vdd_board": 1.95,
         "v(xdut.emit)": 0.0,
-        "v(xdut.xcore.xstage.mid)": op_mid,
+        "v(xdut.xcore.mid)": op_mid,
         "v(xdut.coll)": 1.95,
         "v(iref)": 0.03,
-        "v(xdut.xcore.xmirror.re)": 0.0,
-        "v(xdut.xcore.xmirror.hd)": 1.16,
-        "v(xdut.xcore.xmirror.hs)": 0.02,
+        "v(xdut.xcore.re)": 0.0,
+        "v(xdut.xcore.hd)": 1.16,
+        "v(xdut.xcore.hs)": 0.02,
         "v(pd_drive)": 1.95,
     })
     return folder
 
 
-def test_vce_post_finds_the_edge_peaks(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(vce_run(tmp_path)))
+def vce_figures(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     main(vce_post.measure)
     out = capsys.readouterr().out
-    found = figures(out)
+    return figures(out), out
+
+
+def test_vce_post_finds_the_edge_peaks(tmp_path, monkeypatch, capsys):
+    found, out = vce_figures(vce_run(tmp_path), monkeypatch, capsys)
     assert found["vce_max_v"] == pytest.approx(1.5, abs=1e-4)
     assert found["vlv_max_v"] == pytest.approx(1.55, abs=1e-4)
-    assert "Q2 (coll - mid) at 10.1000 us, 99.0 ns after pd falls" in out
-    assert "helper Vds (hd - hs) at 2.5000 us, 499.0 ns after pd rises" in out
+    assert "Q2 (coll - mid) at 10.1000 us in the pd sequence, 99.0 ns after pd falls" in out
+    assert "helper Vds (hd - hs) at 2.5000 us in the pd sequence, 499.0 ns after pd rises" in out
 
 
-def test_vce_post_takes_the_wake_peak_after_pd_falls(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(vce_run(tmp_path)))
-    main(vce_post.measure)
-    assert figures(capsys.readouterr().out)["wake_peak_ma"] == pytest.approx(7.0, rel=1e-3)
+@pytest.mark.parametrize("ramp_peak_ma, expected", [(5.0, 7.0), (9.0, 9.0)])
+def test_vce_post_takes_the_wake_peak_after_pd_falls(tmp_path, monkeypatch, capsys, ramp_peak_ma, expected):
+    # the 12 mA inrush during the ramp comes before its pd falls, so it never counts
+    found, _ = vce_figures(vce_run(tmp_path, ramp_peak_ma=ramp_peak_ma), monkeypatch, capsys)
+    assert found["wake_peak_ma"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_vce_post_counts_the_power_down_operating_point(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(vce_run(tmp_path, op_mid=1.7)))
-    main(vce_post.measure)
-    out = capsys.readouterr().out
-    assert figures(out)["vce_max_v"] == pytest.approx(1.7, abs=1e-9)
+    found, out = vce_figures(vce_run(tmp_path, op_mid=1.7), monkeypatch, capsys)
+    assert found["vce_max_v"] == pytest.approx(1.7, abs=1e-9)
+    assert found["vce_pd_v"] == pytest.approx(1.7, abs=1e-9)
     assert "Q1 (mid - emit) in the power-down operating point" in out
 
 
-def test_vce_post_refuses_a_missing_operating_point(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("ramp_asleep_coll, expected_pd", [(2.5, 1.6), (1.9, 1.0)])
+def test_vce_post_counts_the_ramp_before_wake_as_power_down(tmp_path, monkeypatch, capsys, ramp_asleep_coll, expected_pd):
+    # the ramp's Q2 reaches 1.4 V only after its pd falls, which vce_pd_v must leave out
+    found, _ = vce_figures(vce_run(tmp_path, ramp_asleep_coll=ramp_asleep_coll), monkeypatch, capsys)
+    assert found["vce_pd_v"] == pytest.approx(expected_pd, abs=1e-4)
+    assert found["vce_ramp_v"] == pytest.approx(max(1.4, ramp_asleep_coll - 0.9), abs=1e-4)
+
+
+@pytest.mark.parametrize("tone_coll, expected", [(2.6, 1.7), (2.3, 1.5)])
+def test_vce_post_takes_the_tone(tmp_path, monkeypatch, capsys, tone_coll, expected):
+    found, out = vce_figures(vce_run(tmp_path, tone_coll=tone_coll), monkeypatch, capsys)
+    assert found["vce_tone_v"] == pytest.approx(tone_coll - 0.9, abs=1e-3)
+    assert found["vce_max_v"] == pytest.approx(expected, abs=1e-3)
+    assert ("with the -25 dBm tone" in out.splitlines()[0]) == (tone_coll > 2.4)
+
+
+@pytest.mark.parametrize("missing", ["vce_op.txt", "vce_ramp.txt", "vce_tone.txt", "vce_tran.txt"])
+def test_vce_post_refuses_a_missing_run(tmp_path, monkeypatch, capsys, missing):
     vce_run(tmp_path)
-    (tmp_path / "vce_op.txt").unlink()
+    (tmp_path / missing).unlink()
+    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
+
+
+def test_vce_post_refuses_a_tone_run_in_power_down(tmp_path, monkeypatch, capsys):
+    vce_run(tmp_path)
+    text = (tmp_path / "vce_tone.txt").read_text().splitlines()
+    header = text[0].split()
+    column = header.index("v(pd_drive)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = "1.95"
+    (tmp_path / "vce_tone.txt").write_text("\n".join([text[0], *(" ".join(row) for row in rows)]) + "\n")
     assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
 
 
