@@ -33,7 +33,7 @@ clean:
 	rm -rf build
 
 crossings: venv
-	signoff run crossings/caelum_lna.toml
+	signoff run crossings/caelum_lna.toml --only spec
 
 results: venv
 	$(PY) tools/results_table.py

@@ -4,7 +4,7 @@ from pathlib import Path
 from measure import BenchError, crossing, main, read_columns, report, run_folder, settled_mean
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from caelum.netlist import emitter_counts  # noqa: E402
+from caelum.netlist import core_emitters  # noqa: E402
 
 SUPPLY = "i(vamm)"
 IREF_SOURCE = "i(viref)"
@@ -42,7 +42,7 @@ def measure():
     if not cells.is_file():
         raise BenchError(f"{cells} not found, so the emitter ratio is unknown")
     try:
-        q1, reference_emitters = emitter_counts(cells.read_text())
+        q1, reference_emitters = core_emitters(cells.read_text())
     except ValueError as error:
         raise BenchError(str(error)) from error
     emitter_ratio = q1 / reference_emitters

@@ -8,8 +8,10 @@ from spice_run import SpiceError, deck_lines, netlist_texts, run, setting, whole
 
 SWEEP = "ac dec 40 1e3 10e9"
 
-# The loop is broken at the helper gate: ref is driven by the reference collectors and drives the helper.
-HELPER_GATE = Terminal("sg13_lv_nmos", (1,), "ref")
+# The loop is broken where the helper and the start-up clamp drive hs, at their sources and bulks in
+# the isolated p-well. Both follow iref, so a break at the helper gates alone would leave the clamp's
+# path closed, and a break at the reference would cut into Cm's local loop.
+FOLLOWER_OUTPUTS = Terminal("lna_core", "sg13_lv_nmos", (0, 2, 3), "hs", together=True)
 
 
 class LoopError(ValueError):
@@ -84,10 +86,10 @@ def read_columns(path, columns):
 def main():
     where = setting()
     texts = netlist_texts(where)
-    extra = ["vloop_probe {new_net} {net} dc 0 ac {{loop_v}}", "iloop_probe 0 {net} dc 0 ac {{loop_i}}"]
-    copy, split = split_net(texts, HELPER_GATE, "ref_gate", extra)
+    extra = ["vloop_probe {net} {new_net} dc 0 ac {{loop_v}}", "iloop_probe 0 {new_net} dc 0 ac {{loop_i}}"]
+    copy, split = split_net(texts, FOLLOWER_OUTPUTS, "hs_followers", extra)
     netlist = whole(copy)
-    forward, returned = netlist.node(split.subckt, split.new_net), netlist.node(split.subckt, split.net)
+    forward, returned = netlist.node(split.subckt, split.net), netlist.node(split.subckt, split.new_net)
     probe = netlist.element(split.subckt, "vloop_probe")
 
     stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0",
@@ -109,7 +111,7 @@ def main():
     margin, unity_hz = phase_margin(frequency, gain)
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"unity_hz = {unity_hz:.4e}")
-    print(f"loop broken at the gate of {split.device} in {split.subckt}: "
+    print(f"loop broken at the hs terminals of {', '.join(split.devices)} in {split.subckt}: "
           f"{20 * math.log10(abs(gain[0])):.1f} dB at {frequency[0]:.3g} Hz")
 
 

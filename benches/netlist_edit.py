@@ -1,198 +1,123 @@
-import re
-from dataclasses import dataclass, field
+import sys
+from dataclasses import dataclass
+from pathlib import Path
 
-TOKEN = re.compile(r"\{[^}]*\}|'[^']*'|\"[^\"]*\"|\S+")
-
-
-class NetlistError(RuntimeError):
-    pass
-
-
-@dataclass
-class Instance:
-    line: int  # index into Netlist.lines
-    name: str
-    nodes: list
-    model: str
-    spans: list  # character spans of the nodes in the line
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    instances: list = field(default_factory=list)
-    tokens: set = field(default_factory=set)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from caelum.netlist import Netlist, NetlistError  # noqa: E402,F401
 
 
 @dataclass
 class Terminal:
-    """One terminal of one device: the model it instantiates, the pins that may hold the net, and the net.
+    """Device terminals, found by the net they sit on in the flat names of cell.
 
-    far names a net that must sit on another terminal of the same device, to tell it from its neighbours.
-    A device that has the net on a terminal outside pins as well (a diode-connected MOS, say) is not a match.
+    Nets below cell are named as a flat extraction of cell names them, so one Terminal finds the same
+    devices in a schematic and in an extracted netlist. model is the device's model and pins the
+    terminals that may hold net. Where far is given, one of its nets must sit on another terminal of
+    the same device, to tell it from its neighbours. A device that has net on a terminal outside pins
+    as well (a diode-connected MOS, say) is not a match. A device with net on two of pins is refused,
+    unless together is set, and then both move (a MOS's source and its bulk, say).
     """
 
+    cell: str
     model: str
     pins: tuple
     net: str
-    far: str = ""
+    far: frozenset = frozenset()
+    together: bool = False
+
+    def __post_init__(self):
+        self.cell, self.model, self.net = self.cell.lower(), self.model.lower(), self.net.lower()
+        self.pins = tuple(self.pins)
+        self.far = frozenset(net.lower() for net in ((self.far,) if isinstance(self.far, str) else self.far))
+
+
+@dataclass
+class Match:
+    path: tuple  # instance names from cell down to the subckt that holds the device
+    subckt: object
+    device: object
+    pin: int
+    far: str  # the device's own name for the net of far that it touches, or ""
+
+    def place(self):
+        return ".".join(self.path + (self.device.name,))
 
 
 @dataclass
 class Split:
     source: str  # key of the text that was edited
     subckt: str
-    device: str
-    net: str
+    devices: tuple
+    net: str  # both nets in the names of subckt
     new_net: str
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
-def parse_instance(index, line):
-    tokens = [(match.group(0), match.span()) for match in TOKEN.finditer(line)]
-    words = [word.lower() for word, _ in tokens]
-    first_parameter = len(words)
-    for position, word in enumerate(words):
-        if word == "params:":
-            first_parameter = position
-            break
-        if "=" in word and not word.startswith("{"):
-            first_parameter = position - 1 if word.startswith("=") else position
-            break
-    if first_parameter < 3:
-        raise NetlistError(f"instance line without nodes and a model: {line.strip()}")
-    return Instance(index, words[0], words[1:first_parameter - 1], words[first_parameter - 1],
-                    [span for _, span in tokens[1:first_parameter - 1]])
-
-
-class Netlist:
-    """Subcircuits and top-level instances of a SPICE text, in lower case as ngspice sees them."""
-
-    TOP = ""
-
-    def __init__(self, text):
-        self.lines = logical_lines(text)
-        self.subckts = {self.TOP: Subckt(self.TOP, [])}
-        current = self.subckts[self.TOP]
-        for index, line in enumerate(self.lines):
-            stripped = line.strip()
-            words = stripped.lower().split()
-            if not words or stripped.startswith("*"):
-                continue
-            if words[0] == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
-                if words[1] in self.subckts and words[1] != self.TOP:
-                    current = Subckt(words[1], ports)  # ngspice keeps the first definition
-                else:
-                    current = self.subckts.setdefault(words[1], Subckt(words[1], ports))
-                current.tokens.update(ports)
-            elif words[0] == ".ends":
-                current = self.subckts[self.TOP]
-            elif words[0].startswith("x"):
-                instance = parse_instance(index, line)
-                current.instances.append(instance)
-                current.tokens.update(instance.nodes)
-            elif not words[0].startswith("."):
-                current.tokens.update(words[1:])
-
-    def matches(self, terminal):
-        """(subckt, instance, pin) of every device terminal that fits."""
-        model, net, far = terminal.model.lower(), terminal.net.lower(), terminal.far.lower()
-        found = []
-        for subckt in self.subckts.values():
-            for instance in subckt.instances:
-                if instance.model != model:
-                    continue
-                if any(node == net for pin, node in enumerate(instance.nodes) if pin not in terminal.pins):
-                    continue
-                for pin in terminal.pins:
-                    if pin >= len(instance.nodes) or instance.nodes[pin] != net:
-                        continue
-                    others = instance.nodes[:pin] + instance.nodes[pin + 1:]
-                    if not far or far in others:
-                        found.append((subckt, instance, pin))
-        return found
-
-    def paths(self, target, subckt=TOP, prefix=()):
-        """Instance paths from the top level down to every instance of the subckt target."""
-        if subckt == target:
-            return [prefix]
-        found = []
-        for instance in self.subckts[subckt].instances:
-            if instance.model in self.subckts:
-                found += self.paths(target, instance.model, prefix + (instance.name,))
-        return found
-
-    def node(self, subckt, net):
-        """The ngspice name of a net of a subckt, followed up through its ports to the level that owns it."""
-        subckt, net = subckt.lower(), net.lower()
-        if subckt == self.TOP:
-            return net
-        paths = self.paths(subckt)
-        if len(paths) != 1:
-            raise NetlistError(f"subckt {subckt} is instantiated {len(paths)} times below the top level, so its net {net} has no single name")
-        path = paths[0]
-        models = [self.TOP]
-        for name in path:
-            models.append(next(instance.model for instance in self.subckts[models[-1]].instances if instance.name == name))
-        depth = len(path)
-        while depth > 0 and net in self.subckts[models[depth]].ports:
-            port = self.subckts[models[depth]].ports.index(net)
-            parent = next(instance for instance in self.subckts[models[depth - 1]].instances if instance.name == path[depth - 1])
-            net = parent.nodes[port]
-            depth -= 1
-        return ".".join(path[:depth] + (net,))
-
-    def element(self, subckt, name):
-        """The ngspice name of an element of a subckt, as in i(v.xdut.x1.vprobe)."""
-        name = name.lower()
-        if subckt == self.TOP:
-            return name
-        paths = self.paths(subckt.lower())
-        if len(paths) != 1:
-            raise NetlistError(f"subckt {subckt} is instantiated {len(paths)} times below the top level, so {name} has no single name")
-        return ".".join((name[0], *paths[0], name))
+    far: tuple  # the far net of each device, in the names of subckt
 
 
 def describe(terminal):
     pins = "/".join(map(str, terminal.pins))
-    return f"net {terminal.net} at pin {pins} of a {terminal.model}" + (f" beside net {terminal.far}" if terminal.far else "")
+    text = f"net {terminal.net} of {terminal.cell} at pin {pins} of a {terminal.model}"
+    return text + (f" beside {' or '.join(sorted(terminal.far))}" if terminal.far else "")
+
+
+def matches(netlist, terminal):
+    """Every device terminal at or below terminal.cell that fits."""
+    found = []
+    for path, subckt, device, nets in netlist.flat(terminal.cell):
+        if device.model != terminal.model:
+            continue
+        if any(net == terminal.net for pin, net in enumerate(nets) if pin not in terminal.pins):
+            continue
+        fits = []
+        for pin in terminal.pins:
+            if pin >= len(nets) or nets[pin] != terminal.net:
+                continue
+            beside = [other for other in range(len(nets)) if other != pin and nets[other] in terminal.far]
+            if terminal.far and not beside:
+                continue
+            fits.append(Match(path, subckt, device, pin, device.nodes[beside[0]] if beside else ""))
+        if len(fits) > 1 and not terminal.together:
+            pins = " and ".join(str(match.pin) for match in fits)
+            raise NetlistError(f"{fits[0].place()} holds {describe(terminal)} at pins {pins}, so no single terminal moves")
+        found += fits
+    return found
 
 
 def split_net(texts, terminal, new_net, extra):
-    """Copies of texts (a dict of netlist texts) in which one device terminal moves from terminal.net to new_net.
+    """Copies of texts (a dict of netlist texts) in which every terminal that fits moves from terminal.net to new_net.
 
-    The terminal must be found exactly once over all the texts. The lines in extra, with {net} and {new_net}
-    filled in, are placed after the device in its own subckt, and normally hold the source that joins the halves.
-    Returns the edited texts and a Split that says where the cut is.
+    The terminals must sit in one subckt of one text, reached once from terminal.cell. The lines in extra,
+    with {net} and {new_net} filled in, are placed after the last device in that subckt, and normally
+    hold the source that joins the halves. Returns the edited texts and a Split that says where the cut is.
     """
-    found = [(key, Netlist(text)) for key, text in texts.items()]
-    found = [(key, netlist, match) for key, netlist in found for match in netlist.matches(terminal)]
+    netlist = Netlist(texts)
+    found = matches(netlist, terminal)
     if not found:
         raise NetlistError(f"{describe(terminal)} is not in the netlist")
-    if len(found) > 1:
-        places = ", ".join(f"{instance.name} pin {pin} in {subckt.name or 'the top level'}" for _, _, (subckt, instance, pin) in found)
-        raise NetlistError(f"{describe(terminal)} is found {len(found)} times ({places})")
-    key, netlist, (subckt, instance, pin) = found[0]
-    new_net = new_net.lower()
+    holders = {(match.subckt.name, match.device.source) for match in found}
+    if len(holders) > 1:
+        places = ", ".join(f"{match.place()} in {match.subckt.name} of {match.device.source or 'the text'}" for match in found)
+        raise NetlistError(f"{describe(terminal)} is found in {len(holders)} subckts or texts ({places}), and a split edits only one subckt of one text")
+    subckt = found[0].subckt
+    copies = {path for path, holder, _, _ in netlist.flat(terminal.cell) if holder is subckt}
+    if len(copies) > 1:
+        raise NetlistError(f"{subckt.name} sits {len(copies)} times in {terminal.cell}, so a split of {describe(terminal)} would move every copy")
+    nets = sorted({match.device.nodes[match.pin] for match in found})
+    if len(nets) > 1:
+        raise NetlistError(f"{describe(terminal)} is {' and '.join(nets)} in {subckt.name}, so the split has no one net to join")
+    net, new_net = nets[0], new_net.lower()
     if new_net in subckt.tokens:
-        raise NetlistError(f"net {new_net} already exists in {subckt.name or 'the top level'}")
+        raise NetlistError(f"net {new_net} already exists in {subckt.name}")
 
-    lines = list(netlist.lines)
-    start, stop = instance.spans[pin]
-    line = lines[instance.line]
-    lines[instance.line] = line[:start] + new_net + line[stop:]
-    lines[instance.line + 1:instance.line + 1] = [entry.format(net=instance.nodes[pin], new_net=new_net) for entry in extra]
+    key = found[0].device.source
+    lines = list(netlist.lines[key])
+    # right to left, so that an edit leaves the spans before it in place
+    for match in sorted(found, key=lambda match: (match.device.line, match.device.spans[match.pin][0]), reverse=True):
+        start, stop = match.device.spans[match.pin]
+        line = lines[match.device.line]
+        lines[match.device.line] = line[:start] + new_net + line[stop:]
+    last = max(match.device.line for match in found)
+    lines[last + 1:last + 1] = [entry.format(net=net, new_net=new_net) for entry in extra]
     edited = dict(texts)
     edited[key] = "\n".join(lines) + "\n"
-    return edited, Split(key, subckt.name, instance.name, instance.nodes[pin], new_net)
+    devices = tuple(dict.fromkeys(match.device.name for match in found))
+    return edited, Split(key, subckt.name, devices, net, new_net, tuple(match.far for match in found))

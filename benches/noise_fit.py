@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from caelum import device, netlist, noise, spice  # noqa: E402
 from spice_run import setting  # noqa: E402
@@ -13,6 +14,27 @@ from spice_run import setting  # noqa: E402
 VCE = 0.8  # V
 GRID_R = (0.5, 0.7, 1.0, 1.4, 2.0)  # times Rsopt
 GRID_X = (-0.8, -0.4, 0.0, 0.4, 0.8)  # times Rsopt, about Xsopt
+SCHEMATIC = ROOT / "circuit/input_device.spice"
+
+
+def input_device(cells):
+    """(file that holds input_device, Q1 emitters, reference emitters) for the configured cells.
+
+    The emitters are counted in the core. A flat extracted core has no input_device, so its schematic
+    is taken, and it must hold as many emitters as Q1 in the core.
+    """
+    text = cells.read_text()
+    q1_emitters, reference_emitters = netlist.core_emitters(text)
+    cell = netlist.INPUT_DEVICE[0]
+    if cell not in netlist.Netlist(text).subckts:
+        print(f"note: {cell} is taken from {SCHEMATIC.relative_to(ROOT)}, since the bench's netlist does not hold it")
+        cells = SCHEMATIC
+        text = cells.read_text()
+    device_emitters = netlist.emitters_on(netlist.Netlist(text), *netlist.INPUT_DEVICE)
+    if device_emitters != q1_emitters:
+        raise ValueError(f"{cell} in {cells.name} has {device_emitters} emitters and Q1 in {netlist.CORE} "
+                         f"{q1_emitters}, so the device sized here is not the core's")
+    return cells, q1_emitters, reference_emitters
 
 
 def source_grid(zsop):
@@ -29,9 +51,9 @@ def main():
     temp_c = signoff.parameter("temp")
 
     # DESIGN BIAS
-    q1_emitters, reference_emitters = netlist.emitter_counts(cells.read_text())
+    device_cells, q1_emitters, reference_emitters = input_device(cells)
     ic = iref * q1_emitters / reference_emitters
-    models = [f".include {header}", f".include {cells}"]
+    models = [f".include {header}", f".include {device_cells}"]
     dut = ["xdut coll base 0 0 input_device"]
     print(f"input_device: {q1_emitters} emitters against {reference_emitters} "
           f"reference emitters, Ic {ic * 1e3:.4g} mA at Vce {VCE} V")

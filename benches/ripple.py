@@ -17,11 +17,13 @@ class Term:
     read_far: bool  # read at the device's far terminal, not at the split net
 
 
-# The Q1 bias is offset between hs and Rf, since Cin blocks DC at the base, and read at the base itself.
+# vb2 is split at both Q2 base stoppers and read on their side, while the vb2 filter and the hold
+# divider stay on vb2. The Q1 bias is offset between hs and Rf, since Cin blocks DC at the base, and
+# read at the base itself.
 TERMS = (
-    Term("tank", Terminal("output_match", (2,), "vcc"), False),
-    Term("vb2", Terminal("cascode_stage", (3,), "vb2"), False),
-    Term("base", Terminal("rppd", (0, 1), "hs", far="base"), True),
+    Term("tank", Terminal("caelum_lna", "output_match", (2,), "vcc"), False),
+    Term("vb2", Terminal("lna_core", "rppd", (0, 1), "vb2", far={"xstage_b2a", "xstage_b2b"}), False),
+    Term("base", Terminal("lna_core", "rppd", (0, 1), "hs", far={"base"}), True),
 )
 
 
@@ -58,6 +60,16 @@ def dbc(ratio):
 
 # DECKS
 
+def read_node(netlist, term, split, net):
+    """The ngspice name of the net that a term is read at, net itself or the far side of its devices."""
+    if not term.read_far:
+        return netlist.node(split.subckt, net)
+    far = set(split.far)
+    if len(far) != 1:
+        raise NetlistError(f"the {term.name} split has {len(far)} far nets, so it has no single net to read")
+    return netlist.node(split.subckt, far.pop())
+
+
 def ripple_run(setting, texts, splits):
     """Complex ripple at the read net of each term, for ripple_vpp on the board-side supply."""
     netlist = whole(texts)
@@ -67,7 +79,7 @@ def ripple_run(setting, texts, splits):
     control = [f"ac lin 1 {frequency:.9g} {frequency:.9g}"]
     for term in TERMS:
         split = splits[term.name]
-        node = netlist.node(split.subckt, term.split.far if term.read_far else split.net)
+        node = read_node(netlist, term, split, split.net)
         control += [f"let {term.name}_re = real(v({node}))", f"let {term.name}_im = imag(v({node}))",
                     f"print {term.name}_re", f"print {term.name}_im"]
     log = run(setting.folder, "ripple_ac", deck_lines(setting, "ripple_ac", texts, stimulus, control))
@@ -77,7 +89,7 @@ def ripple_run(setting, texts, splits):
 
 def split_run(setting, term, texts, split, offset):
     """S21 and the DC voltage reached at the read net, for the split at 0 and at plus and minus offset."""
-    node = whole(texts).node(split.subckt, term.split.far if term.read_far else split.new_net)
+    node = read_node(whole(texts), term, split, split.new_net)
     stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0",
                 "v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50", ".param ripple_split=0"]
     control = []
@@ -122,7 +134,7 @@ def main():
         if not 0.01 < share < 1.5:
             raise SpiceError(f"the {term.name} split of {offset:.3g} V moved the read net by {share:.3g} of itself, so it is in the wrong place")
         sensitivities[term.name] = sensitivity(steps["plus"], steps["minus"], reached["plus"], reached["minus"])
-        print(f"{term.name}: ripple {1e3 * offset:.4g} mV peak, split at {splits[term.name].device} reached {share:.3f} of its offset, "
+        print(f"{term.name}: ripple {1e3 * offset:.4g} mV peak, split at {', '.join(splits[term.name].devices)} reached {share:.3f} of its offset, "
               f"dS21/dV {abs(sensitivities[term.name]):.4g} /V at {math.degrees(np.angle(sensitivities[term.name])):.1f} deg")
 
     names = [term.name for term in TERMS]

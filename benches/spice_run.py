@@ -4,9 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from netlist_edit import Netlist
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from caelum.netlist import Netlist  # noqa: E402
 from caelum.spice import SpiceError, run_deck  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,9 +59,16 @@ def printed(log, names):
 def deck_lines(setting, name, texts, stimulus, control):
     """Deck body that includes each text from its own file, or from a copy in the run folder where it was edited."""
     includes = [f".include {setting.header}"]
+    in_header = header_includes(setting)
     for key, text in texts.items():
         path = original_path(setting, key)
-        if path.read_text() != text:
+        edited = path.read_text() != text
+        if key in in_header:
+            # ngspice keeps the first definition of a subckt, so an edited copy after the header would be ignored
+            if edited:
+                raise SpiceError(f"{key} comes in through the header, so an edited copy of it can't take effect")
+            continue
+        if edited:
             path = setting.folder / f"{name}_{key}.spice"
             path.write_text(text)
         includes.append(f".include {path}")
@@ -73,17 +79,31 @@ def original_path(setting, key):
     return setting.netlist if key == "cells" else ROOT / ("circuit/caelum_lna.spice" if key == "top" else f"circuit/{key}.spice")
 
 
+def header_includes(setting):
+    """Names of the circuit/ files that the header includes as model files (spice.include)."""
+    found = set()
+    for line in setting.header.read_text().splitlines():
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip().strip("\"'"))
+            if path.parent == ROOT / "circuit":
+                found.add(path.stem)
+    return found
+
+
 def netlist_texts(setting):
-    """The configured cells, then the schematics of the cells that the configuration left out, then the top."""
+    """The configured cells, then the cells that the header includes or the configuration left out, then the top."""
     texts = {"cells": setting.netlist.read_text()}
     defined = Netlist(texts["cells"]).subckts
+    in_header = header_includes(setting)
     for cell in ("input_match", "output_match"):
         if cell not in defined:
-            print(f"note: {cell} is taken from circuit/{cell}.spice, since the bench's netlist does not hold it")
+            if cell not in in_header:
+                print(f"note: {cell} is taken from circuit/{cell}.spice, since the bench's netlist does not hold it")
             texts[cell] = original_path(setting, cell).read_text()
     texts["top"] = original_path(setting, "top").read_text()
     return texts
 
 
 def whole(texts):
-    return Netlist("\n".join([*texts.values(), (ROOT / "benches/board.spice").read_text()]))
+    return Netlist({**texts, "board": (ROOT / "benches/board.spice").read_text()})

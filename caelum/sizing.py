@@ -451,9 +451,11 @@ def write_note(record, path, run, command):
               "rounded to whole Nx=10 instances, because the extraction splits an array of mixed Nx "
               "into single emitters, each with its own mismatch draw, and a uniform row also draws "
               "symmetrically",
-        "le": "Re(Zin) of the array grows more slowly than 2 pi fT Le, so Le is raised until "
-              "the input resistance is 50 ohm",
-        "lb": "cancels the input reactance that is left with the larger Le and Cin in place",
+        "le": "Re(Zin) of the array grows more slowly than 2 pi fT Le, and the drawn base wiring "
+              "lowers fT further, so Le is raised until the input resistance is 50 ohm on the "
+              "extracted core, with 32 pH of estimated emitter wiring in series",
+        "lb": "cancels the input reactance that is left with the larger Le, Cin and 60 pH of "
+              "estimated base wiring in place",
     }
     for key, label, unit, scale in (("q1", "Q1 emitters", "", 1), ("le", "Le", " nH", 1e9),
                                     ("lb", "Lb", " nH", 1e9)):

@@ -9,14 +9,36 @@ KIT = "ihp-sg13g2"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # Lines of the ngspice log that void a run, since ngspice -b often exits with 0 after them.
-# A singular-matrix warning inside gmin stepping that then completes is not among them; a
-# stepping that fails, or an operating point that falls back to a transient, is.
+# A singular-matrix warning inside gmin stepping that then completes is not among them; an
+# operating point that falls back to a transient is.
 FAILURE = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|iteration limit reached|"
     r"is not available or has zero length|no such vector|unable to open|undefined parameter|"
-    r"too (few|many) parameters|stepping failed|transient op",
+    r"too (few|many) parameters|transient op",
     re.IGNORECASE | re.MULTILINE,
 )
+
+# ngspice tries dynamic gmin, true gmin and source stepping in turn. A failed stepping voids
+# the run unless a later stepping of the same operating point completes.
+STEPPING = re.compile(r"^.*(starting dynamic gmin stepping|stepping failed|stepping completed).*$",
+                      re.IGNORECASE | re.MULTILINE)
+
+
+def failure(log):
+    """The first line of an ngspice log that voids the run, or None."""
+    fault = FAILURE.search(log)
+    if fault:
+        return log[log.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
+    failed = None
+    for match in STEPPING.finditer(log):
+        event = match[1].lower()
+        if event == "stepping failed":
+            failed = failed or match[0].strip()
+        elif event == "stepping completed":
+            failed = None
+        elif failed:
+            return failed
+    return failed
 
 
 class SpiceError(RuntimeError):
@@ -64,9 +86,8 @@ def run_deck(folder, name, text, environment=None):
     log.write_text(everything)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    fault = FAILURE.search(everything)
-    if fault:
-        line = everything[everything.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
+    line = failure(everything)
+    if line:
         raise SpiceError(f"ngspice reported '{line}' on {deck}, see {log}")
     return result.stdout
 

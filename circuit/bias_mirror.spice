@@ -4,8 +4,10 @@
 * two single emitters at iref/2 set Q1 at the same 50 uA per emitter, M = 60/2 = 30
 xqref1 ref rb re vss npn13G2 Nx=1
 xqref2 ref rb re vss npn13G2 Nx=1
-* M times the DC resistance of the Le model, so that both Vbe see the same drop
-xrre re vss vss rppd w=7.4e-6 l=0.5e-6
+* 30 ohm, M times the 1.0 ohm that the Le model and its wiring keep at DC, so that both Vbe see
+* the same drop, and 14 ohm more. The start-up clamp takes 2 to 5 % of iref in operation, and the
+* extra 1.4 mV on the reference emitters centres the mirror ratio against it.
+xrre re vss vss rppd w=4.55e-6 l=0.5e-6
 
 * BETA HELPER
 * wide, in weak inversion at about 10 uA, so that ref stays near Vbe + 0.35 V

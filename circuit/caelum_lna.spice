@@ -1,11 +1,19 @@
 * The leaf cells lna_core, input_match and output_match come from the sign-off configuration.
 .subckt caelum_lna rf_in rf_out vcc vss vss_in iref pd
 xcore base emit coll vcc vss iref pd lna_core
-xin rf_in base emit vss_in input_match
-xout coll rf_out vcc vss output_match
+xin rf_in base_lb emit_le vss_in input_match
+xout coll_lc rf_out vcc vss output_match
 
 * CORE TO INDUCTORS
-* about 60 um of Metal5 each way from the core edge to the inductor ports
+* The extraction carries capacitance only, so the inductance and resistance of the RF paths
+* are estimates from the drawn geometry (design notes, emitter and base wiring). Each path is
+* the core's own bus plus about 60 um of TopMetal2 to its inductor outside the core.
+lwb base_lb base_route 60p
+rwb base_route base 1.5
+lwe emit_le emit_route 32p
+rwe emit_route emit 0.05
+lwc coll_lc coll_route 35p
+rwc coll_route coll 0.07
 xcwb base vss cparasitic c=10f
 xcwe emit vss cparasitic c=10f
 xcwc coll vss cparasitic c=10f

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
+The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,38 @@ The plan was reviewed twice before the circuit existed, from the requirements an
      - minor
      - The pin table forbids the order. No bench runs it.
      - pin table
+   * - 22
+     - Every block named its ground port gnd, which ngspice joins to node 0, so a ground return put between the IP and the board changed nothing.
+     - blocks every stability claim
+     - The ground port is vss in every block, bench and layout label. The board file returns vss to node 0 through {lgnd} and 10 mohm. With 0.1 nH there, S21 at tt moved from 18.19 to 16.54 dB on the schematic before any other change.
+     - k_ground and delta_ground rows
+   * - 23
+     - The 1 nH bond wire and the 10 pF decoupling resonate near 1.56 GHz, undamped. With 0.1 nH of ground return, k fell to 0.13 and abs(Delta) rose to 1.09 at tt.
+     - blocks k, delta in any package
+     - A supply snubber (10 ohm rppd and 10 pF cap_cmim across vcc) damps the resonance. k then still fell below 1 above about 22 GHz, because the return sits in series with the Q2 base bypass. A 100 ohm and 100 fF collector damper loads the collector there, and Le returns through its own pin (vss_in). doc/failures/ground-return-k.md has the runs.
+     - k_ground and delta_ground rows (lgnd 0.05 and 0.1 nH in each return, every corner), rf.k_min_40
+   * - 24
+     - The Q2 bases share one bypass through their route. With 0.1 nH in series with them, k was 0.88 at 20 GHz and -0.82 at 40 GHz.
+     - risks silicon
+     - Each Q2 instance has its own 25 ohm rppd stopper and, behind it, its own 2 pF bypass. Stoppers alone made k worse (doc/failures/q2-stoppers-alone.md). A run at tt with 0.1 nH in series with the Q2 bases: before the stoppers k_min 0.884 and k_min_40 -0.820; with 100 ohm stoppers alone 0.671; on the final schematic 24.4 up to 20 and 40 GHz, against 24.5 without the 0.1 nH (`signoff sim signoff/caelum_lna.toml rf --corner tt --schematic` on copies of cascode_stage, 2026-12-24).
+     - rf.k_min_40, printed at every corner
+   * - 25
+     - The vce bench drove no RF. At 1.95 V and tt a -20 dBm tone took Q2 to 1.59 V.
+     - risks vce in use
+     - The largest input in operation is -25 dBm, stated in the README. The vce bench drives a 5.8 GHz tone at that level through 50 ohm for 30 ns in normal operation, and vce_max_v takes its worst. Stronger inputs belong to the later bypass mode.
+     - vce row, vce.vce_tone_v
+   * - 26
+     - The stack overshot to 21 mA for about 0.1 us at wake-up at ff_cold, and no row bounded it.
+     - minor
+     - The mirror loop is slower (Cm 2 pF), the start-up clamp holds ref closer to hs and Cf is 5 pF (doc/failures/wake-up-peak-current.md).
+     - wake_peak row (9 mA at 1.95 V and both temperature ends, every corner, after pd falls and after a supply ramp)
+   * - 27
+     - No bench ramped the supply, and the pin table's 10 us minimum ramp rested on one hand run.
+     - minor
+     - The vce bench ramps the board supply from 0 over 10 us with pd following it, then wakes, and vce_max_v, vlv_max_v, vce_pd_v and wake_peak_ma take the worst of it. Q2 reaches 1.36 to 1.38 V in the ramp.
+     - vce, vce_pd, vlv and wake_peak rows, vce.vce_ramp_v
+   * - 28
+     - The Q1 array was budgeted as a 35 um row, but six Nx=10 instances take about 140 um, and at about 1 pH per um the outer emitters add 30 to 40 % of Le, which no extraction here carries.
+     - risks s11 after layout
+     - Q1 is folded into two rows of three on a TopMetal2 emitter plate with the emit pin under the centroid. The emitter, base and collector wiring got inductance and resistance estimates from the drawn geometry (design notes), placed in caelum_lna, and Lb and Le were retuned on the extracted core with them in place.
+     - s11 row on the extracted core

@@ -21,7 +21,6 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 PCELLS = {
     "npn13g2_nx10": ("npn13G2", {"Nx": 10}),
-    "npn13g2_nx9": ("npn13G2", {"Nx": 9}),
     "npn13g2_nx1": ("npn13G2", {"Nx": 1}),
 }
 

@@ -193,7 +193,7 @@ foreach row $rows {
     lassign $row y side kinds
     set left $west
     foreach {kind nx} $kinds {
-        set x [expr {$left + 3.35 + ($nx == 9 ? $pitch / 2 : 0)}]
+        set x [expr {$left + 3.35}]
         set last [expr {$x + ($nx - 1) * $pitch}]
         set left [expr {$left + ($kind eq "q1" ? $slot : $single)}]
         place npn13g2_nx$nx $x $y [expr {$side > 0 ? 0 : "v"}]
@@ -341,7 +341,7 @@ via 1 2 $x 35.5
 rect m2 [expr {$x - 0.3}] [expr {$row2 + 6.2}] [expr {$column(base) + 0.5}] 35.8
 
 # reference emitter resistor, re to the west ring
-lassign [resistor 7.4 0.5 1 9 24] re ground
+lassign [resistor 4.55 0.5 1 9 24] re ground
 rect m1 8.5 24 9.5 25.8
 via 1 4 9 25.5
 wire m4 0.6 9 25.5 $column(re) 25.5

@@ -251,22 +251,10 @@ def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys,
 
 # IDD POST
 
-IDD_CELLS = """
-.subckt input_device c b e gnd
-xq1 c b e gnd npn13G2 Nx=10
-xq2 c b e gnd npn13G2 Nx=10
-xq3 c b e gnd npn13G2 Nx=10
-xq4 c b e gnd npn13G2 Nx=10
-xq5 c b e gnd npn13G2 Nx=10
-xcb b gnd cparasitic c=6f
-.ends input_device
-.subckt bias_mirror vcc_sw ref base gnd
-xqref1 ref rb re gnd npn13G2 Nx=1
-.ends bias_mirror
-"""
+IDD_CELLS = {name: (CASES / f"core_{name}.spice").read_text() for name in ("schematic", "extracted")}
 
 
-def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS):
+def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS["extracted"]):
     if cells is not None:
         (folder / "cells.spice").write_text(cells)
     time = np.arange(0, 34e-6 + 1e-12, 10e-9)
@@ -291,13 +279,15 @@ def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS):
     return folder
 
 
-def test_idd_post_averages_each_mode(tmp_path, monkeypatch, capsys):
-    found = run_post(idd_post, idd_run(tmp_path), monkeypatch, capsys)
+@pytest.mark.parametrize("kind", ["schematic", "extracted"])
+def test_idd_post_averages_each_mode(tmp_path, monkeypatch, capsys, kind):
+    found = run_post(idd_post, idd_run(tmp_path, cells=IDD_CELLS[kind]), monkeypatch, capsys)
     assert found["idd_ma"] == pytest.approx(5.0, rel=1e-6)
     assert found["ipd_ua"] == pytest.approx(4.0, rel=1e-4)
     assert found["iref_ua"] == pytest.approx(106.0, rel=1e-6)
     assert found["viref_v"] == pytest.approx(1.1, rel=1e-6)
-    assert found["mirror_ratio"] == pytest.approx(4.9e-3 / (50 * 106e-6), rel=1e-6)
+    # Q1 holds 24 emitters and the reference 2 in both cases, so M is 12
+    assert found["mirror_ratio"] == pytest.approx(4.9e-3 / (12 * 106e-6), rel=1e-6)
 
 
 def test_idd_post_refuses_an_unsettled_power_down(tmp_path, monkeypatch, capsys):
@@ -312,8 +302,16 @@ def test_idd_post_refuses_a_run_without_its_cells(tmp_path, monkeypatch, capsys)
     assert_post_fails(idd_post, idd_run(tmp_path, cells=None), monkeypatch, capsys)
 
 
-def test_idd_post_refuses_cells_without_a_reference(tmp_path, monkeypatch, capsys):
-    cells = IDD_CELLS.replace("xqref1", "xqother")
+@pytest.mark.parametrize("kind, old, new", [
+    ("schematic", "ref rb re", "ref ref re"),
+    ("extracted", "iref xmirror_rb re", "iref net_3 re"),
+])
+def test_idd_post_refuses_cells_without_a_reference(tmp_path, monkeypatch, capsys, kind, old, new):
+    assert_post_fails(idd_post, idd_run(tmp_path, cells=IDD_CELLS[kind].replace(old, new)), monkeypatch, capsys)
+
+
+def test_idd_post_refuses_a_multiplier(tmp_path, monkeypatch, capsys):
+    cells = IDD_CELLS["extracted"].replace("X19 iref xmirror_rb re vss npn13g2 nx=1", "X19 iref xmirror_rb re vss npn13g2 nx=1 m=2")
     assert_post_fails(idd_post, idd_run(tmp_path, cells=cells), monkeypatch, capsys)
 
 

@@ -7,8 +7,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import LoopError, loop_gain, phase_margin, read_columns  # noqa: E402
-from spice_run import SpiceError  # noqa: E402
+from loop import FOLLOWER_OUTPUTS, LoopError, loop_gain, phase_margin, read_columns  # noqa: E402
+from netlist_edit import NetlistError, Terminal, split_net  # noqa: E402
+from spice_run import SpiceError, whole  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+TOP = (CASES / "core_top.spice").read_text()
+PROBE = ["vloop_probe {net} {new_net} dc 0 ac {{loop_v}}"]
 
 FREQUENCY = np.logspace(1, 9, 321)  # 40 points a decade, as the bench sweeps
 
@@ -95,3 +100,50 @@ def test_missing_sweep_fails(tmp_path):
 def test_garbled_sweep_fails():
     with pytest.raises(SpiceError):
         read_columns(ROOT / "tests/cases/loop_garbled.txt", 5)
+
+
+# LOOP BREAK
+
+@pytest.mark.parametrize("case, subckt, devices, returned, probe", [
+    ("core_schematic.spice", "bias_mirror", ("xmh", "xmclamp"), "xdut.xcore.xmirror.hs_followers", "v.xdut.xcore.xmirror.vloop_probe"),
+    ("core_extracted.spice", "lna_core", ("x0", "x3", "x6", "x10", "x16"), "xdut.xcore.hs_followers", "v.xdut.xcore.vloop_probe"),
+])
+def test_break_moves_the_helper_and_the_clamp_off_hs(case, subckt, devices, returned, probe):
+    texts = {"cells": (CASES / case).read_text(), "top": TOP}
+    copy, split = split_net(texts, FOLLOWER_OUTPUTS, "hs_followers", PROBE)
+    netlist = whole(copy)
+    assert (split.subckt, split.devices) == (subckt, devices)
+    assert netlist.node(split.subckt, split.new_net) == returned
+    assert netlist.node(split.subckt, split.net) == "xdut.xcore.hs"
+    assert netlist.element(split.subckt, "vloop_probe") == probe
+    # every follower keeps its gate and drain, and has its source side and bulk on the new net
+    for device in netlist.subckts[subckt].instances:
+        if device.model == "sg13_lv_nmos":
+            assert device.nodes[3] == "hs_followers"
+            assert "hs_followers" in (device.nodes[0], device.nodes[2])
+            assert "hs" not in device.nodes
+
+
+def test_break_edits_the_extracted_lines_in_place():
+    texts = {"cells": (CASES / "core_extracted.spice").read_text(), "top": TOP}
+    copy, _ = split_net(texts, FOLLOWER_OUTPUTS, "hs_followers", PROBE)
+    lines = copy["cells"].splitlines()
+    assert "X6 hs_followers iref iref hs_followers sg13_lv_nmos w=10u l=1u" in lines
+    assert "X0 hs_followers iref hd hs_followers sg13_lv_nmos w=5u l=0.5u" in lines
+    assert "X3 hd iref hs_followers hs_followers sg13_lv_nmos w=5u l=0.5u" in lines
+    assert "X8 hs base vss rppd l=9.6u w=0.5u" in lines
+    assert lines[lines.index("X16 hs_followers iref hd hs_followers sg13_lv_nmos w=5u l=0.5u") + 1] == "vloop_probe hs hs_followers dc 0 ac {loop_v}"
+
+
+def test_a_source_and_bulk_on_one_net_need_together():
+    texts = {"cells": (CASES / "core_extracted.spice").read_text(), "top": TOP}
+    with pytest.raises(NetlistError, match="no single terminal moves"):
+        split_net(texts, Terminal("lna_core", "sg13_lv_nmos", (0, 2, 3), "hs"), "hs_followers", PROBE)
+
+
+@pytest.mark.parametrize("case", ["core_schematic.spice", "core_extracted.spice"])
+def test_diode_connected_clamp_is_never_a_break(case):
+    # the clamp is the only sg13_lv_nmos with iref at pin 0, and it has iref at another pin too
+    texts = {"cells": (CASES / case).read_text(), "top": TOP}
+    with pytest.raises(NetlistError, match="not in the netlist"):
+        split_net(texts, Terminal("lna_core", "sg13_lv_nmos", (0,), "iref"), "iref_gate", PROBE)

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,10 @@ import pytest
 
 from caelum import netlist, noise
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "noise_fit.py"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "noise_fit.py"
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
 
 
 @pytest.fixture(scope="module")
@@ -28,8 +32,8 @@ xq3 c b e gnd
 .ends input_device
 
 .subckt bias_mirror vcc_sw ref base gnd
-xqref1 ref ref er1 gnd npn13G2 Nx=1
-xqref2 ref ref er2 gnd npn13G2 Nx=1
+xqref1 ref rb er1 gnd npn13G2 Nx=1
+xqref2 ref rb er2 gnd npn13G2 Nx=1
 xqhelper vcc_sw ref base gnd npn13G2 Nx=4
 rf ref base 5k
 .ends bias_mirror
@@ -101,7 +105,7 @@ def test_fit_rejects_a_factor_below_one(bench):
         noise.fit_noise_parameters(zs, factor)
 
 
-# EMITTER COUNTS FROM THE NETLIST
+# EMITTER COUNTS OF THE SCHEMATIC CELLS
 
 def test_emitter_counts():
     assert netlist.emitter_counts(NETLIST) == (23, 2)
@@ -114,9 +118,14 @@ def test_missing_input_device_fails():
 
 
 def test_missing_reference_instances_fails():
-    text = NETLIST.replace("xqref", "xqr")
-    with pytest.raises(ValueError, match="xqref"):
+    text = NETLIST.replace("ref rb er", "ref ref er")
+    with pytest.raises(ValueError, match="collector on ref and its base on rb"):
         netlist.emitter_counts(text)
+
+
+def test_reference_is_found_by_terminal_not_by_name():
+    text = NETLIST.replace("xqref", "xqr")
+    assert netlist.emitter_counts(text) == (23, 2)
 
 
 def test_missing_mirror_fails():
@@ -148,13 +157,72 @@ def test_wire_loads_are_not_counted():
     assert netlist.emitter_counts(text) == (23, 2)
 
 
-def test_reference_of_another_model_fails():
-    text = NETLIST.replace("xqref2 ref ref er2 gnd npn13G2", "xqref2 ref ref er2 gnd pnpMPA")
-    with pytest.raises(ValueError, match="expected npn13g2"):
-        netlist.emitter_counts(text)
+def test_reference_of_another_model_is_not_counted():
+    text = NETLIST.replace("xqref2 ref rb er2 gnd npn13G2", "xqref2 ref rb er2 gnd pnpMPA")
+    assert netlist.emitter_counts(text) == (23, 1)
 
 
 def test_unreadable_nx_fails():
     text = NETLIST.replace("Nx=3", "Nx={cells}")
     with pytest.raises(ValueError, match="not a number"):
         netlist.emitter_counts(text)
+
+
+def test_sizing_reads_a_subcircuit_and_an_instance():
+    body = netlist.subcircuit(NETLIST, "input_device")
+    assert body[1] == "xq2 c b e gnd npn13g2 nx = 10"
+    assert body[2] == "xq3 c b e gnd npn13g2 nx=3"
+    assert netlist.instance(body[1]) == ("xq2", "npn13g2", {"nx": "10"})
+    with pytest.raises(ValueError, match="defined twice"):
+        netlist.subcircuit(NETLIST + NETLIST.split("* cells")[1], "input_device")
+
+
+# EMITTER COUNTS OF THE CORE
+
+SCHEMATIC = (CASES / "core_schematic.spice").read_text()
+EXTRACTED = (CASES / "core_extracted.spice").read_text()
+
+
+@pytest.mark.parametrize("text", [SCHEMATIC, EXTRACTED])
+def test_core_emitters_by_terminal(text):
+    # Q1 is 10 + 10 + 4 emitters and the reference 1 + 1; the extraction's four dummies count for neither
+    assert netlist.core_emitters(text) == (24, 2)
+
+
+@pytest.mark.parametrize("text, old, new, message", [
+    (SCHEMATIC, "xq2 c b e0 vss npn13G2 Nx=10", "xq2 c b e0 vss npn13G2 Nx=10 m=2", "xq2 carries m="),
+    (EXTRACTED, "X9 mid base xstage_xq1_e0 vss npn13g2 nx=10", "X9 mid base xstage_xq1_e0 vss npn13g2 nx=10 m=2", "x9 carries m="),
+    (SCHEMATIC, "xqref2 ref rb re vss npn13G2 Nx=1", "xqref2 ref rb re vss npn13G2 Nx=1 m=2", "xqref2 carries m="),
+    (EXTRACTED, "X5 iref xmirror_rb re vss npn13g2 nx=1", "X5 iref xmirror_rb re vss npn13g2 m=2 nx=1", "x5 carries m="),
+    (SCHEMATIC, "xq1 mid base emit vss input_device", "xq1 mid nb emit vss input_device", "collector on mid and its base on base"),
+    (EXTRACTED, "mid base xstage", "mid nb xstage", "collector on mid and its base on base"),
+    (SCHEMATIC, "ref rb re", "ref ref re", "collector on iref and its base on xmirror_rb"),
+    (EXTRACTED, "iref xmirror_rb re", "iref net_3 re", "collector on iref and its base on xmirror_rb"),
+    (EXTRACTED, "lna_core", "flat_core", "no .subckt lna_core"),
+])
+def test_core_emitters_fail(text, old, new, message):
+    assert old in text
+    with pytest.raises(ValueError, match=message):
+        netlist.core_emitters(text.replace(old, new))
+
+
+# INPUT DEVICE OF THE BENCH
+
+def test_input_device_of_a_schematic_core(bench, capsys):
+    cells = CASES / "core_schematic.spice"
+    assert bench.input_device(cells) == (cells, 24, 2)
+    assert "note" not in capsys.readouterr().out
+
+
+def test_input_device_of_a_flat_core_comes_from_its_schematic(bench, capsys, monkeypatch):
+    monkeypatch.setattr(bench, "SCHEMATIC", CASES / "core_schematic.spice")
+    assert bench.input_device(CASES / "core_extracted.spice") == (CASES / "core_schematic.spice", 24, 2)
+    assert "note: input_device is taken from tests/cases/core_schematic.spice" in capsys.readouterr().out
+
+
+def test_input_device_unlike_the_core_fails(bench, monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "SCHEMATIC", CASES / "core_schematic.spice")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(EXTRACTED.replace("X17 mid base xstage_xq1_e0 vss npn13g2 nx=4", ""))
+    with pytest.raises(ValueError, match="24 emitters and Q1 in lna_core 20"):
+        bench.input_device(cells)

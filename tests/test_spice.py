@@ -8,7 +8,7 @@ reached_plus = 7.7468604024e-01
 
 
 def test_a_singular_matrix_inside_completed_gmin_stepping_passes():
-    assert spice.FAILURE.search(BENIGN) is None
+    assert spice.failure(BENIGN) is None
 
 
 def test_failed_stepping_and_the_transient_fallback_fail():
@@ -17,7 +17,29 @@ def test_failed_stepping_and_the_transient_fallback_fail():
                  "Note: Transient op started",
                  "Error: no such vector v(xdut.base)",
                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9"):
-        assert spice.FAILURE.search(BENIGN + line + "\n"), line
+        assert spice.failure(BENIGN + line + "\n") == line, line
+
+
+RESCUED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes xdut.xcore.net_51 and xdut.xcore.net_52
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+
+def test_a_failed_stepping_that_a_later_stepping_completes_passes():
+    assert spice.failure(RESCUED) is None
+    assert spice.failure(BENIGN + RESCUED + BENIGN) is None
+
+
+def test_a_failed_stepping_fails_unless_the_same_point_completes():
+    # the next operating point's completion does not rescue the one before it
+    assert spice.failure("Warning: Dynamic gmin stepping failed\n" + BENIGN) == "Warning: Dynamic gmin stepping failed"
+    assert spice.failure(RESCUED.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed")) == \
+        "Warning: Dynamic gmin stepping failed"
+    assert spice.failure(RESCUED + "Note: Starting dynamic gmin stepping\nWarning: source stepping failed\n") == \
+        "Warning: source stepping failed"
 
 
 def test_run_deck_refuses_a_deck_with_an_error(tmp_path):

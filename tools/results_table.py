@@ -78,19 +78,19 @@ def table(config_path, values_path):
     lines = [
         f"Figures from the {run} of {config_path.relative_to(ROOT)}.",
         "",
-        "| Row | Limit | Worst | Where | Source | Status |",
-        "|---|---|---|---|---|---|",
+        "| Row | Limit | Worst | Margin | Where | Source | Status |",
+        "|---|---|---|---|---|---|---|",
     ]
     for row in rows(config_path):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         found = values.get(row["name"], [])
         if not found:
-            lines.append(f"| {name} | {limit_text(row)} | | | | not measured, pending |")
+            lines.append(f"| {name} | {limit_text(row)} | | | | | not measured, pending |")
             continue
         value, where = worst(row, [(value, where) for value, where, _ in found])
         sources = sorted({netlist for _, _, netlist in found})
         status = "met" if margin(row, value) >= 0 else "unmet"
-        lines.append(f"| {name} | {limit_text(row)} | {value:.4g} | {where} | "
+        lines.append(f"| {name} | {limit_text(row)} | {value:.4g} | {margin(row, value):.3g} | {where} | "
                      f"{', '.join(sources)} | {status} |")
     return "\n".join(lines)
 

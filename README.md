@@ -1,23 +1,27 @@
 # caelum-lna
 
-caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receive path of a WLAN radio SoC on IHP SG13G2. A cascode npn13G2 stage has inductive degeneration. Its input device is sized by the bipolar noise-parameter equations, so that the real part of its optimum noise impedance is 50 ohm at a bias on the minimum-noise plateau. A beta-helper current mirror biases it from the SoC's 100 uA reference, and a filtered divider biases the cascode. An sg13_hv switch powers the core down. The inductors have Q = 10 and sit outside the drawn core, and an LC network matches the output to 50 ohm. Everything is hand-written SPICE on the kit's devices, and the figures below come from ngspice runs that the sign-off command makes.
+caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receive path of a WLAN radio SoC on IHP SG13G2. A cascode npn13G2 stage has inductive degeneration. Its input device is sized by the bipolar noise-parameter equations, so that the real part of its optimum noise impedance is 50 ohm at a bias on the minimum-noise plateau. A beta-helper current mirror biases it from the SoC's 100 uA reference, and a filtered divider biases the cascode. An sg13_hv switch powers the core down. The core is drawn from the kit's device generators, and the inductors (Q = 10) sit outside it with an LC network that matches the output to 50 ohm. The circuit is hand-written SPICE on the kit's devices, and the figures below come from ngspice runs of the extracted core that the sign-off command makes.
 
 ```
-          vcc pin ── bond wire (board) ── vcc ──┬──────────┬──────────────┬───────────┐
-                                                │     pd_switch          Lc (Q 10)    540 ohm
-                                              Cdec     vcc_sw            │            │
-                                                │    ┌────┴─────┐      coll ─────────┴── Cout ── rf_out
-                                               gnd  cascode   bias       │
-                                                    bias      mirror    Q2 ── vb2 (Cb2)
-                                                     │  vb2     │ Rf     │
- rf_in ── Cin ── Lb (Q 10) ── base ─────────────────────────────┴───── Q1 (input_device)
-                                                                         │
-                                                  iref pin ── ref     emit ── Le (Q 10) ── gnd
+          vcc pin ── bond wire (board) ── vcc ──┬───────────┬──────────────┬───────────┐
+                                                │      pd_switch          Lc (Q 10)    1 kohm
+                                    Cdec, snubber 10 ohm + 10 pF  vcc_sw   │            │
+                                                │     ┌────┴─────┐       coll ─────────┴── Cout ── rf_out
+                                               vss  cascode   bias        │  └── damper 100 ohm + 100 fF ── vss
+                                                     bias      mirror    Q2 ── 25 ohm ── 2 pF each instance
+                                                      │  vb2     │ Rf     │
+ rf_in ── Cin ── Lb (Q 10) ── base ──────────────────────────────┴───── Q1 (input_device)
+                                                                          │
+                                                   iref pin ── ref     emit ── Le (Q 10) ── vss_in
 ```
+
+The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors.
+
+![The drawn core, written by make layout-png](doc/lna_core.png)
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. None is extracted yet: the drawn core is still to come, and signoff/pending lists it with every other part not built.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it, except noise_fit and rsopt, which check the sizing on the input device's schematic.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 Figures from the `signoff run` 2026-12-24 05:33 UTC of signoff/caelum_lna.toml.
@@ -57,12 +61,25 @@ From a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | The main job: `signoff run` on every configuration in signoff/. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. |
-| `make test` | The project's own tests (pytest): the noise-parameter equations on a hand-worked device, and every measurement that a bench's script makes. |
+| `make signoff` | The main job: `signoff run` on every configuration in signoff/. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. It needs `make layout` first. |
+| `make test` | The project's own tests (pytest): the noise-parameter equations on a hand-worked device, every measurement that a bench's script makes, the benches' netlist edits and the layout rule measures. |
+| `make layout` | Draws the core with Magic (layout/lna_core.tcl) around the kit's npn13G2 cells, into build/layout/lna_core.gds. |
+| `make rules` | The project's own measure of the kit's rules LU.b and the wide-line spacing on Metal1 to TopMetal2, on build/layout/lna_core.gds. |
+| `make layout-png` | Rewrites doc/lna_core.png from the drawn core. |
 | `make sizing` | The noise-parameter sizing of the input device, which rewrites doc/noise_sizing.md and its plot. |
 | `make crossings` | The corner crossings that CI leaves out, recorded in doc/crossings.md. |
 
-Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit (ihp-sg13g2) under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest (installed into build/venv by `make venv` from requirements.txt), GNU make and patch. CI runs `.ci/run`, which installs what it uses, runs `make test`, then `make signoff`, and prints signoff/pending.
+Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, Magic, Netgen and KLayout, the IHP SG13G2 kit (ihp-sg13g2) under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, klayout and pytest (installed into build/venv by `make venv` from requirements.txt), GNU make and patch. CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and `make rules`, then `make signoff`, and prints signoff/pending.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply (vcc) | 1.65 to 1.95 V, ramping up over 10 us or more with pd high |
+| Temperature | -40 to 85 C |
+| Reference (iref) | 100 uA into the pin, flowing from before pd falls until at least 1 us after pd rises |
+| Largest input in operation | -25 dBm at 5.8 GHz from 50 ohm. Stronger inputs are for a later bypass mode. |
+| Ground return | the rows hold with 0 to 0.1 nH in each of vss and vss_in |
 
 ## Pins
 
@@ -70,19 +87,22 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 |---|---|---|
 | rf_in | RF input | 50 ohm, DC-blocked on chip by Cin |
 | rf_out | RF output | 50 ohm, DC-blocked on chip by Cout |
-| vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire. It must ramp up over 10 us or more, with pd high. |
-| gnd | ground | RF, substrate and bias ground |
-| iref | bias input | 100 uA into the pin. The pin sits at up to 1.22 V on the schematic (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.43 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. iref must flow from before pd falls until at least 1 us after pd rises. |
+| vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
+| vss | ground | substrate, bias, decoupling and output ground |
+| vss_in | ground | return of the emitter inductor Le alone, so that no supply or tank current flows in the input stage's return |
+| iref | bias input | 100 uA into the pin. The pin sits at up to 1.20 V on the extracted core (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.45 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. |
 | pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10 and the top caelum_lna |
+| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10 and the top caelum_lna with the estimated wiring around the core |
+| layout/ | The Magic script that draws lna_core, the KLayout step that writes the kit's npn13G2 cells, and the plot of the core |
+| rules/ | The project's own measure of two of the kit's layout rules |
 | benches/ | ngspice decks (tran, rf, idd, vce) with their post scripts, and the command benches ripple, loop and noise_fit |
-| caelum/ | The noise-parameter equations, the device characterisation and the sizing flow |
-| signoff/ | The configuration, the locked limits copy and the pending list |
+| caelum/ | The noise-parameter equations, the device characterisation, the netlist reader and the sizing flow |
+| signoff/ | The configurations (caelum_lna of kind models, lna_core of kind analog), the locked limits copy and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | The sizing record, the design review, the crossings record and the notes on design failures |
+| doc/ | The design notes, the sizing record, the design review, the crossings record and the notes on design failures |
 | tools/ | The generator of the results table above |

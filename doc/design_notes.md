@@ -1,72 +1,98 @@
 # caelum-lna design notes
 
-The amplifier is a cascode of two npn13G2 arrays with inductive degeneration. Q1 has 59 emitters (five Nx=10 instances and one Nx=9) at 50 uA each, the bias that the noise-parameter sizing chose (doc/noise_sizing.md). Q2 has 20 emitters at 150 uA each, so that its collector capacitance loads the tank little. A beta-helper mirror with two single-emitter reference instances sets Q1 at iref/2 per emitter, so the stack takes 29.5 iref, about 3 mA.
+The amplifier is a cascode of two npn13G2 arrays with inductive degeneration. Q1 has 60 emitters (six Nx=10 instances) at 50 uA each, the bias that the noise-parameter sizing chose (doc/noise_sizing.md), rounded up from 59 to whole instances. Q2 has 20 emitters at 150 uA each, so that its collector capacitance loads the tank little. A beta-helper mirror with two single-emitter reference instances sets Q1 at iref/2 per emitter, so the stack takes 30 iref, about 3 mA.
 
-All figures in these notes are from the schematic, in the `signoff run` of signoff/caelum_lna.toml at 2026-12-24 05:33 UTC, unless a line names another run.
+The core (lna_core) is drawn by layout/lna_core.tcl and every row of signoff/caelum_lna.toml runs on its capacitance-only extraction, with the inductors and their DC blocks as lumped models outside it. Unless a line names another run, the figures below are from the extracted core in `signoff sim` runs of one bench at one corner on 2026-12-24 between 08:05 and 08:45 UTC, on the circuit as committed. The README's results table comes from the whole sign-off run that it names.
 
 ## Sizes
 
 | Part | Value | Reason |
 |---|---|---|
 | Cin | 5 pF cap_cmim | DC block, 5.5 ohm of reactance at 5.8 GHz |
-| Lb | 2.1 nH, Q = 10 | cancels the input reactance with Le and Cin in place |
-| Le | 0.25 nH, Q = 10 | puts the input resistance at 50 ohm |
-| Lc | 2.9 nH, Q = 10 | resonates the collector with Cout |
-| Rq | 540 ohm rppd across Lc | lowers the tank resistance from about 1.1 kohm, for linearity, bandwidth and a flatter tank phase |
-| Cout | 234 fF cap_cmim | steps the tank resistance to 50 ohm |
-| Rf, Rref | 5 kohm, 148 kohm rppd | Rref = M Rf, so both bases drop Ib Rf |
-| Rre | 27 ohm rppd | M times the 0.91 ohm that the Le model keeps at DC |
-| Cf, Cm | 10 pF, 1 pF cap_cmim | helper-source filter, and the mirror loop's dominant pole (Rref Cm = 148 ns) |
+| Lb | 1.85 nH, Q = 10 | cancels the input reactance, with 60 pH of base wiring in series |
+| Le | 0.26 nH, Q = 10 | puts the input resistance at 50 ohm, with 32 pH of emitter wiring in series |
+| Lc | 2.2 nH, Q = 10 | resonates the collector with Cout and the collector damper |
+| Rq | 1 kohm rppd across Lc | with the damper, lowers the tank resistance from about 1.1 kohm, for linearity, bandwidth and a flatter tank phase |
+| Cout | 254 fF cap_cmim | steps the tank resistance to 50 ohm |
+| Q2 stoppers | 25 ohm rppd, one a Q2 instance | damp the vb2 route against the local bypass |
+| Q2 bypasses | 2 pF cap_cmim at each Q2 base | keep the Q2 bases grounded whatever the route's inductance |
+| Collector damper | 100 ohm and 100 fF to vss | loads the collector above 20 GHz, where the package's ground return would make it negative |
+| Rf, Rref | 5 kohm, 150 kohm rppd | Rref = M Rf, so both bases drop Ib Rf |
+| Rre | 44 ohm rppd | M times the 1.0 ohm that Le's model and its wiring keep at DC, and 14 ohm more, which centres the mirror ratio against the start-up clamp's share of iref |
+| Cf, Cm | 5 pF, 2 pF cap_cmim | helper-source filter, and the mirror loop's dominant pole (Rref Cm = 300 ns) |
+| Start-up clamp | sg13_lv NMOS 10/1 um, diode from ref to hs | holds ref within about 0.5 V of hs at wake-up |
 | Helper drain filter | 20 kohm, 6 pF | corner near 1.3 MHz |
 | Helper bleed | 100 kohm rppd | keeps the helper on at small base currents and pulls hs back after a wake-up overshoot |
-| Helper well | isolbox, 14 um by 10 um | isolated p-well on hs for the helper and the start-up clamp, with its n-type box on the helper drain |
-| Cascode divider | 2.65 kohm over 35 kohm, then 5.6 kohm and 5.6 pF to vb2 | vb2 near 0.93 vcc_sw, 45 ns, a third of Rref Cm |
+| Cascode divider | 2.65 kohm over 35 kohm, then 5.6 kohm to 5.6 pF (1.6 pF at vb2, 2 pF at each Q2 base) | vb2 near 0.93 vcc_sw, 45 ns, a sixth of Rref Cm |
 | vb2 hold | 140 kohm over 260 kohm from vcc | vb2 near 0.65 vcc in power-down |
+| Decoupling | 10 pF on vcc, 2 pF on vcc_sw | |
+| Supply snubber | 10 ohm and 10 pF across vcc | damps the bond wire's resonance with the decoupling |
 | pd buffer | two sg13_hv inverters | squares up a slow pd edge |
 
-The vb2 filter corner is 3.5 MHz and the Cf node's is above 2 MHz, both over the 2 MHz that the plan budgeted. The vb2 filter must lead the mirror at wake-up, and the mirror loop must settle within the wake-up budget. The ripple row keeps 18 dB of margin at the worst locked corner with them, so we accepted the budget miss.
+The vb2 filter corner is 3.5 MHz and the Cf node's is above 2 MHz, both over the 2 MHz that the plan budgeted, because vb2 must lead the mirror at wake-up and the mirror must settle within the wake-up budget. The ripple row keeps more than 17 dB of margin at every locked corner with them.
 
 ## Bias at each corner
 
-From the idd bench. The stack current is the DC current in Lc.
+From the idd bench on the extracted core. The stack current is the DC current in Lc.
 
-| Corner | Supply current | Stack | Q1 Vbe | Q1 Vce | Q2 Vce | vb2 | iref pin |
-|---|---|---|---|---|---|---|---|
-| tt | 3.18 mA | 3.06 mA | 0.772 V | 0.764 V | 1.001 V | 1.569 V | 1.040 V |
-| ss_cold | 3.03 mA | 2.93 mA | 0.845 V | 0.563 V | 1.054 V | 1.435 V | 1.217 V |
-| ss_hot | 3.11 mA | 2.99 mA | 0.719 V | 0.612 V | 1.003 V | 1.372 V | 1.049 V |
-| ff_cold | 3.22 mA | 3.08 mA | 0.834 V | 0.872 V | 1.042 V | 1.733 V | 1.086 V |
+| Corner | Supply current | Stack | Q1 Vbe | Q1 Vce | Q2 Vce | vb2 | iref pin | Mirror ratio |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.15 mA | 3.07 mA | 0.771 V | 0.766 V | 1.006 V | 1.572 V | 1.025 V | 0.948 |
+| ss_cold | 2.98 mA | 2.90 mA | 0.844 V | 0.566 V | 1.057 V | 1.438 V | 1.196 V | 0.926 |
+| ss_hot | 3.05 mA | 2.97 mA | 0.718 V | 0.617 V | 1.006 V | 1.376 V | 1.026 V | 0.931 |
+| ff_cold | 3.19 mA | 3.09 mA | 0.833 V | 0.874 V | 1.048 V | 1.734 V | 1.074 V | 0.948 |
 
-Q1 keeps 0.563 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask.
+Q1 keeps 0.566 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask. The mirror ratio sits 5 to 7 % low, mostly from the start-up clamp, which takes a quarter of the helper's current in operation. Over the ten mismatch samples at tt it spans 0.902 to 1.002 (the mirror row itself runs without mismatch), and the supply current 3.00 to 3.33 mA.
 
-## Budgets at typical
+## Stability in the package
 
-| Quantity | Budget | Measured at tt | |
-|---|---|---|---|
-| S21 at 5.8 GHz | 13 dB | 18.2 dB | met |
-| Noise figure | 2.2 dB | 1.35 dB | met |
-| S11, 5.7 to 5.9 GHz | -12 dB | -30.8 dB | met |
-| Supply current | 6.5 mA | 3.18 mA | met |
-| Rollett k, 0.1 to 20 GHz | 1.2 | 9.8 | met |
-| Mirror loop phase margin | 60 deg | 89.3 deg | met |
-| Supply sideband | -56 dBc (half of the limit) | -68.2 dBc | met |
-| Wake-up | 2 us | 0.81 us | met |
-| Power-down current | 10 uA | 4.55 uA | met |
-| Re(Zsopt) of Q1 | 47.5 to 52.5 ohm | 48.5 ohm | met |
-| RC filter corners | 2 MHz or lower at bcs | 3.5 MHz (vb2), above 2 MHz (Cf node) | missed, see Sizes |
+The benches return vss and vss_in to the board through {lgnd} each, 0 at the locked corners and 0.05 and 0.1 nH in the own rows k_ground and delta_ground. Three parts of the design serve them.
 
-The supply current is half of its budget because the corrected sizing needs 59 emitters, not the 90 to 130 that the plan expected.
+- The supply snubber damps the 1.5 GHz resonance of the bond wire with the decoupling. Without it k was 0.38 with 0.1 nH of return.
+- Le returns through its own pin, vss_in, so that the supply and tank currents do not flow in the emitter's return. A single return gave -11 dB of in-band S11 with 0.1 nH.
+- The collector damper loads the collector above 20 GHz, where the return's inductance in series with the Q2 base bypass makes a Colpitts oscillator of Q2.
+
+| Corner | k, 0.05 nH | k, 0.1 nH | k to 40 GHz, 0.1 nH | S21, 0.1 nH | S11, 0.1 nH |
+|---|---|---|---|---|---|
+| tt | 2.81 | 1.55 | 1.55 | 14.2 dB | -32.6 dB |
+| ss_cold | 2.68 | 1.49 | 1.49 | 14.0 dB | -28.5 dB |
+| ss_hot | 3.43 | 1.91 | 1.91 | 12.3 dB | -17.6 dB |
+| ff_cold | 2.18 | 1.16 | 1.16 | 15.9 dB | -16.2 dB |
+
+With no return inductance k stays above 18 from 0.1 to 40 GHz at every locked corner. The greatest abs(Delta) is 0.978 at ff_cold, near 0.1 GHz, where S11 and S22 are close to 1.
 
 ## Power-down and wake-up
 
-pd passes through two sg13_hv inverters first, so every gate and RC below sees a sharp edge. pd high opens the head switch at once, opens both legs of the cascode divider, and grounds vcc_sw through an sg13_hv NMOS, so the helper drain falls through its filter resistor. A series pair of sg13_hv NMOS, gated by pd and by a 200 ns delayed copy of it, grounds ref after that. In power-down every helper terminal is at 0 V, the hold divider keeps vb2 near 0.65 vcc, and the supply draws 4.6 uA at tt.
+pd passes through two sg13_hv inverters first, so every gate and RC below sees a sharp edge. pd high opens the head switch at once, opens both legs of the cascode divider, and grounds vcc_sw through an sg13_hv NMOS, so the helper drain falls through its filter resistor. A series pair of sg13_hv NMOS, gated by pd and by a 200 ns delayed copy of it, grounds ref after that. In power-down every helper terminal is at 0 V, the hold divider keeps vb2 near 0.65 vcc, and the supply draws 3.7 to 5.5 uA.
 
-pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up diode from ref, so ref stays within about 0.75 V of hs, and the mirror loop settles with Rref Cm. The tran bench measures the gain within 0.5 dB of its final value 0.63 to 1.01 us after pd falls over the locked corners.
+pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up clamp from ref, and the mirror loop settles with Rref Cm. The tran bench measures the gain within 0.5 dB of its final value 0.75 to 0.98 us after pd falls.
 
-The stack overshoots at wake-up, because Cf charges faster than the loop settles. The vce bench prints the peak supply current after pd falls as wake_peak_ma: 7 to 8 mA at ss, 11 to 13 mA at tt and 17 to 21 mA at ff_cold, for about 0.1 us. No row bounds it, and every HBT stays at 1.32 V or less through it.
+The supply peaks at 3.1 to 5.7 mA after pd falls at -40 C and at 3.6 to 8.2 mA at 85 C, with vcc at 1.95 V, against a settled 3 mA. The worst case, 8.2 mA at ff and 85 C, leaves 0.8 mA to the wake_peak row's 9 mA.
 
-The SoC must keep iref flowing from before pd falls until at least 1 us after pd rises, and the supply must ramp up over 10 us or more with pd high. The vce bench steps iref in that order, and finds at most 1.32 V on any HBT and 1.01 V on any sg13_lv terminal pair with vcc at 1.95 V, over both modes and both edges. A supply ramp of 10 us with pd high, run once by hand at ss transistors with bcs passives and -40 C, put 1.36 V on Q2; a 1 us pd edge, run once by hand at three corners, put at most 1.35 V on any HBT.
+The SoC must keep iref flowing from before pd falls until at least 1 us after pd rises. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 in the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.05 V (ff, 85 C).
 
-## Emitter wiring
+## Layout
 
-Le is only 0.25 nH, so the metal from the Q1 emitters to the emit pin matters. The drawn core must keep that run under 30 um, which at about 1 pH per um adds up to 30 pH, 12 % of Le. In an .sp run of the schematic at tt with Le raised to 0.28 nH in a copy of input_match, the input resistance rose from 52 to 55 ohm and the worst S11 from 5.7 to 5.9 GHz went from -31.5 to -24.3 dB. The extracted core carries no inductance, so this estimate stands until the layout is drawn, and Le can be cut by the amount that the layout adds.
+The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2), drawn by layout/lna_core.tcl from the kit's generators with the npn13G2 cells from the kit's KLayout PCells. A ring of contacted ptap under Metal1 to Metal5 is the vss return. DRC and LVS pass in signoff/lna_core.toml, and the project's own measure of LU.b and the wide-line spacing (`make rules`) finds no violation.
+
+![The drawn core](lna_core.png)
+
+- Q1 and Q2 sit along the south edge, which faces the inductors, with base, emit and coll labelled there. vcc, vss, iref and pd land on the north edge.
+- Q1 is two rows of three Nx=10 instances, the upper row mirrored, so that both face their collectors into a middle channel and take their bases from the outer channels. The two reference instances sit at the centroid, one in each row between Q1 instances, cross-placed, and an Nx=1 dummy with every terminal on vss ends each row.
+- The emitters rise on their own bars to a TopMetal1 strip on each row, and both strips join one TopMetal2 plate of 79 um by 17 um. A 20 um wide TopMetal2 neck takes the plate to the emit pin under the emitter centroid.
+- Q2 sits east of Q1 on the middle line, its collectors on a TopMetal2 plate 45.5 um wide that runs to the coll pin. Each Q2 base has its stopper and its 2 pF bypass beside it.
+- The resistor block and a Metal4 routing channel lie above the arrays, with the sg13_hv devices and the isolated p-well of the helper and clamp around the channel. The capacitors fill the rest of the core.
+
+The helper's isolated p-well has no device in the netlists, because Magic's extraction for the kit has no isolbox (doc/failures/isolated-well-in-lvs.md). The pending list keeps the gap.
+
+## Emitter and base wiring
+
+The extraction carries capacitance only, so the inductance and resistance of the RF paths are estimated from the drawn geometry and sit in caelum_lna as series elements. Each straight bar takes L = 0.2 l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] nH with l, w and t in mm. A bus fed along its length by distributed taps counts a third of its length, parallel branches combine as parallel inductors, and mutual inductance is left out. Thicknesses and sheet resistances are the typical values of the SG13G2 process specification (Metal2 0.49 um and 88 mohm, TopMetal2 3 um and 11 mohm). Each path also gets about 60 um of TopMetal2 from the core's edge to its inductor.
+
+| Path | In the core | Route to the inductor | In caelum_lna |
+|---|---|---|---|
+| Emitter | plate, two 39.6 um halves 16.6 um wide fed to the centre (2.7 pH), and the 12 um neck (2.3 pH): 5 pH | 60 um by 20 um: 27 pH | 32 pH, 0.05 ohm |
+| Base | TopMetal2 pad (3.4 pH), then two branches of 2 um Metal2 with distributed taps along 80 um (40 and 55 pH): 27 pH, 1.4 ohm | 60 um by 10 um: 33 pH | 60 pH, 1.5 ohm |
+| Collector | 15 um of the 45.5 um plate: 2 pH | 60 um by 10 um: 33 pH | 35 pH, 0.07 ohm |
+
+Lb and Le were retuned on the extracted core with these in place. At tt, with the tuned values, the worst in-band S11 is -25.5 dB; leaving the wiring inductance out of caelum_lna gives -21.4 dB, and leaving the base resistance out as well lowers the noise figure from 1.46 to 1.34 dB. The base buses' 1.4 ohm thus costs about 0.12 dB of noise figure, which wider buses would recover.
