@@ -145,7 +145,7 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 27
      - No bench ramped the supply, and the pin table's 10 us minimum ramp rested on one hand run.
      - minor
-     - The vce bench ramps the board supply from 0 over 10 us with pd following it, then wakes, and vce_max_v, vlv_max_v, vce_pd_v and wake_peak_ma take the worst of it. Q2 reaches 1.36 to 1.38 V in the ramp.
+     - The vce bench ramps the board supply from 0 over 10 us with pd following it, then wakes, and vce_max_v, vlv_max_v, vce_pd_v and wake_peak_ma take the worst of it. Q2 reaches 1.35 to 1.39 V in the ramp on the extracted core.
      - vce, vce_pd, vlv and wake_peak rows, vce.vce_ramp_v
    * - 28
      - The Q1 array was budgeted as a 35 um row, but six Nx=10 instances take about 140 um, and at about 1 pH per um the outer emitters add 30 to 40 % of Le, which no extraction here carries.

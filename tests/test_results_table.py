@@ -45,3 +45,28 @@ def test_garbled_values_file_fails(tmp_path):
 def test_row_without_values_fails():
     with pytest.raises(results_table.TableError, match="no value"):
         results_table.worst({"name": "s21", "min": 10}, [])
+
+
+LAYOUT = {"library": {"cells": ["lna_core"], "layout": "build/layout/{cell}.gds", "parasitics": "c"}}
+SCHEMATIC = {"library": {"cells": ["lna_core"], "schematic": "circuit/{cell}.spice"}}
+
+
+def test_configured_netlists_are_the_extraction_only_where_every_cell_is_drawn():
+    row = {"name": "s21", "figure": "rf.s21_db"}
+    assert results_table.source(row, "configured", LAYOUT) == "extracted"
+    assert results_table.source(row, "configured", SCHEMATIC) == "configured"
+    assert results_table.source(row, "schematic", LAYOUT) == "schematic"
+    mixed = {"library": {"cells": ["lna_core", "input_match"], "schematic": "circuit/{cell}.spice"},
+             "cell": [{"name": "lna_core", "layout": "build/layout/lna_core.gds", "parasitics": "c"}]}
+    assert results_table.source(row, "configured", mixed) == "configured"
+    mixed["cell"].append({"name": "input_match", "layout": "x.gds", "parasitics": "c"})
+    assert results_table.source(row, "configured", mixed) == "extracted"
+
+
+def test_noise_fit_is_always_schematic():
+    assert results_table.source({"name": "rsopt", "figure": "noise_fit.rsopt_ohm"}, "configured", LAYOUT) == "schematic"
+
+
+def test_a_configuration_without_cells_fails():
+    with pytest.raises(results_table.TableError, match="no cells"):
+        results_table.source({"name": "s21", "figure": "rf.s21_db"}, "configured", {"library": {}})

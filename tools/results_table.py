@@ -18,6 +18,42 @@ class TableError(Exception):
     pass
 
 
+def configuration(config_path):
+    """The configuration merged with the files it includes, later keys over earlier ones."""
+    config = tomllib.loads(config_path.read_text())
+    merged = {}
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        merged.update(configuration(ROOT / include))
+    merged.update(config)
+    return merged
+
+
+# noise_fit simulates circuit/input_device.spice whatever the configuration holds
+SCHEMATIC_BENCHES = {"noise_fit"}
+
+
+def source(row, netlist, config):
+    """What a figure was simulated on, in the project's words.
+
+    signoff calls the netlists that a configuration names 'configured'. Here that is the
+    extraction wherever every cell of the configuration has a layout and parasitics.
+    """
+    if row["figure"].split(".")[0] in SCHEMATIC_BENCHES:
+        return "schematic"
+    if netlist != "configured":
+        return netlist
+    library = config.get("library", {})
+    cells = {cell["name"]: cell for cell in config.get("cell", [])}
+    if not library.get("cells"):
+        raise TableError("the configuration lists no cells")
+    for name in library["cells"]:
+        settings = {**library, **cells.get(name, {})}
+        if not settings.get("layout") or not settings.get("parasitics"):
+            return "configured"
+    return "extracted"
+
+
 def rows(config_path):
     """Every [[spec]] row of the configuration and the files it includes, in order."""
     config = tomllib.loads(config_path.read_text())
@@ -73,6 +109,7 @@ def limit_text(row):
 
 def table(config_path, values_path):
     values = read_values(values_path)
+    config = configuration(config_path)
     stamp = datetime.fromtimestamp(values_path.stat().st_mtime, timezone.utc)
     run = f"`signoff run` {stamp:%Y-%m-%d %H:%M} UTC"
     lines = [
@@ -88,25 +125,26 @@ def table(config_path, values_path):
             lines.append(f"| {name} | {limit_text(row)} | | | | | not measured, pending |")
             continue
         value, where = worst(row, [(value, where) for value, where, _ in found])
-        sources = sorted({netlist for _, _, netlist in found})
+        sources = sorted({source(row, netlist, config) for _, _, netlist in found})
         status = "met" if margin(row, value) >= 0 else "unmet"
         lines.append(f"| {name} | {limit_text(row)} | {value:.4g} | {margin(row, value):.3g} | {where} | "
                      f"{', '.join(sources)} | {status} |")
     return "\n".join(lines)
 
 
-def main():
+def main(arguments):
+    run = Path(arguments[0]) if arguments else RUN
     text = README.read_text()
     if BEGIN not in text or END not in text:
         raise TableError(f"{README} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(f"{head}{BEGIN}\n{table(CONFIG, RUN / 'spec' / 'values.csv')}\n{END}{tail}")
+    README.write_text(f"{head}{BEGIN}\n{table(CONFIG, run / 'spec' / 'values.csv')}\n{END}{tail}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         sys.exit(1)

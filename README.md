@@ -21,38 +21,41 @@ The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.t
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it, except noise_fit and rsopt, which check the sizing on the input device's schematic.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it, except noise_fit and rsopt, which check the sizing on the input device's schematic. The run is the one that `.ci/run` made in a clean clone of commit ace16b7. Only the real-number model's rows are open, and signoff/pending says why.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-24 05:33 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-24 09:25 UTC of signoff/caelum_lna.toml.
 
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| main_tt | >= 10 dB | 18.13 | tt | schematic | met |
-| main_all | >= 10 dB | 16.3 | ss_hot | schematic | met |
-| s21 | >= 10 dB | 16.43 | ss_hot | schematic | met |
-| nf | <= 3.8 dB | 1.871 | ss_hot | schematic | met |
-| s11 | <= -8 dB | -13.25 | ff_cold | schematic | met |
-| k | >= 1 | 9.128 | ss_cold | schematic | met |
-| delta | <= 1 | 0.9773 | ff_cold | schematic | met |
-| ripple_sideband | <= -50 dBc | -67.99 | ff_cold | schematic | met |
-| idd | <= 9 mA | 3.181 | tt | schematic | met |
-| vce | <= 1.5 V | 1.323 | ss_cold temp=-40 vdd=1.95 | schematic | met |
-| bias_loop | >= 45 deg | 84.24 | ff_cold | schematic | met |
-| noise_fit | <= 0.3 dB | 0.0338 | ss_hot | schematic | met |
-| s21_mismatch | >= 10 dB | 17.91 | tt sample 8 | schematic | met |
-| nf_mismatch | <= 3.8 dB | 1.381 | tt sample 10 | schematic | met |
-| idd_mismatch | <= 9 mA | 3.334 | tt sample 10 | schematic | met |
-| model_s21 | <= 0.5 dB | | | | not measured, pending |
-| iip3 (stretch) | >= -12 dBm | | | | not measured, pending |
-| nf_stretch (stretch) | <= 3.2 dB | 1.354 | tt | schematic | met |
-| ipd | <= 10 uA | 5.533 | ff_cold | schematic | met |
-| vlv | <= 1.32 V | 1.01 | ff_cold temp=85 vdd=1.95 | schematic | met |
-| rsopt | >= 47.5 ohm, <= 52.5 ohm | 48.47 | tt | schematic | met |
-| wake | <= 2 us | 1.01 | ss_cold | schematic | met |
-| vce_pd | <= 1.5 V | 1.154 | ss_cold temp=-40 vdd=1.95 | schematic | met |
-| mirror | >= 0.9, <= 1.1 | 0.9509 | ss_cold | schematic | met |
-| viref | <= 1.35 V | 1.217 | ss_cold | schematic | met |
+| Row | Limit | Worst | Margin | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| main_tt | >= 10 dB | 15.63 | 5.63 | tt | extracted | met |
+| main_all | >= 10 dB | 13.3 | 3.3 | ss_hot | extracted | met |
+| s21 | >= 10 dB | 13.51 | 3.51 | ss_hot | extracted | met |
+| nf | <= 3.8 dB | 2.043 | 1.76 | ss_hot | extracted | met |
+| s11 | <= -8 dB | -14.31 | 6.31 | ff_cold | extracted | met |
+| k | >= 1 | 19.84 | 18.8 | ff_cold | extracted | met |
+| delta | <= 1 | 0.978 | 0.022 | ff_cold | extracted | met |
+| ripple_sideband | <= -50 dBc | -67.52 | 17.5 | ff_cold | extracted | met |
+| idd | <= 9 mA | 3.241 | 5.76 | tt | extracted | met |
+| vce | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
+| bias_loop | >= 45 deg | 86.54 | 41.5 | ff_cold | extracted | met |
+| noise_fit | <= 0.3 dB | 0.0331 | 0.267 | ss_hot | schematic | met |
+| s21_mismatch | >= 10 dB | 15.55 | 5.55 | tt sample 10 | extracted | met |
+| nf_mismatch | <= 3.8 dB | 1.506 | 2.29 | tt sample 10 | extracted | met |
+| idd_mismatch | <= 9 mA | 3.415 | 5.58 | tt sample 5 | extracted | met |
+| model_s21 | <= 0.5 dB | | | | | not measured, pending |
+| iip3 (stretch) | >= -12 dBm | | | | | not measured, pending |
+| nf_stretch (stretch) | <= 3.2 dB | 1.455 | 1.74 | tt | extracted | met |
+| ipd | <= 10 uA | 5.481 | 4.52 | ff_cold | extracted | met |
+| vlv | <= 1.32 V | 1.044 | 0.276 | ff_cold temp=85 vdd=1.95 | extracted | met |
+| rsopt | >= 47.5 ohm, <= 52.5 ohm | 49.51 | 2.01 | tt | schematic | met |
+| wake | <= 2 us | 0.9695 | 1.03 | tt | extracted | met |
+| vce_pd | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
+| mirror | >= 0.9, <= 1.1 | 0.9456 | 0.0456 | ss_hot | extracted | met |
+| viref | <= 1.35 V | 1.198 | 0.152 | ss_cold | extracted | met |
+| wake_peak | <= 9 mA | 8.311 | 0.689 | ff_cold temp=85 vdd=1.95 | extracted | met |
+| k_ground | >= 1 | 1.133 | 0.133 | ff_cold lgnd=1e-10 | extracted | met |
+| delta_ground | <= 1 | 0.978 | 0.022 | ff_cold lgnd=5e-11 | extracted | met |
 <!-- end of results -->
 
 ## Using it

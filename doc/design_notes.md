@@ -2,7 +2,7 @@
 
 The amplifier is a cascode of two npn13G2 arrays with inductive degeneration. Q1 has 60 emitters (six Nx=10 instances) at 50 uA each, the bias that the noise-parameter sizing chose (doc/noise_sizing.md), rounded up from 59 to whole instances. Q2 has 20 emitters at 150 uA each, so that its collector capacitance loads the tank little. A beta-helper mirror with two single-emitter reference instances sets Q1 at iref/2 per emitter, so the stack takes 30 iref, about 3 mA.
 
-The core (lna_core) is drawn by layout/lna_core.tcl and every row of signoff/caelum_lna.toml runs on its capacitance-only extraction, with the inductors and their DC blocks as lumped models outside it. Unless a line names another run, the figures below are from the extracted core in `signoff sim` runs of one bench at one corner on 2026-12-24 between 08:05 and 08:45 UTC, on the circuit as committed. The README's results table comes from the whole sign-off run that it names.
+The core (lna_core) is drawn by layout/lna_core.tcl and every row of signoff/caelum_lna.toml runs on its capacitance-only extraction, with the inductors and their DC blocks as lumped models outside it. Unless a line names another run, the figures below are from the extracted core, in the `signoff run` of signoff/caelum_lna.toml that `.ci/run` made in a clean clone of commit ace16b7 on 2026-12-24 at 09:25 UTC, the run of the README's results table.
 
 ## Sizes
 
@@ -37,12 +37,12 @@ From the idd bench on the extracted core. The stack current is the DC current in
 
 | Corner | Supply current | Stack | Q1 Vbe | Q1 Vce | Q2 Vce | vb2 | iref pin | Mirror ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.15 mA | 3.07 mA | 0.771 V | 0.766 V | 1.006 V | 1.572 V | 1.025 V | 0.948 |
-| ss_cold | 2.98 mA | 2.90 mA | 0.844 V | 0.566 V | 1.057 V | 1.438 V | 1.196 V | 0.926 |
-| ss_hot | 3.05 mA | 2.97 mA | 0.718 V | 0.617 V | 1.006 V | 1.376 V | 1.026 V | 0.931 |
-| ff_cold | 3.19 mA | 3.09 mA | 0.833 V | 0.874 V | 1.048 V | 1.734 V | 1.074 V | 0.948 |
+| tt | 3.24 mA | 3.15 mA | 0.772 V | 0.764 V | 1.007 V | 1.571 V | 1.027 V | 0.975 |
+| ss_cold | 3.07 mA | 3.00 mA | 0.845 V | 0.564 V | 1.058 V | 1.437 V | 1.198 V | 0.957 |
+| ss_hot | 3.10 mA | 3.01 mA | 0.719 V | 0.615 V | 1.007 V | 1.375 V | 1.028 V | 0.946 |
+| ff_cold | 3.34 mA | 3.24 mA | 0.834 V | 0.872 V | 1.048 V | 1.734 V | 1.076 V | 0.993 |
 
-Q1 keeps 0.566 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask. The mirror ratio sits 5 to 7 % low, mostly from the start-up clamp, which takes a quarter of the helper's current in operation. Over the ten mismatch samples at tt it spans 0.902 to 1.002 (the mirror row itself runs without mismatch), and the supply current 3.00 to 3.33 mA.
+Q1 keeps 0.564 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask. The start-up clamp takes a quarter of the helper's current in operation, 2 to 5 % of iref, and the 14 ohm that Rre carries beyond M times Le's DC resistance centres the mirror ratio against it (doc/crossings.md has the run before that change). Over the ten mismatch samples at tt the supply current spans 3.09 to 3.42 mA, S21 15.55 to 15.93 dB and the noise figure 1.44 to 1.51 dB. The mirror row runs without mismatch.
 
 ## Stability in the package
 
@@ -54,22 +54,22 @@ The benches return vss and vss_in to the board through {lgnd} each, 0 at the loc
 
 | Corner | k, 0.05 nH | k, 0.1 nH | k to 40 GHz, 0.1 nH | S21, 0.1 nH | S11, 0.1 nH |
 |---|---|---|---|---|---|
-| tt | 2.81 | 1.55 | 1.55 | 14.2 dB | -32.6 dB |
-| ss_cold | 2.68 | 1.49 | 1.49 | 14.0 dB | -28.5 dB |
-| ss_hot | 3.43 | 1.91 | 1.91 | 12.3 dB | -17.6 dB |
-| ff_cold | 2.18 | 1.16 | 1.16 | 15.9 dB | -16.2 dB |
+| tt | 2.76 | 1.52 | 1.52 | 14.3 dB | -30.6 dB |
+| ss_cold | 2.64 | 1.46 | 1.46 | 14.1 dB | -29.2 dB |
+| ss_hot | 3.40 | 1.89 | 1.89 | 12.4 dB | -17.8 dB |
+| ff_cold | 2.12 | 1.13 | 1.13 | 16.0 dB | -15.7 dB |
 
-With no return inductance k stays above 18 from 0.1 to 40 GHz at every locked corner. The greatest abs(Delta) is 0.978 at ff_cold, near 0.1 GHz, where S11 and S22 are close to 1.
+With no return inductance k stays above 18 from 0.1 to 40 GHz at every locked corner. The greatest abs(Delta) is 0.978 at ff_cold, near 0.1 GHz, where S11 and S22 are close to 1. k with 0.1 nH at ff_cold keeps 0.13 of margin, the least of any row here but delta's.
 
 ## Power-down and wake-up
 
 pd passes through two sg13_hv inverters first, so every gate and RC below sees a sharp edge. pd high opens the head switch at once, opens both legs of the cascode divider, and grounds vcc_sw through an sg13_hv NMOS, so the helper drain falls through its filter resistor. A series pair of sg13_hv NMOS, gated by pd and by a 200 ns delayed copy of it, grounds ref after that. In power-down every helper terminal is at 0 V, the hold divider keeps vb2 near 0.65 vcc, and the supply draws 3.7 to 5.5 uA.
 
-pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up clamp from ref, and the mirror loop settles with Rref Cm. The tran bench measures the gain within 0.5 dB of its final value 0.75 to 0.98 us after pd falls.
+pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up clamp from ref, and the mirror loop settles with Rref Cm. The tran bench measures the gain within 0.5 dB of its final value 0.73 to 0.97 us after pd falls.
 
-The supply peaks at 3.1 to 5.7 mA after pd falls at -40 C and at 3.6 to 8.2 mA at 85 C, with vcc at 1.95 V, against a settled 3 mA. The worst case, 8.2 mA at ff and 85 C, leaves 0.8 mA to the wake_peak row's 9 mA.
+The supply peaks at 3.2 to 5.9 mA after pd falls at -40 C and at 3.6 to 8.3 mA at 85 C, with vcc at 1.95 V, against a settled 3 to 3.4 mA. The worst case, 8.3 mA at ff and 85 C, leaves 0.7 mA to the wake_peak row's 9 mA.
 
-The SoC must keep iref flowing from before pd falls until at least 1 us after pd rises. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 in the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.05 V (ff, 85 C).
+The SoC must keep iref flowing from before pd falls until at least 1 us after pd rises. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.04 V (ff, 85 C).
 
 ## Layout
 
@@ -95,4 +95,4 @@ The extraction carries capacitance only, so the inductance and resistance of the
 | Base | TopMetal2 pad (3.4 pH), then two branches of 2 um Metal2 with distributed taps along 80 um (40 and 55 pH): 27 pH, 1.4 ohm | 60 um by 10 um: 33 pH | 60 pH, 1.5 ohm |
 | Collector | 15 um of the 45.5 um plate: 2 pH | 60 um by 10 um: 33 pH | 35 pH, 0.07 ohm |
 
-Lb and Le were retuned on the extracted core with these in place. At tt, with the tuned values, the worst in-band S11 is -25.5 dB; leaving the wiring inductance out of caelum_lna gives -21.4 dB, and leaving the base resistance out as well lowers the noise figure from 1.46 to 1.34 dB. The base buses' 1.4 ohm thus costs about 0.12 dB of noise figure, which wider buses would recover.
+Lb and Le were retuned on the extracted core with these in place. In `signoff sim` runs of the rf bench at tt on 2026-12-24 near 07:20 UTC, before Rre was raised, the worst in-band S11 was -25.5 dB with the tuned values, -21.4 dB with the wiring inductance left out of caelum_lna, and leaving the base resistance out as well lowered the noise figure from 1.46 to 1.34 dB. The base buses' 1.4 ohm thus costs about 0.12 dB of noise figure, which wider buses would recover.
