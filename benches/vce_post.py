@@ -34,19 +34,15 @@ def helper_terminals(nodes):
 
 
 def pd_edges(run):
-    """The pd edges of a transient, as (time, 'rises' or 'falls'), from a 50 % crossing of its high level."""
+    """The rise and then the fall of pd in a transient, from 50 % crossings of its high level."""
     high = run[PD].max()
     if high <= 0:
         raise BenchError("pd never rises above 0 V in a transient")
-    edges = []
-    after = -np.inf
-    while True:
-        try:
-            time = crossing(run["time"], run[PD], 0.5 * high, rising=not edges or edges[-1][1] == "falls", after=after)
-        except BenchError:
-            return edges
-        edges.append((time, "rises" if not edges or edges[-1][1] == "falls" else "falls"))
-        after = time
+    rise = crossing(run["time"], run[PD], 0.5 * high, rising=True)
+    fall = crossing(run["time"], run[PD], 0.5 * high, rising=False, after=rise)
+    if np.any(run[PD][run["time"] > fall] > 0.5 * high):
+        raise BenchError("pd rises again after it falls")
+    return [(rise, "rises"), (fall, "falls")]
 
 
 def describe(place, edges, case):
@@ -73,11 +69,9 @@ def measure():
     if operating[PD][0] < 0.5 * sequence[PD].max():
         raise BenchError("the operating point is not in power-down")
     edges = {"in the pd sequence": pd_edges(sequence), "in the supply ramp": pd_edges(ramp)}
-    if [name for _, name in edges["in the pd sequence"]] != ["rises", "falls"]:
-        raise BenchError("the pd sequence does not rise and then fall")
     ramp_edges = edges["in the supply ramp"]
-    if [name for _, name in ramp_edges] != ["rises", "falls"] or ramp[PD][0] > 0.5 * ramp[PD].max():
-        raise BenchError("pd in the supply ramp does not ramp up with the supply and then fall")
+    if ramp[PD][0] > 0.5 * ramp[PD].max():
+        raise BenchError("pd in the supply ramp does not ramp up with the supply")
     if tone[PD].max() > 0.1 * sequence[PD].max():
         raise BenchError("pd is not low in the run with the tone")
     edges["with the -25 dBm tone"] = []

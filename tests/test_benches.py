@@ -467,3 +467,14 @@ def test_tran_post_refuses_a_run_that_has_not_settled(tmp_path, monkeypatch, cap
 
 def test_tran_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
     assert_post_fails(tran_post, tmp_path, monkeypatch, capsys)
+
+
+def test_vce_post_refuses_a_pd_that_rises_again(tmp_path, monkeypatch, capsys):
+    vce_run(tmp_path)
+    text = (tmp_path / "vce_ramp.txt").read_text().splitlines()
+    column = text[0].split().index("v(pd_drive)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows[-100:]:
+        row[column] = "1.95"
+    (tmp_path / "vce_ramp.txt").write_text("\n".join([text[0], *(" ".join(row) for row in rows)]) + "\n")
+    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)

@@ -18,14 +18,21 @@ class TableError(Exception):
     pass
 
 
-def configuration(config_path):
-    """The configuration merged with the files it includes, later keys over earlier ones."""
+def tables(config_path):
+    """The files that a configuration includes, each before the file that includes it, then the configuration."""
     config = tomllib.loads(config_path.read_text())
-    merged = {}
+    found = []
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        merged.update(configuration(ROOT / include))
-    merged.update(config)
+        found += tables(ROOT / include)
+    return found + [config]
+
+
+def configuration(config_path):
+    """The configuration merged with the files it includes, later keys over earlier ones."""
+    merged = {}
+    for table in tables(config_path):
+        merged.update(table)
     return merged
 
 
@@ -56,12 +63,7 @@ def source(row, netlist, config):
 
 def rows(config_path):
     """Every [[spec]] row of the configuration and the files it includes, in order."""
-    config = tomllib.loads(config_path.read_text())
-    found = []
-    includes = config.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        found += rows(ROOT / include)
-    return found + config.get("spec", [])
+    return [row for table in tables(config_path) for row in table.get("spec", [])]
 
 
 def margin(row, value):
