@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV)/bin):$(PATH)
 KLAYOUT_PY := $(or $(PYTHON_EXE),$(PY))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all venv test sizing signoff crossings results rules clean layout layout-png
+.PHONY: all venv test sizing signoff crossings results rules clean layout layout-png model datasheet
 
 all: test
 
@@ -37,6 +37,16 @@ crossings: venv
 
 results: venv
 	$(PY) tools/results_table.py
+
+# The model bench at one corner on the drawn core (make layout first). Its parameter file lands
+# in build/signoff/caelum_lna.sim.model/spec/model/$(CORNER)
+CORNER ?= tt
+model: venv
+	signoff sim signoff/caelum_lna.toml model --corner $(CORNER) --samples 0
+
+# doc/datasheet.md, its plots and model/params from the last whole sign-off run (make signoff)
+datasheet: venv
+	$(PY) tools/datasheet.py build/signoff/caelum_lna
 
 rules: venv
 	$(PY) rules/layout_rules.py build/layout/lna_core.gds

@@ -26,7 +26,8 @@ let Rbase = 50
 wrs2p rf.s2p
 
 * NOISE
-noise v(rf_out) vport1 lin 1 5.8g 5.8g
+* 50 MHz steps from 5 to 6.5 GHz, for the datasheet's curve, with a point on 5.8 GHz
+noise v(rf_out) vport1 lin 31 5g 6.5g
 setplot noise1
 wrdata rf_noise.txt inoise_spectrum onoise_spectrum
 .endc

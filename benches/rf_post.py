@@ -45,7 +45,7 @@ def noise_figure_db(input_noise):
 def measure():
     folder = run_folder()
     network = read_network(folder / "rf.s2p")
-    noise = read_columns(folder / "rf_noise.txt", ["frequency", "inoise_spectrum"], rows=1)
+    noise = read_columns(folder / "rf_noise.txt", ["frequency", "inoise_spectrum"], rows=31)
 
     frequency = network.f
     s21_db = network.s_db[:, 1, 0]

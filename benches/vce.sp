@@ -3,12 +3,14 @@ caelum-lna HBT and lv MOS voltages through power-down, a supply ramp and the lar
 .include board.spice
 
 * SEQUENCE
-* iref follows the order the SoC keeps. It is switched on before pd falls, and off
-* only after pd has risen and vcc_sw has decayed.
+* iref follows the order the SoC keeps. It is switched on iref_lead before pd falls, and
+* off iref_lag after pd has risen, once vcc_sw has decayed.
+.param iref_lead = 1u
+.param iref_lag = 4u
 .param t_pd_rise = 2u
-.param t_iref_off = 6u
-.param t_iref_on = {9u + shift}
+.param t_iref_off = {t_pd_rise + iref_lag}
 .param t_pd_fall = {10u + shift}
+.param t_iref_on = {t_pd_fall - iref_lead}
 .param edge = 1n
 .param iref_edge = 100n
 

@@ -210,7 +210,7 @@ def test_rf_post_known_network(tmp_path, monkeypatch, capsys):
     assert found["k_min"] == pytest.approx(0.8375, rel=1e-5)
     # at 0.1 GHz, 0.9 * 0.9 - 0.001 * 0.1
     assert found["delta_max"] == pytest.approx(0.8099, rel=1e-5)
-    # the case file holds inoise^2 = 4 k 290 K 50 ohm, so F = 2
+    # the case file holds inoise^2 = 4 k 290 K 50 ohm at 5.8 GHz alone, so F = 2 there and 3 elsewhere
     assert found["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
     # at 30 GHz, (1 - 0.49 - 0.49 + 0.29^2) / (2 * 0.1 * 2), beyond the rows' 20 GHz
     assert found["k_min_40"] == pytest.approx(0.26025, rel=1e-5)

@@ -36,8 +36,10 @@ def configuration(config_path):
     return merged
 
 
-# noise_fit simulates circuit/input_device.spice whatever the configuration holds
+# noise_fit simulates circuit/input_device.spice whatever the configuration holds, and the model
+# bench's figures are the real-number model's
 SCHEMATIC_BENCHES = {"noise_fit"}
+MODEL_BENCHES = {"model"}
 
 
 def source(row, netlist, config):
@@ -46,7 +48,10 @@ def source(row, netlist, config):
     signoff calls the netlists that a configuration names 'configured'. Here that is the
     extraction wherever every cell of the configuration has a layout and parasitics.
     """
-    if row["figure"].split(".")[0] in SCHEMATIC_BENCHES:
+    bench = row["figure"].split(".")[0]
+    if bench in MODEL_BENCHES:
+        return "model"
+    if bench in SCHEMATIC_BENCHES:
         return "schematic"
     if netlist != "configured":
         return netlist
@@ -109,28 +114,41 @@ def limit_text(row):
     return ", ".join(parts)
 
 
+def run_name(config_path, values_path):
+    """The run as the tables name it, from the time that values.csv was written."""
+    if not values_path.is_file():
+        raise TableError(f"{values_path} not found; run the sign-off first")
+    stamp = datetime.fromtimestamp(values_path.stat().st_mtime, timezone.utc)
+    return f"`signoff run` {stamp:%Y-%m-%d %H:%M} UTC of {config_path.relative_to(ROOT)}"
+
+
+def row_cells(row, found, config):
+    """Worst, margin, where, source and status of a row, from its (value, where, netlist) records."""
+    if not found:
+        return ["", "", "", "", "not measured, pending"]
+    value, where = worst(row, [(value, where) for value, where, _ in found])
+    sources = sorted({source(row, netlist, config) for _, _, netlist in found})
+    status = "met" if margin(row, value) >= 0 else "unmet"
+    return [f"{value:.4g}", f"{margin(row, value):.3g}", where, ", ".join(sources), status]
+
+
+def table_line(cells):
+    return "|" + "|".join(f" {cell} " if cell else " " for cell in cells) + "|"
+
+
 def table(config_path, values_path):
     values = read_values(values_path)
     config = configuration(config_path)
-    stamp = datetime.fromtimestamp(values_path.stat().st_mtime, timezone.utc)
-    run = f"`signoff run` {stamp:%Y-%m-%d %H:%M} UTC"
     lines = [
-        f"Figures from the {run} of {config_path.relative_to(ROOT)}.",
+        f"Figures from the {run_name(config_path, values_path)}.",
         "",
         "| Row | Limit | Worst | Margin | Where | Source | Status |",
         "|---|---|---|---|---|---|---|",
     ]
     for row in rows(config_path):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        found = values.get(row["name"], [])
-        if not found:
-            lines.append(f"| {name} | {limit_text(row)} | | | | | not measured, pending |")
-            continue
-        value, where = worst(row, [(value, where) for value, where, _ in found])
-        sources = sorted({source(row, netlist, config) for _, _, netlist in found})
-        status = "met" if margin(row, value) >= 0 else "unmet"
-        lines.append(f"| {name} | {limit_text(row)} | {value:.4g} | {margin(row, value):.3g} | {where} | "
-                     f"{', '.join(sources)} | {status} |")
+        cells = [name, limit_text(row), *row_cells(row, values.get(row["name"], []), config)]
+        lines.append(table_line(cells))
     return "\n".join(lines)
 
 

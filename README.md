@@ -19,12 +19,14 @@ The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.t
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-off run with the main curves at every corner, the operating conditions, the model's figures and an estimate of the inductors' area.
+
 ## Results
 
 Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it, except noise_fit and rsopt, which check the sizing on the input device's schematic. The run is the one that `.ci/run` made in a clean clone of commit ace16b7. Only the real-number model's rows are open, and signoff/pending says why.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-24 09:25 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-24 10:30 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -65,14 +67,16 @@ From a fresh clone:
 | Command | What it does |
 |---|---|
 | `make signoff` | The main job: `signoff run` on every configuration in signoff/. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. It needs `make layout` first. |
-| `make test` | The project's own tests (pytest): the noise-parameter equations on a hand-worked device, every measurement that a bench's script makes, the benches' netlist edits and the layout rule measures. |
+| `make test` | The project's own tests (pytest): the noise-parameter equations on a hand-worked device, every measurement that a bench's script makes, the benches' netlist edits, the layout rule measures, the datasheet's readings, and the model's self-checking testbench in Icarus with its refused parameter files and a copy of the model with the cubic term's sign flipped, which must fail. |
 | `make layout` | Draws the core with Magic (layout/lna_core.tcl) around the kit's npn13G2 cells, into build/layout/lna_core.gds. |
 | `make rules` | The project's own measure of the kit's rules LU.b and the wide-line spacing on Metal1 to TopMetal2, on build/layout/lna_core.gds. |
 | `make layout-png` | Rewrites doc/lna_core.png from the drawn core. |
 | `make sizing` | The noise-parameter sizing of the input device, which rewrites doc/noise_sizing.md and its plot. |
 | `make crossings` | The corner crossings that CI leaves out, recorded in doc/crossings.md. |
+| `make model` | The model bench at one corner (CORNER=tt by default): the extracted core's S-parameters, noise and currents, the schematic's two-tone IIP3, the parameter file and the model's run in Icarus. It needs `make layout` first. |
+| `make datasheet` | Rewrites doc/datasheet.md, its plots and model/params/ from the last `make signoff`. |
 
-Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, Magic, Netgen and KLayout, the IHP SG13G2 kit (ihp-sg13g2) under PDK_ROOT, Python 3.11 with numpy, scipy, scikit-rf, matplotlib, klayout and pytest (installed into build/venv by `make venv` from requirements.txt), GNU make and patch. CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and `make rules`, then `make signoff`, and prints signoff/pending.
+Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, Magic, Netgen and KLayout, the IHP SG13G2 kit (ihp-sg13g2) under PDK_ROOT, Icarus Verilog 13 (12 can't compile the model's parameter reader), Python 3.11 with numpy, scipy, scikit-rf, matplotlib, klayout and pytest (installed into build/venv by `make venv` from requirements.txt), GNU make and patch. CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and `make rules`, then `make signoff`, and prints signoff/pending.
 
 ## Operating conditions
 
@@ -80,7 +84,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 |---|---|
 | Supply (vcc) | 1.65 to 1.95 V, ramping up over 10 us or more with pd high |
 | Temperature | -40 to 85 C |
-| Reference (iref) | 100 uA into the pin, flowing from before pd falls until at least 1 us after pd rises |
+| Reference (iref) | 100 uA into the pin, flowing from 1 us or more before pd falls until 4 us or more after pd rises |
 | Largest input in operation | -25 dBm at 5.8 GHz from 50 ohm. Stronger inputs are for a later bypass mode. |
 | Ground return | the rows hold with 0 to 0.1 nH in each of vss and vss_in |
 
@@ -96,6 +100,18 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | iref | bias input | 100 uA into the pin. The pin sits at up to 1.20 V on the extracted core (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.45 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. |
 | pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven |
 
+## Real-number model
+
+model/caelum_lna.sv is a complex-envelope model around 5.8 GHz for the radio's top-level simulations in Icarus Verilog 13 (`iverilog -g2012`). Each port carries a wave as a pair of reals in sqrt(W). S21 is a pole-zero response fitted to the extracted core from 5.7 to 5.9 GHz, S11, S12 and S22 are reflection and isolation terms, a cubic term set by IIP3 compresses and then saturates the output, the noise figure is added as seeded noise, and pd switches to the power-down S-parameters and supply current. It reads one parameter file for its corner and stops with an error on a missing or garbled file:
+
+```systemverilog
+caelum_lna #(.PARAM_FILE("model/params/tt.params"), .SEED(7)) lna (
+  .pd(pd), .a1_re(a1_re), .a1_im(a1_im), .b1_re(b1_re), .b1_im(b1_im),
+  .a2_re(a2_re), .a2_im(a2_im), .b2_re(b2_re), .b2_im(b2_im), .i_vcc(i_vcc));
+```
+
+The model bench writes those files at every corner of each sign-off run from the extracted core's S-parameters, noise and currents and the schematic's two-tone IIP3, then runs the model on them. The model_s21 row holds its S21 within 0.5 dB of the extracted core's. The wake time after pd falls is not modelled.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -103,9 +119,10 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10 and the top caelum_lna with the estimated wiring around the core |
 | layout/ | The Magic script that draws lna_core, the KLayout step that writes the kit's npn13G2 cells, and the plot of the core |
 | rules/ | The project's own measure of two of the kit's layout rules |
-| benches/ | ngspice decks (tran, rf, idd, vce) with their post scripts, and the command benches ripple, loop and noise_fit |
+| benches/ | ngspice decks (tran, rf, idd, vce) with their post scripts, the command benches ripple, loop, noise_fit and model, the schematic two-tone IIP3 bench that the model bench runs, and the model's characterisation testbench |
+| model/ | The real-number model caelum_lna.sv and its parameter file at each corner (params/, copied from a sign-off run by `make datasheet`) |
 | caelum/ | The noise-parameter equations, the device characterisation, the netlist reader and the sizing flow |
 | signoff/ | The configurations (caelum_lna of kind models, lna_core of kind analog), the locked limits copy and the pending list |
-| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | The design notes, the sizing record, the design review, the crossings record and the notes on design failures |
-| tools/ | The generator of the results table above |
+| tests/ | pytest tests, the model's self-checking testbench in tests/model/, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | The datasheet, the design notes, the sizing record, the design review, the crossings record and the notes on design failures |
+| tools/ | The generators of the results table above and of the datasheet, and the inductor area estimate |

@@ -69,7 +69,7 @@ pd low releases the ref clamp at once and turns the head switch on through a 20 
 
 The supply peaks at 3.2 to 5.9 mA after pd falls at -40 C and at 3.6 to 8.3 mA at 85 C, with vcc at 1.95 V, against a settled 3 to 3.4 mA. The worst case, 8.3 mA at ff and 85 C, leaves 0.7 mA to the wake_peak row's 9 mA.
 
-The SoC must keep iref flowing from before pd falls until at least 1 us after pd rises. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.04 V (ff, 85 C).
+The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or more after pd rises, the sequence that the vce bench runs. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.04 V (ff, 85 C).
 
 ## Layout
 
