@@ -152,3 +152,8 @@ The plan was reviewed twice before the circuit existed, from the requirements an
      - risks s11 after layout
      - Q1 is folded into two rows of three on a TopMetal2 emitter plate with the emit pin under the centroid. The emitter, base and collector wiring got inductance and resistance estimates from the drawn geometry (design notes), placed in caelum_lna, and Lb and Le were retuned on the extracted core with them in place.
      - s11 row on the extracted core
+   * - 29
+     - The README promised that iref may stop 1 us after pd rises, but every bench held it for 4 us, so the shorter sequence was never simulated.
+     - minor
+     - The pin table, the design notes and the datasheet state the sequence that the vce bench runs, iref from 1 us before pd falls until 4 us after pd rises. The vce deck sets both as parameters, and the datasheet reads them from its run.
+     - vce bench sequence, datasheet operating conditions

@@ -23,10 +23,10 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it, except noise_fit and rsopt, which check the sizing on the input device's schematic. The run is the one that `.ci/run` made in a clean clone of commit ace16b7. Only the real-number model's rows are open, and signoff/pending says why.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it, except noise_fit and rsopt, which check the sizing on the input device's schematic, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 28e0b55, which ended in SIGNOFF PASS for both configurations. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-24 10:30 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-24 11:06 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,8 +45,8 @@ Figures from the `signoff run` 2026-12-24 10:30 UTC of signoff/caelum_lna.toml.
 | s21_mismatch | >= 10 dB | 15.55 | 5.55 | tt sample 10 | extracted | met |
 | nf_mismatch | <= 3.8 dB | 1.506 | 2.29 | tt sample 10 | extracted | met |
 | idd_mismatch | <= 9 mA | 3.415 | 5.58 | tt sample 5 | extracted | met |
-| model_s21 | <= 0.5 dB | | | | | not measured, pending |
-| iip3 (stretch) | >= -12 dBm | | | | | not measured, pending |
+| model_s21 | <= 0.5 dB | 0.0026 | 0.497 | tt | model | met |
+| iip3 (stretch) | >= -12 dBm | -2.592 | 9.41 | ff_cold | model | met |
 | nf_stretch (stretch) | <= 3.2 dB | 1.455 | 1.74 | tt | extracted | met |
 | ipd | <= 10 uA | 5.481 | 4.52 | ff_cold | extracted | met |
 | vlv | <= 1.32 V | 1.044 | 0.276 | ff_cold temp=85 vdd=1.95 | extracted | met |

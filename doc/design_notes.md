@@ -71,6 +71,14 @@ The supply peaks at 3.2 to 5.9 mA after pd falls at -40 C and at 3.6 to 8.3 mA a
 
 The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or more after pd rises, the sequence that the vce bench runs. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.04 V (ff, 85 C).
 
+## Real-number model
+
+The model bench fits S21 of the extracted core from 5.7 to 5.9 GHz with one pole and one zero about 5.8 GHz, by linear least squares on 21 points. The fitted pole has a half-bandwidth of 1.3 GHz and sits 0.5 to 0.8 GHz below the carrier, which is the low Q of the input and output networks, and the fit is within 1e-4 dB of the circuit at every point. The model realises it exactly on its 50 ps envelope step, taking a1 as linear between samples (doc/failures/model-held-input-lag.md). A single -40 dBm tone through the model then lands within 0.003 dB of the extracted S21 at 5.7, 5.8 and 5.9 GHz at every locked corner, against the model_s21 row's 0.5 dB. The residue is the model's own compression at -40 dBm.
+
+IIP3 comes from a two-tone transient of the schematic at a fixed 3 ps step, which the IM3 needs (doc/failures/two-tone-step-control.md). Two tones of -40 and -30 dBm at 5.7 and 5.9 GHz give an IM3 slope of 2.95 to 2.99 and an IIP3 of -2.21 to -2.59 dBm over the locked corners, 9.4 dB above the stretch row. The worse side moves from 2f2-f1 to 2f1-f2 at ss_hot. The model's cubic term puts IM3 equal to the fundamental at that input, so its own two-tone run reads within 0.02 dB of the schematic.
+
+The noise figure and both supply currents come from the same extracted runs as S21. In power-down the model passes the core's S-parameters with pd high, an isolation of 39.5 to 40.5 dB, and draws the power-down current. The figures are from the `signoff run` of 11:06 UTC on 2026-12-24, in a clean clone of commit 28e0b55. The datasheet's model section has them at each corner.
+
 ## Layout
 
 The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2), drawn by layout/lna_core.tcl from the kit's generators with the npn13G2 cells from the kit's KLayout PCells. A ring of contacted ptap under Metal1 to Metal5 is the vss return. DRC and LVS pass in signoff/lna_core.toml, and the project's own measure of LU.b and the wide-line spacing (`make rules`) finds no violation.
