@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from iip3 import two_tone
-from measure import BenchError, read_columns
+from measure import BenchError, read_columns, value_at
 from rf_post import noise_figure_db
 from spice_run import ROOT, SpiceError, deck_lines, netlist_texts, printed, run, setting
 from caelum.spice import read_wrdata
@@ -97,10 +97,7 @@ def block_run(where, texts, pd):
 
 
 def at(block, port, frequency):
-    index = int(np.argmin(np.abs(block["frequency"] - frequency)))
-    if abs(block["frequency"][index] - frequency) > 1e-6 * frequency:
-        raise BenchError(f"the sweep has no point at {frequency:g} Hz")
-    return complex(block[port][index])
+    return complex(value_at(block["frequency"], block[port], frequency))
 
 
 # PARAMETER FILE

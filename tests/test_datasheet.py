@@ -441,3 +441,10 @@ def test_a_garbled_model_log_is_refused(run_copy):
     replace_in(run_copy / "spec" / "model" / "tt" / "command.log", "nf_db = 3.0200", "nf_db = three")
     with pytest.raises(DatasheetError, match="nf_db"):
         datasheet.collect_run(run_copy, CONFIG)
+
+
+def test_a_logged_figure_that_is_not_finite_is_refused(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("tank_dbc = -78\nvb2_dbc = 1e999\nbase_dbc = -72\nsideband_dbc = -68\n")
+    with pytest.raises(DatasheetError, match="not finite"):
+        datasheet.sideband_terms(log)

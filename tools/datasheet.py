@@ -232,18 +232,23 @@ def least_k(network, low, high):
     return worst_in_band(network.f, network.stability, low, high, worst=min)[0]
 
 
-def sideband_terms(path):
-    """The ripple bench's three terms alone and their phasor sum, in dBc."""
+def logged_figures(path, names, bench):
+    """Finite figures that a command bench printed in its log, each exactly once."""
     if not path.is_file():
-        raise DatasheetError(f"{path} is missing, so the ripple bench left no log")
-    names = [f"{term}_dbc" for term in SIDEBAND_TERMS] + ["sideband_dbc"]
+        raise DatasheetError(f"{path} is missing, so the {bench} bench left no log")
     try:
         found = printed(path.read_text(errors="replace"), names)
     except SpiceError as error:
         raise DatasheetError(f"{path}: {error}") from None
     if not all(math.isfinite(value) for value in found.values()):
-        raise DatasheetError(f"{path} prints a term that is not finite")
-    return {name.removesuffix("_dbc"): value for name, value in found.items()}
+        raise DatasheetError(f"{path} prints a figure that is not finite")
+    return found
+
+
+def sideband_terms(path):
+    """The ripple bench's three terms alone and their phasor sum, in dBc."""
+    names = [f"{term}_dbc" for term in SIDEBAND_TERMS] + ["sideband_dbc"]
+    return {name.removesuffix("_dbc"): value for name, value in logged_figures(path, names, "ripple").items()}
 
 
 def model_figures(run, corners):
@@ -254,14 +259,7 @@ def model_figures(run, corners):
     for corner in corners:
         folder = bench_folder(run, "model", corner)
         log = folder / "command.log"
-        if not log.is_file():
-            raise DatasheetError(f"{log} is missing, so the model bench left no log")
-        try:
-            figures = printed(log.read_text(errors="replace"), MODEL_FIGURES)
-        except SpiceError as error:
-            raise DatasheetError(f"{log}: {error}") from None
-        if not all(math.isfinite(value) for value in figures.values()):
-            raise DatasheetError(f"{log} prints a model figure that is not finite")
+        figures = logged_figures(log, MODEL_FIGURES, "model")
         agree(run, "model_s21", corner, figures["s21_error_db"], log)
         parameters = folder / MODEL_PARAMETERS
         if not parameters.is_file():
