@@ -1,11 +1,21 @@
 * Board side shared by the benches. Each deck adds vsup (vdd_board), the iref source
-* (vdd_board to iref), the pd drive (pd_drive) and whatever terminates rf_in and rf_out.
+* (vdd_board to iref), the pd and byp drives (pd_drive, byp_drive) and whatever terminates rf_in
+* and rf_out.
 lbond vdd_board vcc_bond {lbond}
 rbond vcc_bond vcc_pin {rbond}
 vamm vcc_pin vcc 0
 riref vdd_board iref 100k
 rpd pd_drive pd 1k
-xdut rf_in rf_out vcc vss vss_in iref pd caelum_lna
+rbyp byp_drive byp 1k
+xdut rf_in rf_out vcc vss vss_in iref pd byp caelum_lna
+
+* NODE LEAKAGE
+* 1 Tohm from every node to ground. A node joined only through the channels of off transistors,
+* such as the one between the two ref clamp NMOS in high gain or inside a gate's series stack, is
+* otherwise held by nothing the operating-point solver can use, and the first Newton steps there
+* end with NaN in the Q1 array's self-heating (design review, case 18). At 1.95 V it leaks under
+* 2 pA a node, far below the junction leakage it stands for and 1 nA over the whole netlist.
+.option rshunt=1e12
 
 * GROUND RETURN
 * The package's return from vss to the board, 0 at the locked corners. The 10 mohm keeps vss

@@ -13,6 +13,7 @@ vsup vdd_board 0 {vdd}
 iref vdd_board iref_source pwl(0 {iref} {t_iref_off} {iref} {t_iref_off + 100n} 0)
 viref iref_source iref 0
 vpd pd_drive 0 pwl(0 0 {t_pd_rise} 0 {t_pd_rise + 1n} {vdd})
+vbyp byp_drive 0 0
 
 * RF TERMINATIONS
 rsource rf_in 0 50

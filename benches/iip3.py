@@ -226,7 +226,7 @@ def deck_body(where, settings):
             "* SUPPLY AND BIAS",
             "vsup vdd_board 0 {vdd}",
             "isrc vdd_board iref {iref}",
-            "vpd pd_drive 0 0",
+            "vpd pd_drive 0 0", "vbyp byp_drive 0 0",
             "",
             "* TWO TONES AND LOAD",
             f".param tone_peak = {peak_volts(LEVELS_DBM[0]):.9e}",

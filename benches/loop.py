@@ -92,7 +92,7 @@ def main():
     forward, returned = netlist.node(split.subckt, split.net), netlist.node(split.subckt, split.new_net)
     probe = netlist.element(split.subckt, "vloop_probe")
 
-    stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0",
+    stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0", "vbyp byp_drive 0 0",
                 "rin rf_in 0 50", "rout rf_out 0 50", ".param loop_v=1 loop_i=0"]
     control = ["set wr_singlescale", SWEEP, f"wrdata loop_voltage.txt v({returned}) v({forward})",
                "alterparam loop_v=0", "alterparam loop_i=1", "reset",

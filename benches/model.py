@@ -74,7 +74,7 @@ def block_run(where, texts, pd):
     """S-parameters, the supply current and, in operation, the noise figure, from one deck on the configured netlist."""
     mode = "pd" if pd else "on"
     points = "1 5.8g 5.8g" if pd else f"{BAND_POINTS} {BAND[0]:g} {BAND[1]:g}"
-    stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", f"vpd pd_drive 0 {'{vdd}' if pd else 0}",
+    stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", f"vpd pd_drive 0 {'{vdd}' if pd else 0}", "vbyp byp_drive 0 0",
                 "vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50"]
     control = ["set wr_singlescale", "set wr_vecnames", "op", "let supply_a = i(vamm)", "print supply_a",
                f"sp lin {points}", f"wrdata {mode}_s.txt {' '.join(PORTS)}"]

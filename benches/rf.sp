@@ -6,12 +6,31 @@ caelum-lna S-parameters and noise figure
 vsup vdd_board 0 {vdd}
 iref vdd_board iref {iref}
 vpd pd_drive 0 0
+* byp_on picks the mode: 0 for high gain, 1 for bypass
+.param byp_on=0
+vbyp byp_drive 0 {byp_on * vdd}
 
 * PORTS
 * Port resistances are noiseless in .noise, so the noise bench sees the amplifier alone
-* and the post script adds the 50 ohm source at 290 K.
-vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
-vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+* and the post script adds the 50 ohm source at 290 K. path_run steers the ports from the
+* amplifier to a bypass_switch of its own: 1 mohm in the path taken, 1 Gohm in the other.
+.param path_run=0
+vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
+rsteer1 port1 rf_in {path_run ? 1e9 : 1e-3}
+rsteer2 port2 rf_out {path_run ? 1e9 : 1e-3}
+rsteer3 port1 path_in {path_run ? 1e-3 : 1e9}
+rsteer4 port2 path_out {path_run ? 1e-3 : 1e9}
+
+* OPEN PATH ALONE
+* The bypass path as it sits in high gain, its series gates grounded and its shunt gate at the
+* drive level, with the Q1 base end grounded by a 2 pF input and 0.1 nH in its own vss, for its
+* own reverse isolation (design review, case 22)
+xpath path_in path_out path_base path_sw path_swn path_vss bypass_switch
+vpath_sw path_sw path_vss 0
+vpath_swn path_swn path_vss {0.65 * vdd}
+cpath_base path_base path_vss 2p
+lpath_vss path_vss 0 0.1n
 
 .control
 set num_threads=1
@@ -30,5 +49,21 @@ wrs2p rf.s2p
 noise v(rf_out) vport1 lin 31 5g 6.5g
 setplot noise1
 wrdata rf_noise.txt inoise_spectrum onoise_spectrum
+
+* BYPASS
+alterparam byp_on=1
+reset
+sp lin 3991 0.1g 40g
+let Rbase = 50
+wrs2p rf_bypass.s2p
+
+* OPEN PATH'S OWN S12
+* 10 MHz steps to 20 GHz
+alterparam byp_on=0
+alterparam path_run=1
+reset
+sp lin 1991 0.1g 20g
+let Rbase = 50
+wrs2p rf_path.s2p
 .endc
 .end

@@ -8,12 +8,13 @@ CARRIER = 5.8e9
 BAND = (5.7e9, 5.9e9)
 SPAN = (0.1e9, 20e9)
 WIDE_SPAN = (0.1e9, 40e9)
+WLAN = (5.15e9, 5.925e9)
 SOURCE_OHMS = 50.0
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 
 
-def read_network(path):
+def read_network(path, span=WIDE_SPAN):
     import skrf
 
     if not path.is_file():
@@ -26,8 +27,8 @@ def read_network(path):
         raise BenchError(f"{path} is not a readable Touchstone file ({error})") from None
     if network.nports != 2 or len(network.f) < 2 or not np.all(np.isfinite(network.s)):
         raise BenchError(f"{path} is not a finite two-port sweep")
-    if network.f[0] > WIDE_SPAN[0] * (1 + 1e-6) or network.f[-1] < WIDE_SPAN[1] * (1 - 1e-6):
-        raise BenchError(f"{path} does not span {WIDE_SPAN[0]:g} to {WIDE_SPAN[1]:g} Hz")
+    if network.f[0] > span[0] * (1 + 1e-6) or network.f[-1] < span[1] * (1 - 1e-6):
+        raise BenchError(f"{path} does not span {span[0]:g} to {span[1]:g} Hz")
     return network
 
 
@@ -42,33 +43,44 @@ def noise_figure_db(input_noise):
     return 10 * np.log10(1 + input_noise**2 / (4 * BOLTZMANN * T0 * SOURCE_OHMS))
 
 
-def measure():
-    folder = run_folder()
-    network = read_network(folder / "rf.s2p")
-    noise = read_columns(folder / "rf_noise.txt", ["frequency", "inoise_spectrum"], rows=31)
-
+def mode_figures(network, prefix):
+    """S-parameter figures of one mode, each named with the mode's prefix."""
     frequency = network.f
-    s21_db = network.s_db[:, 1, 0]
-    s11_db = network.s_db[:, 0, 0]
+    s11_db, s21_db = network.s_db[:, 0, 0], network.s_db[:, 1, 0]
+    s12_db, s22_db = network.s_db[:, 0, 1], network.s_db[:, 1, 1]
     rollett = network.stability
     determinant = np.abs(np.linalg.det(network.s))
+    figures, places = {}, {}
+    figures["s21_db"] = value_at(frequency, s21_db, CARRIER)
+    figures["s11_max_db"], places["S11"] = worst_in_band(frequency, s11_db, *BAND, worst=max)
+    figures["s22_max_db"], places["S22"] = worst_in_band(frequency, s22_db, *BAND, worst=max)
+    figures["s12_max_db"], places["S12"] = worst_in_band(frequency, s12_db, *BAND, worst=max)
+    figures["k_min"], places["k"] = worst_in_band(frequency, rollett, *SPAN, worst=min)
+    figures["delta_max"], places["|Delta|"] = worst_in_band(frequency, determinant, *SPAN, worst=max)
+    figures["k_min_40"], places["k to 40 GHz"] = worst_in_band(frequency, rollett, *WIDE_SPAN, worst=min)
+    figures["wlan_s21_min_db"], places["S21 (WLAN)"] = worst_in_band(frequency, s21_db, *WLAN, worst=min)
+    figures["wlan_s11_max_db"], places["S11 (WLAN)"] = worst_in_band(frequency, s11_db, *WLAN, worst=max)
+    figures["wlan_s22_max_db"], places["S22 (WLAN)"] = worst_in_band(frequency, s22_db, *WLAN, worst=max)
+    mode = "bypass" if prefix else "high gain"
+    print(f"{mode}: " + ", ".join(f"{name} worst at {at / 1e9:.3f} GHz" for name, at in places.items()))
+    return {prefix + name: value for name, value in figures.items()}
 
-    s11_worst, s11_at = worst_in_band(frequency, s11_db, *BAND, worst=max)
-    k_min, k_at = worst_in_band(frequency, rollett, *SPAN, worst=min)
-    delta_max, delta_at = worst_in_band(frequency, determinant, *SPAN, worst=max)
-    k_min_40, k_40_at = worst_in_band(frequency, rollett, *WIDE_SPAN, worst=min)
-    spot = value_at(noise["frequency"], noise["inoise_spectrum"], CARRIER)
 
-    print(f"worst S11 in band at {s11_at / 1e9:.3f} GHz, least k at {k_at / 1e9:.2f} GHz "
-          f"({k_40_at / 1e9:.2f} GHz up to 40 GHz), greatest |Delta| at {delta_at / 1e9:.2f} GHz")
-    report({
-        "s21_db": value_at(frequency, s21_db, CARRIER),
-        "s11_max_db": s11_worst,
-        "nf_db": noise_figure_db(spot),
-        "k_min": k_min,
-        "delta_max": delta_max,
-        "k_min_40": k_min_40,
-    })
+def measure():
+    folder = run_folder()
+    high = read_network(folder / "rf.s2p")
+    bypass = read_network(folder / "rf_bypass.s2p")
+    path = read_network(folder / "rf_path.s2p", SPAN)
+    noise = read_columns(folder / "rf_noise.txt", ["frequency", "inoise_spectrum"], rows=31)
+
+    figures = mode_figures(high, "")
+    figures.update(mode_figures(bypass, "byp_"))
+    figures["byp_step_db"] = figures["s21_db"] - figures["byp_s21_db"]
+    path_s12, path_at = worst_in_band(path.f, path.s_db[:, 0, 1], *SPAN, worst=max)
+    figures["path_s12_max_db"] = path_s12
+    print(f"open path alone: greatest S12 to 20 GHz at {path_at / 1e9:.2f} GHz")
+    figures["nf_db"] = noise_figure_db(value_at(noise["frequency"], noise["inoise_spectrum"], CARRIER))
+    report(figures)
 
 
 if __name__ == "__main__":

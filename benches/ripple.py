@@ -74,7 +74,7 @@ def ripple_run(setting, texts, splits):
     """Complex ripple at the read net of each term, for ripple_vpp on the board-side supply."""
     netlist = whole(texts)
     frequency = setting.parameter("ripple_hz")
-    stimulus = ["vsup vdd_board 0 dc {vdd} ac {ripple_vpp/2}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0",
+    stimulus = ["vsup vdd_board 0 dc {vdd} ac {ripple_vpp/2}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0", "vbyp byp_drive 0 0",
                 "rin rf_in 0 50", "rout rf_out 0 50"]
     control = [f"ac lin 1 {frequency:.9g} {frequency:.9g}"]
     for term in TERMS:
@@ -90,7 +90,7 @@ def ripple_run(setting, texts, splits):
 def split_run(setting, term, texts, split, offset):
     """S21 and the DC voltage reached at the read net, for the split at 0 and at plus and minus offset."""
     node = read_node(whole(texts), term, split, split.new_net)
-    stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0",
+    stimulus = ["vsup vdd_board 0 {vdd}", "isrc vdd_board iref {iref}", "vpd pd_drive 0 0", "vbyp byp_drive 0 0",
                 "v1 rf_in 0 dc 0 ac 1 portnum 1 z0 50", "v2 rf_out 0 dc 0 ac 0 portnum 2 z0 50", ".param ripple_split=0"]
     control = []
     for step, volts in (("zero", 0.0), ("plus", offset), ("minus", -offset)):

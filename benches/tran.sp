@@ -14,6 +14,7 @@ caelum-lna wake-up and gain of a 5.8 GHz tone
 vsup vdd_board 0 {vdd}
 iref vdd_board iref {iref}
 vpd pd_drive 0 pwl(0 {vdd} {t_pd_fall} {vdd} {t_pd_fall + edge} 0)
+vbyp byp_drive 0 0
 
 * RF SOURCE AND LOAD
 vtone rf_source 0 sin(0 {tone_amplitude} {tone_frequency})

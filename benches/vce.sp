@@ -37,6 +37,7 @@ iref vdd_board iref pwl(0 {iref_start} {t_iref_off} {iref_start} {t_iref_off + i
 vpd_level pd_level 0 pwl(0 {pd_start} {t_pd_rise} {pd_start} {t_pd_rise + edge} 1
 + {t_pd_fall} 1 {t_pd_fall + edge} 0)
 bpd pd_drive 0 v = v(vdd_board) * v(pd_level)
+vbyp byp_drive 0 0
 
 * RF SOURCE AND LOAD
 * -25 dBm available from 50 ohm at 5.8 GHz, the largest input in operation

@@ -1,0 +1,55 @@
+.subckt mode_control pd byp vcc pd_int sw swn vss
+
+* INPUT INVERTERS
+xmp_pd pdn pd vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_pd pdn pd vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmp_byp bypn byp vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_byp bypn byp vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* STACK POWER-DOWN
+* pd_int = pd or held, where held follows byp up at once and falls 100 ns after it, so that the
+* stack wakes only once the series gates have been pulled below threshold
+xmp_hold held bypn vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_hold nhold bypn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xrhold held nhold vss rppd w=0.5e-6 l=195e-6
+xchold held vss cap_cmim w=25.8e-6 l=25.8e-6
+* NOR of pd and held, then an inverter
+xmp_or1 nor1 held vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+xmp_or2 pdoff pd nor1 vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+xmn_or1 pdoff held vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmn_or2 pdoff pd vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmp_int pd_int pdoff vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_int pd_int pdoff vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* PATH ENABLE
+* closed = byp and not pd, as NAND(byp, pdn) = open
+xmp_en1 open byp vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmp_en2 open pdn vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_en1 open byp nen vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_en2 nen pdn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+
+* CLOSING DELAY
+* The path closes about 200 ns after the stack is told to power down, which is longer than the
+* stack takes to lose its current. The delay node charges through 150 kohm into 2 pF and is
+* grounded at once when the path must open.
+xmp_dly ndly open vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xrdly ndly closing vss rppd w=0.5e-6 l=292e-6
+xmn_dly closing open vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xcdly closing vss cap_cmim w=36.5e-6 l=36.5e-6
+xmp_c1 closedn closing vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_c1 closedn closing vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xmp_c2 closed closedn vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_c2 closed closedn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* SWITCH GATE LEVELS
+* The switches are sg13_lv, so each drive is a divider tap at 0.65 vcc, at most 1.27 V. A divider
+* draws 1.5 uA only while its output is high, and an NMOS grounds the output at once otherwise.
+xmp_sw nsw closedn vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+xrsw1 nsw sw vss rppd w=0.5e-6 l=817e-6
+xrsw2 sw vss vss rppd w=0.5e-6 l=1517e-6
+xmn_sw sw closedn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmp_swn nswn closed vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+xrswn1 nswn swn vss rppd w=0.5e-6 l=817e-6
+xrswn2 swn vss vss rppd w=0.5e-6 l=1517e-6
+xmn_swn swn closed vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+.ends mode_control
