@@ -3,7 +3,7 @@
 .subckt caelum_lna rf_in rf_out vcc vss vss_in iref pd byp
 xmode pd byp vcc pd_int sw swn vss mode_control
 xcore base emit coll vcc vss iref pd_int lna_core
-xbypass rf_in rf_out base sw swn vss bypass_switch
+xbypass path_in path_out base coll sw swn vss bypass_switch
 xin rf_in base_lb emit_le vss_in input_match
 xout coll_lc rf_out vcc vss output_match
 
@@ -20,4 +20,9 @@ rwc coll_route coll 0.07
 xcwb base vss cparasitic c=10f
 xcwe emit vss cparasitic c=10f
 xcwc coll vss cparasitic c=10f
+
+* PINS TO BYPASS PATH
+* The path sits beside the pins, about 40 um of TopMetal2 from each, estimated at 1 pH/um
+lwpi rf_in path_in 40p
+lwpo path_out rf_out 40p
 .ends caelum_lna
