@@ -194,8 +194,10 @@ def test_greatest_in_both_orders():
 
 # RF POST
 
-def rf_folder(tmp_path, s2p="bench_rf.s2p", noise="bench_rf_noise.txt"):
-    for name, target in ((s2p, "rf.s2p"), (noise, "rf_noise.txt")):
+def rf_folder(tmp_path, s2p="bench_rf.s2p", noise="bench_rf_noise.txt", bypass="bench_rf_bypass.s2p",
+              path="bench_rf_path.s2p"):
+    for name, target in ((s2p, "rf.s2p"), (noise, "rf_noise.txt"), (bypass, "rf_bypass.s2p"),
+                         (path, "rf_path.s2p")):
         if name:
             (tmp_path / target).write_bytes((CASES / name).read_bytes())
     return tmp_path
@@ -214,6 +216,39 @@ def test_rf_post_known_network(tmp_path, monkeypatch, capsys):
     assert found["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
     # at 30 GHz, (1 - 0.49 - 0.49 + 0.29^2) / (2 * 0.1 * 2), beyond the rows' 20 GHz
     assert found["k_min_40"] == pytest.approx(0.26025, rel=1e-5)
+    assert found["s22_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-4)
+    assert found["s12_max_db"] == pytest.approx(20 * math.log10(0.01), abs=1e-4)
+    # the WLAN band holds only the 5.7 to 5.9 GHz points here, where S21 is at least 4
+    assert found["wlan_s21_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-4)
+
+
+def test_rf_post_known_bypass_and_open_path(tmp_path, monkeypatch, capsys):
+    found = run_post(rf_post, rf_folder(tmp_path), monkeypatch, capsys)
+    assert found["byp_s21_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
+    assert found["byp_s11_max_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-4)
+    assert found["byp_s22_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-4)
+    assert found["byp_wlan_s21_min_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-4)
+    assert found["byp_wlan_s22_max_db"] == pytest.approx(20 * math.log10(0.45), abs=1e-4)
+    # high gain less bypass, 20 log 5 - 20 log 0.5
+    assert found["byp_step_db"] == pytest.approx(20.0, abs=1e-4)
+    assert found["path_s12_max_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-4)
+
+
+def test_rf_post_takes_the_worse_bypass_port_match_in_either_order(tmp_path, monkeypatch, capsys):
+    folder = rf_folder(tmp_path)
+    text = (folder / "rf_bypass.s2p").read_text()
+    swapped = text.replace("0.0 0.3\n", "0.0 0.15\n").replace("0.1 0.0   0.5 0.0   0.5 0.0   0.2 0.0",
+                                                            "0.1 0.0   0.5 0.0   0.5 0.0   0.35 0.0")
+    (folder / "rf_bypass.s2p").write_text(swapped)
+    found = run_post(rf_post, folder, monkeypatch, capsys)
+    assert found["byp_s22_max_db"] == pytest.approx(20 * math.log10(0.35), abs=1e-4)
+
+
+def test_rf_post_refuses_an_open_path_sweep_short_of_20_ghz(tmp_path, monkeypatch, capsys):
+    folder = rf_folder(tmp_path)
+    lines = (folder / "rf_path.s2p").read_text().splitlines()
+    (folder / "rf_path.s2p").write_text("\n".join(line for line in lines if not line.startswith("2.0e10")) + "\n")
+    assert_post_fails(rf_post, folder, monkeypatch, capsys)
 
 
 def test_rf_post_k_to_40_ghz_keeps_a_lower_k_below_20_ghz(tmp_path, monkeypatch, capsys):
@@ -239,14 +274,18 @@ def test_noise_figure_is_referred_to_290_kelvin():
         rf_post.noise_figure_db(0.0)
 
 
-@pytest.mark.parametrize("s2p, noise", [
-    (None, "bench_rf_noise.txt"),
-    ("bench_rf_garbled.s2p", "bench_rf_noise.txt"),
-    ("bench_rf.s2p", None),
-    ("bench_rf.s2p", "bench_columns_garbled.txt"),
+@pytest.mark.parametrize("s2p, noise, bypass, path", [
+    (None, "bench_rf_noise.txt", "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
+    ("bench_rf_garbled.s2p", "bench_rf_noise.txt", "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
+    ("bench_rf.s2p", None, "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
+    ("bench_rf.s2p", "bench_columns_garbled.txt", "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
+    ("bench_rf.s2p", "bench_rf_noise.txt", None, "bench_rf_path.s2p"),
+    ("bench_rf.s2p", "bench_rf_noise.txt", "bench_rf_garbled.s2p", "bench_rf_path.s2p"),
+    ("bench_rf.s2p", "bench_rf_noise.txt", "bench_rf_bypass.s2p", None),
+    ("bench_rf.s2p", "bench_rf_noise.txt", "bench_rf_bypass.s2p", "bench_rf_garbled.s2p"),
 ])
-def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys, s2p, noise):
-    assert_post_fails(rf_post, rf_folder(tmp_path, s2p, noise), monkeypatch, capsys)
+def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys, s2p, noise, bypass, path):
+    assert_post_fails(rf_post, rf_folder(tmp_path, s2p, noise, bypass, path), monkeypatch, capsys)
 
 
 # IDD POST
