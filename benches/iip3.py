@@ -46,6 +46,8 @@ class Settings:
     settle: float = 60e-9
     periods: int = 2
     options: str = "reltol=1e-4 abstol=1e-15 vntol=1e-9"
+    levels_dbm: tuple = LEVELS_DBM  # available power of each tone, one run a level
+    bypass: bool = False  # byp held high from the operating point on
 
 
 @dataclass
@@ -226,10 +228,10 @@ def deck_body(where, settings):
             "* SUPPLY AND BIAS",
             "vsup vdd_board 0 {vdd}",
             "isrc vdd_board iref {iref}",
-            "vpd pd_drive 0 0", "vbyp byp_drive 0 0",
+            "vpd pd_drive 0 0", f"vbyp byp_drive 0 {'{vdd}' if settings.bypass else 0}",
             "",
             "* TWO TONES AND LOAD",
-            f".param tone_peak = {peak_volts(LEVELS_DBM[0]):.9e}",
+            f".param tone_peak = {peak_volts(settings.levels_dbm[0]):.9e}",
             f"vtone_lower rf_source tone_mid sin(0 {{tone_peak}} {LOWER * BASE_HZ:.9g})",
             f"vtone_upper tone_mid 0 sin(0 {{tone_peak}} {UPPER * BASE_HZ:.9g})",
             "rsource rf_source rf_in 50",
@@ -242,7 +244,7 @@ def deck_body(where, settings):
             "set wr_singlescale",
             "set wr_vecnames",
             "save v(rf_source) v(rf_out)"]
-    for index, level in enumerate(LEVELS_DBM):
+    for index, level in enumerate(settings.levels_dbm):
         if index:
             body += [f"alterparam tone_peak = {peak_volts(level):.9e}", "reset"]
         body += [f"tran {settings.step:.6g} {end:.9g} {saved:.9g} {settings.step:.6g}",
@@ -260,7 +262,7 @@ def two_tone(where, settings=None):
     run(where.folder, "iip3_two_tone", body)
 
     levels = []
-    for index, level in enumerate(LEVELS_DBM):
+    for index, level in enumerate(settings.levels_dbm):
         measured = read_level(where.folder / f"iip3_level{index}.txt", start, stop, settings.step)
         if abs(measured.pin_dbm - level) > LEVEL_TOLERANCE_DB:
             raise BenchError(f"the source delivers {measured.pin_dbm:.3f} dBm a tone where {level:g} dBm was set")

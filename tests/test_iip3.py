@@ -254,3 +254,85 @@ def test_a_core_with_other_emitters_fails():
     texts["input_device.spice"] = texts["input_device.spice"].replace("npn13G2 Nx=10\n", "npn13G2 Nx=9\n", 1)
     with pytest.raises(NetlistError, match="not be this circuit"):
         iip3.check_core("\n".join(texts.values()))
+
+
+# BYPASS
+
+import bypass_iip3  # noqa: E402
+
+BYPASS_LEVELS = bypass_iip3.BYPASS.levels_dbm
+
+
+def test_the_bypass_bench_holds_byp_high_at_its_own_levels(tmp_path):
+    where = Setting(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    body, _, _ = iip3.deck_body(where, bypass_iip3.BYPASS)
+    high_gain, _, _ = iip3.deck_body(where, iip3.Settings())
+    assert BYPASS_LEVELS == (-20.0, -10.0)
+    assert "vbyp byp_drive 0 {vdd}" in body and "vbyp byp_drive 0 0" not in body
+    assert "vbyp byp_drive 0 0" in high_gain and "vbyp byp_drive 0 {vdd}" not in high_gain
+    assert "vpd pd_drive 0 0" in body
+    assert f".param tone_peak = {iip3.peak_volts(-20):.9e}" in body
+    assert f"alterparam tone_peak = {iip3.peak_volts(-10):.9e}" in body
+    assert "\n".join(body).count("\ntran ") == 2
+
+
+def faked_run(pin_written, intercept_dbm, decks):
+    """An ngspice stand-in that writes each level's run as the cubic with a known intercept would give it."""
+    a3 = -A1 * 4 / (3 * 2 * 50 * 1e-3 * 10 ** (intercept_dbm / 10))
+
+    def run(folder, name, body):
+        decks.append(body)
+        settings = bypass_iip3.BYPASS
+        saved = settings.settle - 0.1e-9
+        time = saved + settings.step * np.arange(round((settings.periods / iip3.BASE_HZ + 0.2e-9) / settings.step) + 1)
+        for index, pin_dbm in enumerate(pin_written):
+            drive = source(time, pin_dbm)
+            x = drive / 2
+            write_wrdata(folder / f"iip3_level{index}.txt", {"time": time, "v(rf_source)": drive, "v(rf_out)": A1 * x + a3 * x ** 3})
+        return ""
+    return run
+
+
+def schematic_setting(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(iip3.schematic_texts().values()))
+    return Setting(tmp_path, tmp_path / "header.spice", netlist)
+
+
+def test_the_bypass_bench_reports_its_intercept(tmp_path, monkeypatch, capsys):
+    decks = []
+    monkeypatch.setattr(iip3, "run", faked_run(BYPASS_LEVELS, 29.0, decks))
+    monkeypatch.setattr(bypass_iip3, "setting", lambda: schematic_setting(tmp_path))
+    bypass_iip3.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert "vbyp byp_drive 0 {vdd}" in decks[0]
+    assert float(printed["iip3_dbm"]) == pytest.approx(29.0, abs=0.05)
+    assert float(printed["slope_im3"]) == pytest.approx(3.0, abs=0.01)
+    assert float(printed["im3_dbc"]) == pytest.approx(2 * (-10 - 29.0), abs=0.1)
+    assert float(printed["floor_margin_db"]) > iip3.FLOOR_MARGIN_DB
+
+
+def test_the_bypass_bench_refuses_runs_at_other_levels(tmp_path, monkeypatch):
+    monkeypatch.setattr(iip3, "run", faked_run(iip3.LEVELS_DBM, 29.0, []))
+    with pytest.raises(BenchError, match="delivers"):
+        iip3.two_tone(schematic_setting(tmp_path), bypass_iip3.BYPASS)
+
+
+@pytest.mark.parametrize("order", [2.0, 2.6, 3.4])
+def test_a_bypass_slope_outside_the_range_fails(order):
+    levels = [product_level(pin, 1e-7, 1e-7, order=order) for pin in BYPASS_LEVELS]
+    with pytest.raises(BenchError, match="extrapolated"):
+        iip3.intercept(levels)
+
+
+@pytest.mark.parametrize("below_db, fails", [(10, True), (20, False)])
+def test_a_floor_near_the_bypass_product_fails(below_db, fails):
+    # a spur on the empty 6.2 GHz bin, below_db under the IM3 at the lower level
+    product = 1e-7 * 10 ** (3 * (BYPASS_LEVELS[0] + 40) / 20)
+    low = product_level(BYPASS_LEVELS[0], 1e-7, 1e-7, extra={62 * iip3.BASE_HZ: product * 10 ** (-below_db / 20)})
+    levels = [low, product_level(BYPASS_LEVELS[1], 1e-7, 1e-7)]
+    if fails:
+        with pytest.raises(BenchError, match="floor"):
+            iip3.intercept(levels)
+    else:
+        assert iip3.intercept(levels)[0]["floor_margin_db"] == pytest.approx(below_db, abs=0.01)
