@@ -70,3 +70,9 @@ def test_noise_fit_is_always_schematic():
 def test_a_configuration_without_cells_fails():
     with pytest.raises(results_table.TableError, match="no cells"):
         results_table.source({"name": "s21", "figure": "rf.s21_db"}, "configured", {"library": {}})
+
+
+def test_bypass_two_tone_is_always_schematic():
+    row = {"name": "byp_iip3", "figure": "bypass.iip3_dbm"}
+    assert results_table.source(row, "configured", LAYOUT) == "schematic"
+    assert results_table.source({"name": "byp_s21", "figure": "rf.byp_s21_db"}, "configured", LAYOUT) == "extracted"

@@ -36,9 +36,9 @@ def configuration(config_path):
     return merged
 
 
-# noise_fit simulates circuit/input_device.spice whatever the configuration holds, and the model
-# bench's figures are the real-number model's
-SCHEMATIC_BENCHES = {"noise_fit"}
+# noise_fit simulates circuit/input_device.spice and the bypass two-tone bench circuit/lna_core.spice
+# whatever the configuration holds, and the model bench's figures are the real-number model's
+SCHEMATIC_BENCHES = {"noise_fit", "bypass"}
 MODEL_BENCHES = {"model"}
 
 

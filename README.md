@@ -1,20 +1,24 @@
 # caelum-lna
 
-caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receive path of a WLAN radio SoC on IHP SG13G2. A cascode npn13G2 stage has inductive degeneration. Its input device is sized by the bipolar noise-parameter equations, so that the real part of its optimum noise impedance is 50 ohm at a bias on the minimum-noise plateau. A beta-helper current mirror biases it from the SoC's 100 uA reference, and a filtered divider biases the cascode. An sg13_hv switch powers the core down. The core is drawn from the kit's device generators, and the inductors (Q = 10) sit outside it with an LC network that matches the output to 50 ohm. The circuit is hand-written SPICE on the kit's devices, and the figures below come from ngspice runs of the extracted core that the sign-off command makes.
+caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receive path of a WLAN radio SoC on IHP SG13G2. A cascode npn13G2 stage has inductive degeneration. Its input device is sized by the bipolar noise-parameter equations, so that the real part of its optimum noise impedance is 50 ohm at a bias on the minimum-noise plateau. A beta-helper current mirror biases it from the SoC's 100 uA reference, and a filtered divider biases the cascode. An sg13_hv switch powers the core down. A bypass gain step turns the stack off and joins rf_in to rf_out through a T network of NMOS switches, so that the IP takes strong signals with both ports matched. The core is drawn from the kit's device generators, and the inductors (Q = 10) sit outside it with an LC network that matches the output to 50 ohm. The circuit is hand-written SPICE on the kit's devices, and the figures below come from ngspice runs of the extracted core that the sign-off command makes.
 
 ```
           vcc pin ── bond wire (board) ── vcc ──┬───────────┬──────────────┬───────────┐
                                                 │      pd_switch          Lc (Q 10)    1 kohm
                                     Cdec, snubber 10 ohm + 10 pF  vcc_sw   │            │
-                                                │     ┌────┴─────┐       coll ─────────┴── Cout ── rf_out
-                                               vss  cascode   bias        │  └── damper 100 ohm + 100 fF ── vss
-                                                     bias      mirror    Q2 ── 25 ohm ── 2 pF each instance
-                                                      │  vb2     │ Rf     │
- rf_in ── Cin ── Lb (Q 10) ── base ──────────────────────────────┴───── Q1 (input_device)
-                                                                          │
-                                                   iref pin ── ref     emit ── Le (Q 10) ── vss_in
-```
+                                                │     ┌────┴─────┐       coll ─────────┴── Cout ──┬── rf_out
+                                               vss  cascode   bias        │  └── damper            │
+                                                     bias      mirror    Q2 ── 25 ohm ── 2 pF     │
+                                                      │  vb2     │ Rf     │                        │
+ rf_in ──┬── Cin ── Lb (Q 10) ── base ───────────────────────────┴───── Q1 (input_device)        │
+         │                        │                                       │                        │
+         │                       S4 (to vss in bypass)  iref pin ── ref  emit ── Le (Q 10) ── vss_in │
+         │                                                                                         │
+         └── Cb1 ── S1 ──┬── S2 ── Cb2 ────────────────────────────────────────────────────────────┘
+                         S3 (to vss in high gain)        S6 with Cx: coll to vss in bypass
 
+ pd, byp ── mode_control ── pd_int (core), sw (S1, S2, S4, S6), swn (S3, gate pull-downs)
+```
 The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors.
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
@@ -85,7 +89,8 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | Supply (vcc) | 1.65 to 1.95 V, ramping up over 10 us or more with pd high |
 | Temperature | -40 to 85 C |
 | Reference (iref) | 100 uA into the pin, flowing from 1 us or more before pd falls until 4 us or more after pd rises |
-| Largest input in operation | -25 dBm at 5.8 GHz from 50 ohm. Stronger inputs are for a later bypass mode. |
+| Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm |
+| Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm |
 | Ground return | the rows hold with 0 to 0.1 nH in each of vss and vss_in |
 
 ## Pins
@@ -98,7 +103,18 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | vss | ground | substrate, bias, decoupling and output ground |
 | vss_in | ground | return of the emitter inductor Le alone, so that no supply or tank current flows in the input stage's return |
 | iref | bias input | 100 uA into the pin. The pin sits at up to 1.20 V on the extracted core (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.45 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. |
-| pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven |
+| pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven. It overrides byp. |
+| byp | control | bypass, active high, CMOS levels from 0 to vcc, always driven |
+
+## Modes
+
+| pd | byp | Mode | Stack | Bypass path |
+|---|---|---|---|---|
+| 0 | 0 | high gain | on | open, S3 closed |
+| 0 | 1 | bypass | off | S1, S2, S4 and S6 closed, S3 open |
+| 1 | either | power-down | off | open, S3 closed |
+
+mode_control orders the changes. When byp rises the stack is powered down at once, and the series switches close about 200 ns later, once the stack has lost its gain. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. The bypass path and the collector and base shunts are schematics in this release, simulated with junction areas and estimated wire loads beside the drawn core.
 
 ## Real-number model
 
@@ -110,13 +126,13 @@ caelum_lna #(.PARAM_FILE("model/params/tt.params"), .SEED(7)) lna (
   .a2_re(a2_re), .a2_im(a2_im), .b2_re(b2_re), .b2_im(b2_im), .i_vcc(i_vcc));
 ```
 
-The model bench writes those files at every corner of each sign-off run from the extracted core's S-parameters, noise and currents and the schematic's two-tone IIP3, then runs the model on them. The model_s21 row holds its S21 within 0.5 dB of the extracted core's. The wake time after pd falls is not modelled.
+The model bench writes those files at every corner of each sign-off run from the extracted core's S-parameters, noise and currents and the schematic's two-tone IIP3, then runs the model on them. The model_s21 row holds its S21 within 0.5 dB of the extracted core's. The wake time after pd falls is not modelled, and the model has no bypass mode yet.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10 and the top caelum_lna with the estimated wiring around the core |
+| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10, mode_control, bypass_switch and the top caelum_lna with the estimated wiring around the core |
 | layout/ | The Magic script that draws lna_core, the KLayout step that writes the kit's npn13G2 cells, and the plot of the core |
 | rules/ | The project's own measure of two of the kit's layout rules |
 | benches/ | ngspice decks (tran, rf, idd, vce) with their post scripts, the command benches ripple, loop, noise_fit and model, the schematic two-tone IIP3 bench that the model bench runs, and the model's characterisation testbench |

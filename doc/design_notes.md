@@ -9,16 +9,16 @@ The core (lna_core) is drawn by layout/lna_core.tcl and every row of signoff/cae
 | Part | Value | Reason |
 |---|---|---|
 | Cin | 5 pF cap_cmim | DC block, 5.5 ohm of reactance at 5.8 GHz |
-| Lb | 1.85 nH, Q = 10 | cancels the input reactance, with 60 pH of base wiring in series |
-| Le | 0.26 nH, Q = 10 | puts the input resistance at 50 ohm, with 32 pH of emitter wiring in series |
-| Lc | 2.2 nH, Q = 10 | resonates the collector with Cout and the collector damper |
+| Lb | 1.75 nH, Q = 10 | cancels the input reactance, with 60 pH of base wiring in series and the open bypass path and S4 in place |
+| Le | 0.24 nH, Q = 10 | puts the input resistance at 50 ohm, with 32 pH of emitter wiring in series |
+| Lc | 1.5 nH, Q = 10 | resonates the collector with Cout, the collector damper and the off collector shunt S6, with the S22 dip on 5.8 GHz |
 | Rq | 1 kohm rppd across Lc | with the damper, lowers the tank resistance from about 1.1 kohm, for linearity, bandwidth and a flatter tank phase |
-| Cout | 254 fF cap_cmim | steps the tank resistance to 50 ohm |
+| Cout | 14 um by 14 um cap_cmim | steps the tank resistance to 50 ohm |
 | Q2 stoppers | 25 ohm rppd, one a Q2 instance | damp the vb2 route against the local bypass |
 | Q2 bypasses | 2 pF cap_cmim at each Q2 base | keep the Q2 bases grounded whatever the route's inductance |
 | Collector damper | 100 ohm and 100 fF to vss | loads the collector above 20 GHz, where the package's ground return would make it negative |
 | Rf, Rref | 5 kohm, 150 kohm rppd | Rref = M Rf, so both bases drop Ib Rf |
-| Rre | 44 ohm rppd | M times the 1.0 ohm that Le's model and its wiring keep at DC, and 14 ohm more, which centres the mirror ratio against the start-up clamp's share of iref |
+| Rre | 44 ohm rppd | M times the 1.0 ohm that Le's model and its wiring kept at DC when it was sized (0.92 ohm since Le went to 0.24 nH, which moves the stack current by about 1 %), and 14 ohm more, which centres the mirror ratio against the start-up clamp's share of iref |
 | Cf, Cm | 5 pF, 2 pF cap_cmim | helper-source filter, and the mirror loop's dominant pole (Rref Cm = 300 ns) |
 | Start-up clamp | sg13_lv NMOS 10/1 um, diode from ref to hs | holds ref within about 0.5 V of hs at wake-up |
 | Helper drain filter | 20 kohm, 6 pF | corner near 1.3 MHz |
