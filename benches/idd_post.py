@@ -1,7 +1,9 @@
 import sys
 from pathlib import Path
 
-from measure import BenchError, crossing, main, read_columns, report, run_folder, settled_mean
+import numpy as np
+
+from measure import BenchError, crossing, main, mean_over, read_columns, report, run_folder, settled_mean
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from caelum.netlist import core_emitters  # noqa: E402
@@ -12,29 +14,63 @@ IREF_SHUNT = "@riref[i]"
 IREF_PIN = "v(iref)"
 TANK = "l.xdut.xout.xlc.l1#branch"
 PD = "v(pd_drive)"
+BYP = "v(byp_drive)"
 BIAS_NODES = {"base": "v(xdut.base)", "emit": "v(xdut.emit)", "mid": "v(xdut.xcore.mid)",
               "coll": "v(xdut.coll)", "vb2": "v(xdut.xcore.vb2)", "hs": "v(xdut.xcore.hs)"}
 
-# The normal window ends just before pd rises, and the power-down window closes the run.
+# Each window ends GUARD before the edge that ends its state, and the bypass window closes the run.
 NORMAL_SPAN = 2e-6
-POWER_DOWN_SPAN = 8e-6
+STANDBY_SPAN = 8e-6
 GUARD = 20e-9
 SETTLED = 0.01
 
 
+def held_window(time, levels, window, name):
+    """Refuse a window in which a drive is not at the level the state needs throughout.
+
+    levels maps a label to (signal, threshold, high), where high says whether the signal
+    must stay above the threshold or below it.
+    """
+    if window[0] < time[0] or window[1] > time[-1]:
+        raise BenchError(f"the run is too short for the {name} window")
+    inside = (time >= window[0]) & (time <= window[1])
+    for label, (signal, threshold, high) in levels.items():
+        held = signal[inside] > threshold if high else signal[inside] < threshold
+        if not np.all(held):
+            raise BenchError(f"{label} is not {'high' if high else 'low'} throughout the {name} window")
+    return window
+
+
 def measure():
     data = read_columns(run_folder() / "idd.txt",
-                        ["time", SUPPLY, IREF_SOURCE, IREF_SHUNT, IREF_PIN, TANK, PD, *BIAS_NODES.values()])
+                        ["time", SUPPLY, IREF_SOURCE, IREF_SHUNT, IREF_PIN, TANK, PD, BYP, *BIAS_NODES.values()])
     time = data["time"]
 
-    rise = crossing(time, data[PD], 0.5 * data[PD].max(), rising=True)
-    normal = (rise - GUARD - NORMAL_SPAN, rise - GUARD)
-    power_down = (time[-1] - POWER_DOWN_SPAN, time[-1])
-    if normal[0] < time[0] or power_down[0] < rise:
-        raise BenchError("the run is too short for both averaging windows")
+    # EDGES
+    drive_level = 0.5 * data[PD].max()
+    reference_level = 0.5 * data[IREF_SOURCE].max()
+    pd_rise = crossing(time, data[PD], drive_level, rising=True)
+    pd_fall = crossing(time, data[PD], drive_level, rising=False, after=pd_rise)
+    byp_rise = crossing(time, data[BYP], drive_level, rising=True)
+    iref_on = crossing(time, data[IREF_SOURCE], reference_level, rising=True, after=byp_rise)
 
+    # WINDOWS
+    def state(pd, byp, iref):
+        return {"pd": (data[PD], drive_level, pd), "byp": (data[BYP], drive_level, byp),
+                "iref": (data[IREF_SOURCE], reference_level, iref)}
+
+    normal = held_window(time, state(False, False, True), (pd_rise - GUARD - NORMAL_SPAN, pd_rise - GUARD),
+                         "normal")
+    standby = held_window(time, state(True, False, False), (byp_rise - GUARD - STANDBY_SPAN, byp_rise - GUARD),
+                          "power-down with byp low")
+    standby_byp = held_window(time, state(True, True, False), (iref_on - GUARD - STANDBY_SPAN, iref_on - GUARD),
+                              "power-down with byp high")
+    bypass = held_window(time, state(False, True, True), (time[-1] - STANDBY_SPAN, time[-1]), "bypass")
+    if standby[0] < pd_rise or standby_byp[0] < byp_rise or bypass[0] < pd_fall:
+        raise BenchError("a stack-off window starts before the edge that enters its state")
+
+    # OPERATION
     supply = settled_mean(time, data[SUPPLY], *normal, SETTLED)
-    standby = settled_mean(time, data[SUPPLY], *power_down, SETTLED)
     reference = settled_mean(time, data[IREF_SOURCE] + data[IREF_SHUNT], *normal, SETTLED)
     reference_pin = settled_mean(time, data[IREF_PIN], *normal, SETTLED)
     stack = settled_mean(time, data[TANK], *normal, SETTLED)
@@ -54,9 +90,21 @@ def measure():
     print(f"bias in operation: Q1 Vbe {bias['base'] - bias['emit']:.3f} V, "
           f"Q1 Vce {bias['mid'] - bias['emit']:.3f} V, Q2 Vce {bias['coll'] - bias['mid']:.3f} V, "
           f"vb2 {bias['vb2']:.3f} V, helper source {bias['hs']:.3f} V")
+
+    # STACK OFF
+    standby_current = {byp: settled_mean(time, data[SUPPLY], *window, SETTLED)
+                       for byp, window in (("low", standby), ("high", standby_byp))}
+    worst = max(standby_current, key=standby_current.get)
+    print(f"power-down supply current {standby_current['low'] * 1e6:.4f} uA with byp low, "
+          f"{standby_current['high'] * 1e6:.4f} uA with byp high, worst with byp {worst}")
+    bypass_supply = settled_mean(time, data[SUPPLY], *bypass, SETTLED)
+    print(f"bypass: stack current (Lc) {mean_over(time, data[TANK], *bypass) * 1e6:.4f} uA, "
+          f"iref pin {mean_over(time, data[IREF_PIN], *bypass):.3f} V")
+
     report({
         "idd_ma": supply * 1e3,
-        "ipd_ua": standby * 1e6,
+        "ipd_ua": standby_current[worst] * 1e6,
+        "byp_idd_ua": bypass_supply * 1e6,
         "iref_ua": reference * 1e6,
         "viref_v": reference_pin,
         "mirror_ratio": stack / (emitter_ratio * reference),

@@ -137,6 +137,21 @@ def tone_phasors(time, signal, frequency, periods, start=None, points=64):
     return starts, starts + span, phasors
 
 
+def period_mean(time, signal, frequency, periods, stop=None, points=64):
+    """Mean of a signal over whole periods of a tone that end at stop, the run's end by default.
+
+    The signal is resampled by a cubic spline on a uniform grid, as in tone_phasors, so that a
+    tone far larger than the mean cancels and leaves the mean alone.
+    """
+    time = time_axis(time)
+    last = time[-1] if stop is None else stop
+    first = last - periods / frequency
+    if first < time[0] or last > time[-1]:
+        raise BenchError(f"the run holds no {periods} whole periods ending at {last:g} s")
+    grid = first + (np.arange(periods * points) + 0.5) / (frequency * points)
+    return float(np.mean(CubicSpline(time, np.asarray(signal, dtype=float))(grid)))
+
+
 def available_gain_db(output, source):
     """Power into a load of the source's own resistance over the source's available power.
 

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ import rf_post  # noqa: E402
 import tran_post  # noqa: E402
 import vce_post  # noqa: E402
 from measure import (BenchError, available_gain_db, crossing, greatest, main, mean_over,  # noqa: E402
-                     read_columns, settle_time, settled_mean, tone_phasors, value_at, worst_in_band)
+                     period_mean, read_columns, settle_time, settled_mean, tone_phasors, value_at, worst_in_band)
 
 FREQUENCY = 5.8e9
 
@@ -121,6 +122,22 @@ def test_tone_phasor_on_an_uneven_grid():
     _, _, phasors = tone_phasors(time, signal, FREQUENCY, 29)
     assert np.abs(phasors) == pytest.approx(0.3, rel=1e-4)
     assert np.degrees(np.angle(phasors)) == pytest.approx(40, abs=0.05)
+
+
+def test_period_mean_under_a_large_tone():
+    # 1 uA of DC under 4 mA of the tone, and a different DC before the last 58 periods
+    rng = np.random.default_rng(2)
+    period = 1 / FREQUENCY
+    time = np.cumsum(rng.uniform(0.5, 1.0, 20000)) * period / 60
+    signal = np.where(time < time[-1] - 58 * period, 5e-6, 1e-6) + 4e-3 * np.sin(2 * np.pi * FREQUENCY * time + 0.3)
+    assert period_mean(time, signal, FREQUENCY, 58) == pytest.approx(1e-6, abs=5e-9)
+    assert period_mean(time, signal, FREQUENCY, 58, stop=time[-1] - 58 * period) == pytest.approx(5e-6, abs=5e-9)
+
+
+def test_period_mean_refuses_a_short_run():
+    time = np.linspace(0, 10 / FREQUENCY, 1000)
+    with pytest.raises(BenchError):
+        period_mean(time, np.ones_like(time), FREQUENCY, 11)
 
 
 def test_available_gain_of_a_matched_load():
@@ -254,21 +271,29 @@ def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys,
 IDD_CELLS = {name: (CASES / f"core_{name}.spice").read_text() for name in ("schematic", "extracted")}
 
 
-def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS["extracted"]):
+def idd_run(folder, standby_tau=1e-6, standby_ua=4.0, standby_byp_ua=4.5, bypass_ua=7.0, bypass_tau=1e-6,
+            stop=66e-6, cells=IDD_CELLS["extracted"]):
+    # normal to 10 us, power-down from 10 us with byp rising at 34 us, iref off from 14 to 49 us,
+    # and bypass once pd falls at 50 us
     if cells is not None:
         (folder / "cells.spice").write_text(cells)
-    time = np.arange(0, 34e-6 + 1e-12, 10e-9)
-    rise = 10e-6
-    after = np.clip(time - rise, 0, None)
-    normal = time < rise
+    time = np.arange(0, stop + 1e-12, 10e-9)
+    normal = time < 10e-6
+    pd = (time >= 10e-6) & (time < 50e-6)
+    byp = time >= 34e-6
+    reference_on = (time < 14e-6) | (time >= 49e-6)
+    standby = (np.where(byp, standby_byp_ua, standby_ua) * 1e-6
+               + 5e-3 * np.exp(-np.clip(time - 10e-6, 0, None) / standby_tau))
+    bypass = bypass_ua * 1e-6 + 3e-6 * np.exp(-np.clip(time - 50e-6, 0, None) / bypass_tau)
     write_wrdata(folder / "idd.txt", {
         "time": time,
-        "i(vamm)": np.where(normal, 5e-3, 4e-6 + 5e-3 * np.exp(-after / standby_tau)),
-        "i(viref)": np.where(time < 14e-6, 1e-4, 0),
+        "i(vamm)": np.where(normal, 5e-3, np.where(pd, standby, bypass)),
+        "i(viref)": np.where(reference_on, 1e-4, 0),
         "@riref[i]": np.where(normal, 6e-6, 18e-6),
         "v(iref)": np.where(normal, 1.1, 0.05),
         "l.xdut.xout.xlc.l1#branch": np.where(normal, 4.9e-3, 1e-9),
-        "v(pd_drive)": np.where(normal, 0, 1.8),
+        "v(pd_drive)": np.where(pd, 1.8, 0),
+        "v(byp_drive)": np.where(byp, 1.8, 0),
         "v(xdut.base)": np.where(normal, 0.76, 0.0),
         "v(xdut.emit)": np.where(normal, 0.003, 0.0),
         "v(xdut.xcore.mid)": np.where(normal, 0.66, 0.7),
@@ -283,18 +308,67 @@ def idd_run(folder, standby_tau=1e-6, cells=IDD_CELLS["extracted"]):
 def test_idd_post_averages_each_mode(tmp_path, monkeypatch, capsys, kind):
     found = run_post(idd_post, idd_run(tmp_path, cells=IDD_CELLS[kind]), monkeypatch, capsys)
     assert found["idd_ma"] == pytest.approx(5.0, rel=1e-6)
-    assert found["ipd_ua"] == pytest.approx(4.0, rel=1e-4)
+    assert found["ipd_ua"] == pytest.approx(4.5, rel=1e-4)
+    assert found["byp_idd_ua"] == pytest.approx(7.0, rel=1e-4)
     assert found["iref_ua"] == pytest.approx(106.0, rel=1e-6)
     assert found["viref_v"] == pytest.approx(1.1, rel=1e-6)
     # Q1 holds 24 emitters and the reference 2 in both cases, so M is 12
     assert found["mirror_ratio"] == pytest.approx(4.9e-3 / (12 * 106e-6), rel=1e-6)
 
 
+@pytest.mark.parametrize("standby_ua, standby_byp_ua, worst", [(4.0, 5.0, "high"), (5.0, 4.0, "low")])
+def test_idd_post_takes_the_worse_power_down(tmp_path, monkeypatch, capsys, standby_ua, standby_byp_ua, worst):
+    monkeypatch.setenv("SIGNOFF_DIR", str(idd_run(tmp_path, standby_ua=standby_ua, standby_byp_ua=standby_byp_ua)))
+    main(idd_post.measure)
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["ipd_ua"] == pytest.approx(5.0, rel=1e-4)
+    assert found["byp_idd_ua"] == pytest.approx(7.0, rel=1e-4)
+    low, high = re.search(r"([\d.]+) uA with byp low, ([\d.]+) uA with byp high", out).groups()
+    assert (float(low), float(high)) == pytest.approx((standby_ua, standby_byp_ua), abs=1e-3)
+    assert f"worst with byp {worst}" in out
+
+
 def test_idd_post_refuses_an_unsettled_power_down(tmp_path, monkeypatch, capsys):
     assert_post_fails(idd_post, idd_run(tmp_path, standby_tau=10e-6), monkeypatch, capsys)
 
 
+def test_idd_post_refuses_an_unsettled_bypass(tmp_path, monkeypatch, capsys):
+    assert_post_fails(idd_post, idd_run(tmp_path, bypass_tau=10e-6), monkeypatch, capsys)
+
+
+def test_idd_post_refuses_a_run_that_ends_before_its_bypass_window(tmp_path, monkeypatch, capsys):
+    # 4 us of bypass leaves the last 8 us straddling the pd fall
+    assert_post_fails(idd_post, idd_run(tmp_path, stop=54e-6), monkeypatch, capsys)
+
+
+def test_idd_post_refuses_iref_left_on_in_power_down(tmp_path, monkeypatch, capsys):
+    idd_run(tmp_path)
+    lines = (tmp_path / "idd.txt").read_text().splitlines()
+    column = lines[0].split().index("i(viref)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "1e-4"
+    (tmp_path / "idd.txt").write_text("\n".join([lines[0], *(" ".join(row) for row in rows)]) + "\n")
+    assert_post_fails(idd_post, tmp_path, monkeypatch, capsys)
+
+
 def test_idd_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
+    assert_post_fails(idd_post, tmp_path, monkeypatch, capsys)
+
+
+def test_idd_post_refuses_a_run_without_byp(tmp_path, monkeypatch, capsys):
+    idd_run(tmp_path)
+    text = (tmp_path / "idd.txt").read_text().replace("v(byp_drive)", "v(byp)")
+    (tmp_path / "idd.txt").write_text(text)
+    assert_post_fails(idd_post, tmp_path, monkeypatch, capsys)
+
+
+def test_idd_post_refuses_a_garbled_file(tmp_path, monkeypatch, capsys):
+    idd_run(tmp_path)
+    lines = (tmp_path / "idd.txt").read_text().splitlines()
+    lines[3000] = lines[3000].replace("e", "x", 1)
+    (tmp_path / "idd.txt").write_text("\n".join(lines) + "\n")
     assert_post_fails(idd_post, tmp_path, monkeypatch, capsys)
 
 
@@ -317,58 +391,100 @@ def test_idd_post_refuses_a_multiplier(tmp_path, monkeypatch, capsys):
 
 # VCE POST
 
-def vce_nodes(time, coll, hd, pd, supply=None):
-    columns = {
+VCC = 1.95
+DRIVE = 1.26  # switch drive, 0.65 of the supply
+
+
+def vce_nodes(time, coll, hd, pd, supply=None, byp=None, mid=0.9, base=0.8, bypass=False, path=None, gate=None):
+    """Every column of a vce run. bypass sets the switch drives of the mode, path is the swing of
+    the switch channel nodes and gate the level of the series gates g1 and g2 (DRIVE in bypass)."""
+    zero = np.zeros_like(time)
+    path = zero if path is None else path
+    on = np.full_like(time, DRIVE)
+    gate = (on if bypass else zero) if gate is None else gate
+    return {
         "time": time,
-        "v(xdut.emit)": np.zeros_like(time),
-        "v(xdut.xcore.mid)": np.full_like(time, 0.9),
+        "v(xdut.base)": np.broadcast_to(base, time.shape),
+        "v(xdut.emit)": zero,
+        "v(xdut.xcore.mid)": np.broadcast_to(mid, time.shape),
         "v(xdut.coll)": coll,
         "v(iref)": np.full_like(time, 1.0),
-        "v(xdut.xcore.re)": np.zeros_like(time),
+        "v(xdut.xcore.re)": zero,
         "v(xdut.xcore.hd)": hd,
         "v(xdut.xcore.hs)": np.full_like(time, 0.75),
+        "v(xdut.xbypass.n1)": path,
+        "v(xdut.xbypass.g1)": gate,
+        "v(xdut.xbypass.mid)": 0.8 * path,
+        "v(xdut.xbypass.g2)": gate,
+        "v(xdut.xbypass.n2)": 0.6 * path,
+        "v(xdut.xbypass.g3)": zero if bypass else on,
+        "v(xdut.xbypass.g4)": on if bypass else zero,
+        "v(xdut.swn)": zero if bypass else on,
+        "v(vss)": zero,
         "v(pd_drive)": pd,
+        "v(byp_drive)": zero if byp is None else byp,
+        "i(vamm)": np.full_like(time, 3e-3) if supply is None else supply,
+        "l.xdut.xout.xlc.l1#branch": np.full_like(time, 3e-3),
     }
-    if supply is not None:
-        columns["i(vamm)"] = supply
-    return columns
 
 
 def pulse(time, at, width):
     return np.exp(-(((time - at) / width) ** 2))
 
 
-def vce_run(folder, op_mid=0.97, ramp_peak_ma=5.0, ramp_asleep_coll=1.9, tone_coll=1.9):
+def vce_point(**levels):
+    time = np.zeros(1)
+    columns = vce_nodes(time, np.full(1, 1.95), np.full(1, 1.16), np.full(1, levels.pop("pd")), **levels)
+    columns.pop("time")
+    columns["v(iref)"] = np.full(1, 0.03)
+    columns["v(xdut.xcore.hs)"] = np.full(1, 0.02)
+    return columns
+
+
+def vce_run(folder, op_mid=0.97, ramp_peak_ma=5.0, ramp_asleep_coll=1.9, tone_coll=1.9, bypass_coll=1.85,
+            bypass_gate=DRIVE, bypass_stack_ua=0.5, bypass_wake_ma=6.0, bypass_wake_mid=0.9):
     # pd sequence: edges from 2 to 2.002 us and from 10 to 10.002 us, so each crossing falls 1 ns in
     time = np.arange(0, 14e-6 + 1e-12, 2e-9)
-    pd = np.interp(time, [0, 2e-6, 2.002e-6, 10e-6, 10.002e-6, 14e-6], [0, 0, 1.95, 1.95, 0, 0])
+    pd = np.interp(time, [0, 2e-6, 2.002e-6, 10e-6, 10.002e-6, 14e-6], [0, 0, VCC, VCC, 0, 0])
     # 10 mA before pd rises, which the wake-up peak must not take, and 7 mA after pd falls
     supply = 3e-3 + 7e-3 * pulse(time, 1e-6, 50e-9) + 4e-3 * pulse(time, 10.3e-6, 50e-9)
     write_wrdata(folder / "vce_tran.txt", vce_nodes(time, 1.9 + 0.5 * pulse(time, 10.1e-6, 20e-9),
                                                     1.6 + 0.7 * pulse(time, 2.5e-6, 20e-9), pd, supply))
 
+    # byp sequence on the same edges, with pd low: 8 mA before byp rises, which the wake peak from
+    # bypass must not take, and Q1 peaking 200 ns after byp falls
+    byp = pd
+    supply = 3e-3 + 5e-3 * pulse(time, 1e-6, 50e-9) + (bypass_wake_ma - 3) * 1e-3 * pulse(time, 10.4e-6, 50e-9)
+    mid = 0.9 + (bypass_wake_mid - 0.9) * pulse(time, 10.2e-6, 20e-9)
+    write_wrdata(folder / "vce_byp_tran.txt", vce_nodes(time, 1.0 + mid, np.full_like(time, 1.6), np.zeros_like(time),
+                                                        supply, byp=byp, mid=mid))
+
     # supply ramp: pd ramps with the supply over 10 us and falls at 14 us
     time = np.arange(0, 18e-6 + 1e-12, 2e-9)
-    pd = np.interp(time, [0, 10e-6, 14e-6, 14.002e-6, 18e-6], [0, 1.95, 1.95, 0, 0])
+    pd = np.interp(time, [0, 10e-6, 14e-6, 14.002e-6, 18e-6], [0, VCC, VCC, 0, 0])
     supply = 3e-3 * (time > 14e-6) + 12e-3 * pulse(time, 12e-6, 50e-9) + (ramp_peak_ma - 3) * 1e-3 * pulse(time, 14.3e-6, 50e-9)
     coll = 1.9 + (ramp_asleep_coll - 1.9) * pulse(time, 9e-6, 50e-9) + 0.4 * pulse(time, 16e-6, 50e-9)
     write_wrdata(folder / "vce_ramp.txt", vce_nodes(time, coll, np.full_like(time, 1.6), pd, supply))
 
-    # tone in operation
-    time = np.arange(0, 30e-9 + 1e-15, 2e-12)
-    coll = 1.9 + (tone_coll - 1.9) * np.sin(2 * np.pi * FREQUENCY * time) ** 2
+    # tones, on an uneven grid
+    time = np.sort(np.concatenate([np.arange(0, 30e-9 + 1e-15, 2e-12), np.arange(0.5e-12, 30e-9, 7e-12)]))
+    carrier = np.sin(2 * np.pi * FREQUENCY * time)
+    coll = 1.9 + (tone_coll - 1.9) * carrier ** 2
     write_wrdata(folder / "vce_tone.txt", vce_nodes(time, coll, np.full_like(time, 1.6), np.zeros_like(time)))
+    # In bypass the base swings 20 mV about 5 mV, the series gates follow the channel, and Lc
+    # carries 4 mA of the tone.
+    coll = 1.85 + (bypass_coll - 1.85) * carrier ** 2
+    columns = vce_nodes(time, coll, np.full_like(time, 1.6), np.zeros_like(time), byp=np.full_like(time, VCC),
+                        mid=0.95, base=0.005 + 0.02 * carrier, bypass=True, path=0.28 * carrier,
+                        gate=DRIVE + (bypass_gate - DRIVE) * carrier)
+    columns["l.xdut.xout.xlc.l1#branch"] = bypass_stack_ua * 1e-6 + 4e-3 * np.cos(2 * np.pi * FREQUENCY * time)
+    write_wrdata(folder / "vce_byp_tone.txt", columns)
 
-    write_wrdata(folder / "vce_op.txt", {
-        "v(xdut.emit)": 0.0,
-        "v(xdut.xcore.mid)": op_mid,
-        "v(xdut.coll)": 1.95,
-        "v(iref)": 0.03,
-        "v(xdut.xcore.re)": 0.0,
-        "v(xdut.xcore.hd)": 1.16,
-        "v(xdut.xcore.hs)": 0.02,
-        "v(pd_drive)": 1.95,
-    })
+    write_wrdata(folder / "vce_op.txt", vce_point(pd=VCC, mid=op_mid, base=0.0))
+    write_wrdata(folder / "vce_op_byp.txt", vce_point(pd=VCC, byp=VCC, mid=0.96, base=0.0))
+    point = vce_point(pd=0.0, byp=VCC, mid=0.95, base=0.0, bypass=True)
+    point["l.xdut.xout.xlc.l1#branch"] = np.full(1, 2e-10)
+    write_wrdata(folder / "vce_byp_op.txt", point)
     return folder
 
 
@@ -377,6 +493,15 @@ def vce_figures(folder, monkeypatch, capsys):
     main(vce_post.measure)
     out = capsys.readouterr().out
     return figures(out), out
+
+
+def edit_column(path, column, rows, value):
+    text = path.read_text().splitlines()
+    index = text[0].split().index(column)
+    table = [line.split() for line in text[1:]]
+    for row in table[rows]:
+        row[index] = value
+    path.write_text("\n".join([text[0], *(" ".join(row) for row in table)]) + "\n")
 
 
 def test_vce_post_finds_the_edge_peaks(tmp_path, monkeypatch, capsys):
@@ -392,6 +517,7 @@ def test_vce_post_takes_the_wake_peak_after_pd_falls(tmp_path, monkeypatch, caps
     # the 12 mA inrush during the ramp comes before its pd falls, so it never counts
     found, _ = vce_figures(vce_run(tmp_path, ramp_peak_ma=ramp_peak_ma), monkeypatch, capsys)
     assert found["wake_peak_ma"] == pytest.approx(expected, rel=1e-3)
+    assert found["byp_wake_peak_ma"] == pytest.approx(6.0, rel=1e-3)
 
 
 def test_vce_post_counts_the_power_down_operating_point(tmp_path, monkeypatch, capsys):
@@ -417,22 +543,113 @@ def test_vce_post_takes_the_tone(tmp_path, monkeypatch, capsys, tone_coll, expec
     assert ("with the -25 dBm tone" in out.splitlines()[0]) == (tone_coll > 2.4)
 
 
-@pytest.mark.parametrize("missing", ["vce_op.txt", "vce_ramp.txt", "vce_tone.txt", "vce_tran.txt"])
+@pytest.mark.parametrize("bypass_coll, ramp_asleep_coll, expected_max, expected_pd, case", [
+    (2.75, 1.9, 1.8, 1.8, "with the 0 dBm tone in bypass"),
+    (2.15, 2.5, 1.6, 1.6, "in the supply ramp"),
+])
+def test_vce_post_takes_the_worse_of_bypass_and_normal(tmp_path, monkeypatch, capsys, bypass_coll, ramp_asleep_coll,
+                                                      expected_max, expected_pd, case):
+    found, out = vce_figures(vce_run(tmp_path, bypass_coll=bypass_coll, ramp_asleep_coll=ramp_asleep_coll),
+                             monkeypatch, capsys)
+    assert found["byp_vce_tone_v"] == pytest.approx(bypass_coll - 0.95, abs=1e-3)
+    assert found["vce_max_v"] == pytest.approx(expected_max, abs=1e-3)
+    assert found["vce_pd_v"] == pytest.approx(expected_pd, abs=1e-3)
+    assert f"worst of vce_pd_v: {expected_pd:.4f} V on Q2 (coll - mid) {case}" in out
+
+
+@pytest.mark.parametrize("bypass_gate, expected, device", [
+    (1.75, 1.75, "bypass S1 gate pull-down Vds (g1 - vss)"),
+    (1.5, 1.55, "helper Vds (hd - hs)"),
+])
+def test_vce_post_takes_the_worse_lv_device_of_bypass_and_normal(tmp_path, monkeypatch, capsys, bypass_gate,
+                                                                 expected, device):
+    found, out = vce_figures(vce_run(tmp_path, bypass_gate=bypass_gate), monkeypatch, capsys)
+    assert found["vlv_max_v"] == pytest.approx(expected, abs=1e-3)
+    assert f"worst of vlv_max_v: {expected:.4f} V on {device}" in out
+    assert f"no row: {bypass_gate:.4f} V on bypass S1 Vgb (g1 - vss)" in out
+
+
+def test_vce_post_takes_each_switch_on_its_own_terminals(tmp_path, monkeypatch, capsys):
+    # a 0.5 V dip on n2 alone, under g2 at the drive level, is S2's Vgs and no other device's
+    vce_run(tmp_path)
+    edit_column(tmp_path / "vce_byp_tone.txt", "v(xdut.xbypass.n2)", slice(5000, 5001), "-0.5")
+    found, out = vce_figures(tmp_path, monkeypatch, capsys)
+    assert found["vlv_max_v"] == pytest.approx(DRIVE + 0.5, abs=1e-9)
+    assert "on bypass S2 Vgs (g2 - n2)" in out.splitlines()[1]
+
+
+def test_vce_post_byp_sequence_peak_is_timed_from_byp(tmp_path, monkeypatch, capsys):
+    found, out = vce_figures(vce_run(tmp_path, bypass_wake_mid=1.65), monkeypatch, capsys)
+    assert found["vce_max_v"] == pytest.approx(1.65, abs=1e-4)
+    assert "Q1 (mid - emit) at 10.2000 us in the byp sequence, 199.0 ns after byp falls" in out
+
+
+def test_vce_post_takes_the_bypass_tone(tmp_path, monkeypatch, capsys):
+    found, out = vce_figures(vce_run(tmp_path, bypass_stack_ua=0.5), monkeypatch, capsys)
+    # base peaks at 25 mV, emitter at 0 V
+    assert found["byp_vbe_peak_v"] == pytest.approx(0.025, abs=1e-5)
+    # 0.5 uA of DC under 4 mA of the tone
+    assert found["byp_stack_ua"] == pytest.approx(0.5, abs=0.005)
+    assert "0.0002 uA at the operating point" in out
+
+
+def test_vce_post_takes_a_negative_stack_current(tmp_path, monkeypatch, capsys):
+    found, _ = vce_figures(vce_run(tmp_path, bypass_stack_ua=-2.0), monkeypatch, capsys)
+    assert found["byp_stack_ua"] == pytest.approx(-2.0, abs=0.005)
+
+
+@pytest.mark.parametrize("missing", ["vce_op.txt", "vce_op_byp.txt", "vce_byp_op.txt", "vce_ramp.txt", "vce_tone.txt",
+                                     "vce_byp_tone.txt", "vce_tran.txt", "vce_byp_tran.txt"])
 def test_vce_post_refuses_a_missing_run(tmp_path, monkeypatch, capsys, missing):
     vce_run(tmp_path)
     (tmp_path / missing).unlink()
     assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
 
 
-def test_vce_post_refuses_a_tone_run_in_power_down(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("run, column, value", [
+    ("vce_tone.txt", "v(pd_drive)", "1.95"),
+    ("vce_tone.txt", "v(byp_drive)", "1.95"),
+    ("vce_byp_tone.txt", "v(byp_drive)", "0"),
+    ("vce_byp_tone.txt", "v(pd_drive)", "1.95"),
+    ("vce_byp_op.txt", "v(byp_drive)", "0"),
+    ("vce_byp_op.txt", "v(pd_drive)", "1.95"),
+    ("vce_op_byp.txt", "v(byp_drive)", "0"),
+    ("vce_op.txt", "v(byp_drive)", "1.95"),
+    ("vce_byp_tran.txt", "v(pd_drive)", "1.95"),
+    ("vce_tran.txt", "v(byp_drive)", "1.95"),
+])
+def test_vce_post_refuses_a_run_in_the_wrong_mode(tmp_path, monkeypatch, capsys, run, column, value):
     vce_run(tmp_path)
-    text = (tmp_path / "vce_tone.txt").read_text().splitlines()
-    header = text[0].split()
-    column = header.index("v(pd_drive)")
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        row[column] = "1.95"
-    (tmp_path / "vce_tone.txt").write_text("\n".join([text[0], *(" ".join(row) for row in rows)]) + "\n")
+    edit_column(tmp_path / run, column, slice(None), value)
+    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("run, column", [("vce_tran.txt", "v(pd_drive)"), ("vce_ramp.txt", "v(pd_drive)"),
+                                         ("vce_byp_tran.txt", "v(byp_drive)")])
+def test_vce_post_refuses_a_drive_that_rises_again(tmp_path, monkeypatch, capsys, run, column):
+    vce_run(tmp_path)
+    edit_column(tmp_path / run, column, slice(-100, None), "1.95")
+    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("run", ["vce_byp_tone.txt", "vce_byp_op.txt"])
+def test_vce_post_refuses_a_run_without_a_switch_node(tmp_path, monkeypatch, capsys, run):
+    vce_run(tmp_path)
+    text = (tmp_path / run).read_text().replace("v(xdut.xbypass.g1)", "v(xdut.xbypass.g9)")
+    (tmp_path / run).write_text(text)
+    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
+
+
+def test_vce_post_refuses_a_garbled_bypass_tone(tmp_path, monkeypatch, capsys):
+    vce_run(tmp_path)
+    edit_column(tmp_path / "vce_byp_tone.txt", "v(xdut.base)", slice(100, 101), "0.0x1")
+    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
+
+
+def test_vce_post_refuses_a_bypass_tone_too_short_for_the_stack_current(tmp_path, monkeypatch, capsys):
+    vce_run(tmp_path)
+    lines = (tmp_path / "vce_byp_tone.txt").read_text().splitlines()
+    (tmp_path / "vce_byp_tone.txt").write_text("\n".join(lines[:len(lines) // 4]) + "\n")
     assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
 
 
@@ -467,14 +684,3 @@ def test_tran_post_refuses_a_run_that_has_not_settled(tmp_path, monkeypatch, cap
 
 def test_tran_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
     assert_post_fails(tran_post, tmp_path, monkeypatch, capsys)
-
-
-def test_vce_post_refuses_a_pd_that_rises_again(tmp_path, monkeypatch, capsys):
-    vce_run(tmp_path)
-    text = (tmp_path / "vce_ramp.txt").read_text().splitlines()
-    column = text[0].split().index("v(pd_drive)")
-    rows = [line.split() for line in text[1:]]
-    for row in rows[-100:]:
-        row[column] = "1.95"
-    (tmp_path / "vce_ramp.txt").write_text("\n".join([text[0], *(" ".join(row) for row in rows)]) + "\n")
-    assert_post_fails(vce_post, tmp_path, monkeypatch, capsys)
