@@ -17,6 +17,8 @@ GATE_2 = "v(xdut.xbypass.g2)"
 PATH_OUT = "v(xdut.xbypass.n2)"
 GATE_3 = "v(xdut.xbypass.g3)"
 GATE_4 = "v(xdut.xbypass.g4)"
+SHUNT_X = "v(xdut.xbypass.x)"
+GATE_6 = "v(xdut.xbypass.g6)"
 SWN = "v(xdut.swn)"
 VSS = "v(vss)"
 PD = "v(pd_drive)"
@@ -24,16 +26,16 @@ BYP = "v(byp_drive)"
 SUPPLY = "i(vamm)"
 TANK = "l.xdut.xout.xlc.l1#branch"
 NODES = [BASE, EMIT, MID, COLL, REF, REF_EMIT, HELPER_DRAIN, HELPER_SOURCE, PATH_IN, GATE_1, PATH_MID, GATE_2,
-         PATH_OUT, GATE_3, GATE_4, SWN, VSS, PD, BYP, SUPPLY, TANK]
+         PATH_OUT, GATE_3, GATE_4, SHUNT_X, GATE_6, SWN, VSS, PD, BYP, SUPPLY, TANK]
 
 # sg13_lv devices of bypass_switch by drain, gate and source, with names as in the cell. Every bulk is vss.
+# The gate pull-downs are sg13_hv, because a closed series gate follows the RF.
 SWITCHES = {
     "S1": ((PATH_IN, "n1"), (GATE_1, "g1"), (PATH_MID, "mid")),
     "S2": ((PATH_MID, "mid"), (GATE_2, "g2"), (PATH_OUT, "n2")),
     "S3": ((PATH_MID, "mid"), (GATE_3, "g3"), (VSS, "vss")),
     "S4": ((BASE, "base"), (GATE_4, "g4"), (VSS, "vss")),
-    "S1 gate pull-down": ((GATE_1, "g1"), (SWN, "swn"), (VSS, "vss")),
-    "S2 gate pull-down": ((GATE_2, "g2"), (SWN, "swn"), (VSS, "vss")),
+    "S6": ((SHUNT_X, "x"), (GATE_6, "g6"), (VSS, "vss")),
 }
 
 FREQUENCY = 5.8e9
@@ -198,15 +200,19 @@ def measure():
     print(f"worst of vce_pd_v: {value:.4f} V on {name}")
     results["vce_pd_v"] = value
 
-    # Greatest supply current after pd falls, the wake-up overshoot of the stack
-    results["wake_peak_ma"] = 1e3 * max(float(run[SUPPLY][run["time"] >= wake[case]].max())
-                                        for case, run in ((SEQUENCE, sequence), (RAMP, ramp)))
+    # Greatest supply current after pd or byp falls, the wake-up overshoot of the stack
+    byp_fall = edges[BYPASS_SEQUENCE][1][0]
+    peaks = {case: 1e3 * float(run[SUPPLY][run["time"] >= fall].max())
+             for case, run, fall in ((SEQUENCE, sequence, wake[SEQUENCE]), (RAMP, ramp, wake[RAMP]),
+                                     (BYPASS_SEQUENCE, bypass_sequence, byp_fall))}
+    worst_case = max(peaks, key=peaks.get)
+    print(f"worst of wake_peak_ma: {peaks[worst_case]:.4f} mA {worst_case}")
+    results["wake_peak_ma"] = peaks[worst_case]
     results["vce_tone_v"] = max(float(values.max()) for values in collector_emitter(tone).values())
     results["vce_ramp_v"] = max(float(values.max()) for values in collector_emitter(ramp).values())
 
     # BYPASS
-    byp_fall = edges[BYPASS_SEQUENCE][1][0]
-    results["byp_wake_peak_ma"] = 1e3 * float(bypass_sequence[SUPPLY][bypass_sequence["time"] >= byp_fall].max())
+    results["byp_wake_peak_ma"] = peaks[BYPASS_SEQUENCE]
     base_emitter = bypass_tone[BASE] - bypass_tone[EMIT]
     print(f"Q1 Vbe {BYPASS_TONE}: {base_emitter.min():.4f} to {base_emitter.max():.4f} V")
     results["byp_vbe_peak_v"] = float(base_emitter.max())

@@ -16,9 +16,10 @@ xs2 mid g2 n2 vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=11e-12 ad=12.5e-12 ps=
 xrg1 sw g1 vss rppd w=0.5e-6 l=39e-6
 xrg2 sw g2 vss rppd w=0.5e-6 l=39e-6
 * Each pull-down grounds its gate at once when swn rises, so the path opens without the
-* gate resistor's delay.
-xmpd1 g1 swn vss vss sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.74e-12 ad=0.74e-12 ps=4.74e-6 pd=4.74e-6
-xmpd2 g2 swn vss vss sg13_lv_nmos w=2e-6 l=0.13e-6 ng=1 as=0.74e-12 ad=0.74e-12 ps=4.74e-6 pd=4.74e-6
+* gate resistor's delay. They are sg13_hv because a closed gate follows the RF on its channel
+* and reached 1.54 V at 0 dBm and 1.95 V, above what an sg13_lv drain may take.
+xmpd1 g1 swn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmpd2 g2 swn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * SHUNT SWITCH
 * Closed whenever the path is open. Its 0.1 nH of ground return, not its 13 ohm, sets the

@@ -458,6 +458,8 @@ def vce_nodes(time, coll, hd, pd, supply=None, byp=None, mid=0.9, base=0.8, bypa
         "v(xdut.xbypass.n2)": 0.6 * path,
         "v(xdut.xbypass.g3)": zero if bypass else on,
         "v(xdut.xbypass.g4)": on if bypass else zero,
+        "v(xdut.xbypass.x)": 0.1 * path,
+        "v(xdut.xbypass.g6)": on if bypass else zero,
         "v(xdut.swn)": zero if bypass else on,
         "v(vss)": zero,
         "v(pd_drive)": pd,
@@ -551,12 +553,20 @@ def test_vce_post_finds_the_edge_peaks(tmp_path, monkeypatch, capsys):
     assert "helper Vds (hd - hs) at 2.5000 us in the pd sequence, 499.0 ns after pd rises" in out
 
 
-@pytest.mark.parametrize("ramp_peak_ma, expected", [(5.0, 7.0), (9.0, 9.0)])
-def test_vce_post_takes_the_wake_peak_after_pd_falls(tmp_path, monkeypatch, capsys, ramp_peak_ma, expected):
-    # the 12 mA inrush during the ramp comes before its pd falls, so it never counts
-    found, _ = vce_figures(vce_run(tmp_path, ramp_peak_ma=ramp_peak_ma), monkeypatch, capsys)
+@pytest.mark.parametrize("ramp_peak_ma, bypass_wake_ma, expected, case", [
+    (5.0, 6.0, 7.0, "in the pd sequence"),
+    (9.0, 6.0, 9.0, "in the supply ramp"),
+    (5.0, 8.5, 8.5, "in the byp sequence"),
+])
+def test_vce_post_takes_the_wake_peak_after_pd_or_byp_falls(tmp_path, monkeypatch, capsys, ramp_peak_ma,
+                                                             bypass_wake_ma, expected, case):
+    # the 12 mA inrush during the ramp comes before its pd falls, and the 8 mA of the byp
+    # sequence before byp rises, so neither ever counts
+    found, out = vce_figures(vce_run(tmp_path, ramp_peak_ma=ramp_peak_ma, bypass_wake_ma=bypass_wake_ma),
+                             monkeypatch, capsys)
     assert found["wake_peak_ma"] == pytest.approx(expected, rel=1e-3)
-    assert found["byp_wake_peak_ma"] == pytest.approx(6.0, rel=1e-3)
+    assert found["byp_wake_peak_ma"] == pytest.approx(bypass_wake_ma, rel=1e-3)
+    assert f"worst of wake_peak_ma: {expected:.4f} mA {case}" in out
 
 
 def test_vce_post_counts_the_power_down_operating_point(tmp_path, monkeypatch, capsys):
@@ -597,7 +607,8 @@ def test_vce_post_takes_the_worse_of_bypass_and_normal(tmp_path, monkeypatch, ca
 
 
 @pytest.mark.parametrize("bypass_gate, expected, device", [
-    (1.75, 1.75, "bypass S1 gate pull-down Vds (g1 - vss)"),
+    # g2 peaks at 1.75 V as n2, 0.6 of the 0.28 V channel swing, peaks with it
+    (1.75, 1.75 - 0.6 * 0.28, "bypass S2 Vgs (g2 - n2)"),
     (1.5, 1.55, "helper Vds (hd - hs)"),
 ])
 def test_vce_post_takes_the_worse_lv_device_of_bypass_and_normal(tmp_path, monkeypatch, capsys, bypass_gate,
