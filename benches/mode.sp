@@ -1,0 +1,49 @@
+caelum-lna mode changes with a 5.8 GHz tone
+.include ../circuit/caelum_lna.spice
+.include board.spice
+
+* STIMULUS
+* 20 mV peak from 50 ohm is -30 dBm available
+.param tone_frequency = 5.8g
+.param tone_amplitude = {sqrt(8 * 50 * 1e-6)}
+.param edge = 1n
+
+* SEQUENCE
+* High gain from the operating point, into bypass, pd up and down again during bypass, then back
+* to high gain. Each state lasts just long enough at tt for its last 200 ns to hold within 0.1 dB,
+* and leaving bypass has the stack's wake-up tail to settle.
+.param t_byp_rise = 0.25u
+.param t_pd_rise = {t_byp_rise + 1.1u}
+.param t_pd_fall = {t_pd_rise + 0.3u}
+.param t_byp_fall = {t_pd_fall + 1.1u}
+
+* SUPPLY AND BIAS
+vsup vdd_board 0 {vdd}
+iref vdd_board iref {iref}
+vpd pd_drive 0 pwl(0 0 {t_pd_rise} 0 {t_pd_rise + edge} {vdd} {t_pd_fall} {vdd} {t_pd_fall + edge} 0)
+vbyp byp_drive 0 pwl(0 0 {t_byp_rise} 0 {t_byp_rise + edge} {vdd} {t_byp_fall} {vdd} {t_byp_fall + edge} 0)
+
+* RF SOURCE AND LOAD
+vtone rf_source 0 sin(0 {tone_amplitude} {tone_frequency})
+rsource rf_source rf_in 50
+rload rf_out 0 50
+
+* KLU runs the extracted core three times faster, and this deck has no .noise, which KLU breaks.
+.option klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
++ l.xdut.xout.xlc.l1#branch
+* 12 steps a period at most, which takes three quarters of the time of the tran bench's 16. At tt
+* the coarser step reads the high gain 0.16 dB lower and the bypass gain 0.12 dB higher. Against
+* 10.8 ps steps in a longer sequence, the change times moved by 30 ns at most and the overshoot
+* by 0.05 dB. The run ends 2 us after byp falls, written out because the control block takes no
+* parameters.
+tran 10p 4.75u 0 14.4p
+wrdata mode.txt v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
++ l.xdut.xout.xlc.l1#branch
+.endc
+.end
