@@ -1,4 +1,4 @@
-.subckt bypass_switch rf_in rf_out base coll sw swn vss
+.subckt bypass_switch rf_in rf_out base coll sw swn csh vss
 
 * DC BLOCKS
 * About 9.6 pF each, -j2.9 ohm at 5.8 GHz. The input branch across rf_in (Cin and Lb to vss
@@ -41,16 +41,17 @@ xs4 base g4 vss vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=23.5e-12 ad=22e-12 
 xrg4 sw g4 vss rppd w=0.5e-6 l=39e-6
 
 * COLLECTOR SHUNT
-* Closed in bypass, it grounds the collector through about 0.9 pF. The tank otherwise stays
+* Closed in bypass and for about 1.1 us after it, it grounds the collector through about 0.9 pF. The tank otherwise stays
 * matched to rf_out with the stack off and takes a third of the through power, which with the
 * output match centred on 5.8 GHz left bypass S21 at -6.7 dB. The collector sits at vcc, so the
 * switch works behind its own DC block. 0.9 pF rather than a hard short leaves rf_out a branch
 * that balances the inductive one at rf_in, and took the worst bypass S22 at ss_hot from -10.0 dB
 * (2.4 pF) to -11.8 dB. 200 um is about 3.2 ohm. In high gain its off capacitance is part of the
-* tank, and Lc is tuned with it in place.
+* tank, and Lc is tuned with it in place. Closed in high gain, it takes S21 from 15.3 to 4.7 dB,
+* which mutes the stack's wake-up.
 xcx coll x cap_cmim w=24e-6 l=24e-6
 xs6 x g6 vss vss sg13_lv_nmos w=200e-6 l=0.13e-6 ng=40 as=45.5e-12 ad=44e-12 ps=28.2e-6 pd=17.6e-6
-xrg6 sw g6 vss rppd w=0.5e-6 l=39e-6
+xrg6 csh g6 vss rppd w=0.5e-6 l=39e-6
 xrbx x vss vss rppd w=0.5e-6 l=195e-6
 
 * WIRE LOADS

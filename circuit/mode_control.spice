@@ -1,4 +1,4 @@
-.subckt mode_control pd byp vcc pd_int sw swn vss
+.subckt mode_control pd byp vcc pd_int sw swn csh vss
 
 * INPUT INVERTERS
 xmp_pd pdn pd vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
@@ -20,6 +20,17 @@ xmn_or1 pdoff held vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.3
 xmn_or2 pdoff pd vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 xmp_int pd_int pdoff vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmn_int pd_int pdoff vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+
+* OUTPUT MUTE
+* mute follows byp up at once and falls about 1.1 us after it, through 650 kohm into 2.5 pF.
+* It holds the collector shunt closed while the stack wakes from bypass, whose bias overshoots
+* and took the gain 2.7 dB over its settled level for about 1 us at tt.
+xmp_mute mute bypn vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_mute nmute bypn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+xrmute mute nmute vss rppd w=0.5e-6 l=1270e-6
+xcmute mute vss cap_cmim w=40.8e-6 l=40.8e-6
+xmp_mn muten mute vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+xmn_mn muten mute vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
 * PATH ENABLE
 * closed = byp and not pd, as NAND(byp, pdn) = open
@@ -52,4 +63,10 @@ xmp_swn nswn closed vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.
 xrswn1 nswn swn vss rppd w=0.5e-6 l=817e-6
 xrswn2 swn vss vss rppd w=0.5e-6 l=1517e-6
 xmn_swn swn closed vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+* The collector shunt's drive takes twice the divider resistance of sw, 0.75 uA, since S6 needs
+* no fast edge.
+xmp_csh ncsh muten vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+xrcsh1 ncsh csh vss rppd w=0.5e-6 l=1634e-6
+xrcsh2 csh vss vss rppd w=0.5e-6 l=3034e-6
+xmn_csh csh muten vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 .ends mode_control
