@@ -10,12 +10,13 @@ rbyp byp_drive byp 1k
 xdut rf_in rf_out vcc vss vss_in iref pd byp caelum_lna
 
 * NODE LEAKAGE
-* 1 Tohm from every node to ground. A node joined only through the channels of off transistors,
+* 100 Gohm from every node to ground. A node joined only through the channels of off transistors,
 * such as the one between the two ref clamp NMOS in high gain or inside a gate's series stack, is
 * otherwise held by nothing the operating-point solver can use, and the first Newton steps there
-* end with NaN in the Q1 array's self-heating (design review, case 18). At 1.95 V it leaks under
-* 2 pA a node, far below the junction leakage it stands for and 1 nA over the whole netlist.
-.option rshunt=1e12
+* end with NaN in the Q1 array's self-heating (design review, case 18). 1 Tohm was not enough for
+* KLU at ff_cold, and 10 Gohm moved the stack current by 0.4 %. 100 Gohm moves it by 0.03 % and
+* leaks 20 pA a node at 1.95 V.
+.option rshunt=1e11
 
 * GROUND RETURN
 * The package's return from vss to the board, 0 at the locked corners. The 10 mohm keeps vss

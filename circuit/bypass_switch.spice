@@ -8,7 +8,7 @@ xcb1 rf_in n1 cap_cmim w=80e-6 l=80e-6
 xcb2 n2 rf_out cap_cmim w=80e-6 l=80e-6
 
 * SERIES SWITCHES
-* sg13_lv, 10 fingers of 5 um, about 13 ohm on with 1.17 V on the gate. The open path's own S12
+* sg13_lv, 10 fingers of 5 um, about 14 ohm on with 1.12 V on the gate. The open path's own S12
 * at 20 GHz with 0.1 nH in vss was -23.5 dB at 100 um and -27.4 dB at 60 um.
 xs1 n1 g1 mid vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=12.5e-12 ad=11e-12 ps=15e-6 pd=4.4e-6
 xs2 mid g2 n2 vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=11e-12 ad=12.5e-12 ps=4.4e-6 pd=15e-6
@@ -35,7 +35,7 @@ xrb2 n2 vss vss rppd w=0.5e-6 l=195e-6
 
 * BASE SHUNT
 * Closed in bypass, so that rf_in sees Cin and Lb to vss instead of their resonance with the
-* off Q1, and Q1 stays off at 0 dBm. At 100 um, about 6.5 ohm, the high-gain noise figure is
+* off Q1, and Q1 stays off at 0 dBm. At 100 um, about 7 ohm, the high-gain noise figure is
 * 0.04 dB lower and S11 4 dB better than at 200 um.
 xs4 base g4 vss vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=23.5e-12 ad=22e-12 ps=19.4e-6 pd=8.8e-6
 xrg4 sw g4 vss rppd w=0.5e-6 l=39e-6

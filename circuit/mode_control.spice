@@ -40,11 +40,13 @@ xmn_en1 open byp nen vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e
 xmn_en2 nen pdn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * CLOSING DELAY
-* The path closes about 200 ns after the stack is told to power down, which is longer than the
-* stack takes to lose its current. The delay node charges through 150 kohm into 2 pF and is
-* grounded at once when the path must open.
+* The path closes about 300 ns after the stack is told to power down. The stack keeps its bias
+* until the core's ref clamp acts 200 ns after pd_int rises, and with a 200 ns delay here a
+* series gate reached 0.31 V at ss_hot while the stack still carried a tenth of its current.
+* The delay node charges through 225 kohm into 2 pF and is grounded at once when the path must
+* open.
 xmp_dly ndly open vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xrdly ndly closing vss rppd w=0.5e-6 l=292e-6
+xrdly ndly closing vss rppd w=0.5e-6 l=438e-6
 xmn_dly closing open vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xcdly closing vss cap_cmim w=36.5e-6 l=36.5e-6
 xmp_c1 closedn closing vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
@@ -53,18 +55,20 @@ xmp_c2 closed closedn vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=
 xmn_c2 closed closedn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
 * SWITCH GATE LEVELS
-* The switches are sg13_lv, so each drive is a divider tap at 0.65 vcc, at most 1.27 V. A divider
-* draws 1.5 uA only while its output is high, and an NMOS grounds the output at once otherwise.
+* The switches are sg13_lv, so each drive is a divider tap, at most 1.27 V. A divider draws
+* 1.5 uA only while its output is high, and an NMOS grounds the output at once otherwise. sw sits
+* at 0.62 vcc, because a closed series gate follows the RF on its channel, and at 0.65 vcc S1's
+* Vgd reached 1.30 V with 0 dBm at 1.95 V.
 xmp_sw nsw closedn vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
-xrsw1 nsw sw vss rppd w=0.5e-6 l=817e-6
-xrsw2 sw vss vss rppd w=0.5e-6 l=1517e-6
+xrsw1 nsw sw vss rppd w=0.5e-6 l=887e-6
+xrsw2 sw vss vss rppd w=0.5e-6 l=1447e-6
 xmn_sw sw closedn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmp_swn nswn closed vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrswn1 nswn swn vss rppd w=0.5e-6 l=817e-6
 xrswn2 swn vss vss rppd w=0.5e-6 l=1517e-6
 xmn_swn swn closed vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-* The collector shunt's drive takes twice the divider resistance of sw, 0.75 uA, since S6 needs
-* no fast edge.
+* The collector shunt's drive sits at 0.65 vcc with twice the divider resistance, 0.75 uA, since
+* S6 needs no fast edge.
 xmp_csh ncsh muten vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrcsh1 ncsh csh vss rppd w=0.5e-6 l=1634e-6
 xrcsh2 csh vss vss rppd w=0.5e-6 l=3034e-6

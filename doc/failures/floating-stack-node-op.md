@@ -19,4 +19,4 @@ The runs that showed it, on copies of the extracted sign-off decks:
 
 ## Fix
 
-benches/board.spice, which every deck and every command bench includes, sets `.option rshunt=1e12`: 1 Tohm from every node to ground. It stands for the junction leakage that holds such nodes in silicon, leaks under 2 pA a node at 1.95 V, and left the high-gain figures of the rf bench at tt where they were without it (S21 15.20 dB, NF 1.599 dB, k 27.7, with the bypass path of that day). The circuit is unchanged, since nclamp lies in the drawn core and the NOR's stack node is ordinary CMOS. `make crossings` now runs sf and fs at both temperature ends and 1.95 V in both modes with mismatch (Corner crossings, Result).
+benches/board.spice, which every deck and every command bench includes, sets `.option rshunt=1e11`: 100 Gohm from every node to ground. It stands for the junction leakage that holds such nodes in silicon and leaks 20 pA a node at 1.95 V. 1 Tohm, tried first, was enough for the runs above but not for the mode bench at ff_cold (-40 C, 1.95 V), whose KLU solve still lost the high-gain operating point. 10 Gohm solved it too, but moved the stack current at tt by 0.4 % (3.2555 to 3.2675 mA in the idd bench). 100 Gohm solves it and moves the stack current by 0.03 %. The circuit is unchanged, since nclamp lies in the drawn core and the NOR's stack node is ordinary CMOS. `make crossings` now runs sf and fs at both temperature ends and 1.95 V, in both modes and with mismatch (Corner crossings, Result).
