@@ -9,14 +9,15 @@ rpd pd_drive pd 1k
 rbyp byp_drive byp 1k
 xdut rf_in rf_out vcc vss vss_in iref pd byp caelum_lna
 
-* NODE LEAKAGE
-* 100 Gohm from every node to ground. A node joined only through the channels of off transistors,
-* such as the one between the two ref clamp NMOS in high gain or inside a gate's series stack, is
-* otherwise held by nothing the operating-point solver can use, and the first Newton steps there
-* end with NaN in the Q1 array's self-heating (design review, case 18). 1 Tohm was not enough for
-* KLU at ff_cold, and 10 Gohm moved the stack current by 0.4 %. 100 Gohm moves it by 0.03 % and
-* leaks 20 pA a node at 1.95 V.
-.option rshunt=1e11
+* NODE LEAKAGE AND PIVOTS
+* A node joined only through the channels of off transistors, such as the one between the two
+* ref clamp NMOS in high gain or inside a gate's series stack, gives the solver a row of almost
+* nothing. From the zero first guess the solver took such a pivot, and the Newton step that followed put
+* NaN in the Q1 array's self-heating (design review, case 18). 100 Gohm from every node to ground
+* and a relative pivot threshold of 0.01 against the default 0.001 each cured some of the cases,
+* and only both cured all of them. 100 Gohm leaks 20 pA a node at 1.95 V and moves the stack
+* current by 0.03 %.
+.option rshunt=1e11 pivrel=0.01
 
 * GROUND RETURN
 * The package's return from vss to the board, 0 at the locked corners. The 10 mohm keeps vss

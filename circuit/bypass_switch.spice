@@ -17,9 +17,11 @@ xrg1 sw g1 vss rppd w=0.5e-6 l=39e-6
 xrg2 sw g2 vss rppd w=0.5e-6 l=39e-6
 * Each pull-down grounds its gate at once when swn rises, so the path opens without the
 * gate resistor's delay. They are sg13_hv because a closed gate follows the RF on its channel
-* and reached 1.54 V at 0 dBm and 1.95 V, above what an sg13_lv drain may take.
-xmpd1 g1 swn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xmpd2 g2 swn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
+* and reached 1.54 V at 0 dBm and 1.95 V, above what an sg13_lv drain may take. In high gain
+* they hold the series gates at AC ground, and at 2 um the weaker hv device let k with 0.1 nH of
+* ground return fall from 1.36 to 1.11 at ff_cold, where 10 um gives 1.30.
+xmpd1 g1 swn vss vss sg13_hv_nmos w=10e-6 l=0.45e-6 ng=2 as=1.7e-12 ad=1.7e-12 ps=12e-6 pd=12e-6
+xmpd2 g2 swn vss vss sg13_hv_nmos w=10e-6 l=0.45e-6 ng=2 as=1.7e-12 ad=1.7e-12 ps=12e-6 pd=12e-6
 
 * SHUNT SWITCH
 * Closed whenever the path is open. Its 0.1 nH of ground return, not its 13 ohm, sets the
@@ -36,9 +38,13 @@ xrb2 n2 vss vss rppd w=0.5e-6 l=195e-6
 * BASE SHUNT
 * Closed in bypass, so that rf_in sees Cin and Lb to vss instead of their resonance with the
 * off Q1, and Q1 stays off at 0 dBm. At 100 um, about 7 ohm, the high-gain noise figure is
-* 0.04 dB lower and S11 4 dB better than at 200 um.
-xs4 base g4 vss vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=23.5e-12 ad=22e-12 ps=19.4e-6 pd=8.8e-6
+* 0.04 dB lower and S11 4 dB better than at 200 um. It works behind 5 pF, because a DC short
+* pulled the mirror's helper source down through Rf in bypass, and the stack's wake from bypass
+* then peaked at 11.3 mA at ff_cold and 85 C, against 8.4 mA with the base left alone.
+xcs4 base b4 cap_cmim w=57.7e-6 l=57.7e-6
+xs4 b4 g4 vss vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=23.5e-12 ad=22e-12 ps=19.4e-6 pd=8.8e-6
 xrg4 sw g4 vss rppd w=0.5e-6 l=39e-6
+xrb4 b4 vss vss rppd w=0.5e-6 l=195e-6
 
 * COLLECTOR SHUNT
 * Closed in bypass and for about 1.1 us after it, it grounds the collector through about 0.9 pF. The tank otherwise stays
@@ -60,4 +66,5 @@ xcwn1 n1 vss cparasitic c=5f
 xcwm mid vss cparasitic c=5f
 xcwn2 n2 vss cparasitic c=5f
 xcwx x vss cparasitic c=5f
+xcwb4 b4 vss cparasitic c=5f
 .ends bypass_switch

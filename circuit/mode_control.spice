@@ -62,6 +62,9 @@ xmn_c2 closed closedn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=
 xmp_sw nsw closedn vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrsw1 nsw sw vss rppd w=0.5e-6 l=887e-6
 xrsw2 sw vss vss rppd w=0.5e-6 l=1447e-6
+* 0.8 pF across the upper resistor, against about 0.5 pF of gates at sw, makes the divider step
+* at once rather than with its 0.3 us time constant, over which the bypass gain crept
+xcsw nsw sw cap_cmim w=23e-6 l=23e-6
 xmn_sw sw closedn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmp_swn nswn closed vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrswn1 nswn swn vss rppd w=0.5e-6 l=817e-6

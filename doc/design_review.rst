@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
+The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The bypass section of the plan was reviewed by hand calculation from the landed netlists and the kit's models (cases 30 to 35, the review's cases 18 to 23), and building the bypass mode found cases 36 to 39. Case 40 is a planted fault. The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,58 @@ The plan was reviewed twice before the circuit existed, from the requirements an
      - minor
      - The pin table, the design notes and the datasheet state the sequence that the vce bench runs, iref from 1 us before pd falls until 4 us after pd rises. The vce deck sets both as parameters, and the datasheet reads them from its run.
      - vce bench sequence, datasheet operating conditions
+   * - 30
+     - The operating point failed with NaN in the Q1 array's self-heating at corners outside the locked list (the vce bench at fs, 85 C and 1.95 V, the rf bench at fs, 0 C, 1.7 V and mismatch seed 4), so one kit update could turn a locked corner into a failed run.
+     - risks every row
+     - The cause is a node held only by the channels of off transistors (the ref clamp's middle node in high gain, and in bypass the stack node of a NOR in mode_control). Every bench takes 100 Gohm from each node to ground from the board file (failure note "Operating point lost to a node held by nothing").
+     - every bench at every locked corner, and ``make crossings`` at sf and fs at both temperature ends and 1.95 V, in both modes and with mismatch (Corner crossings)
+   * - 31
+     - With the stack off, Cin, Lb and the off Q1 resonate at 6.2 to 7.1 GHz, which alone puts bypass S11 at -14.5 dB at ss_hot and caps an ideal path at -8.5 dB.
+     - blocks byp_s21
+     - A 100 um base shunt switch (S4) closes in bypass. Ideal series switches then reached -2.8 dB at tt with the landed output match, a copy of the extracted deck run at tt only. With the path and S4 in place and Lb and Le retuned, the high-gain noise figure at tt is 1.52 dB against 1.455 dB before, inside the plan's 0.1 dB allowance for the open path.
+     - byp_s21 and byp_s11 rows, nf and s11 rows
+   * - 32
+     - The same resonance multiplies the pin's 0.32 V peak at 0 dBm by 2.5 to 4 at the base, so the off Q1 would rectify and the stack draw up to about 1 mA.
+     - blocks the 0 dBm input
+     - S4 holds the base. The vce bench drives 0 dBm in bypass at 1.95 V and both temperature ends, and prints the peak Q1 Vbe and the stack current.
+     - vce.byp_vbe_peak_v and vce.byp_stack_ua, vce, vce_pd and vlv rows
+   * - 33
+     - One RC on a switch gate can't order both edges, so the path could stay closed on leaving bypass while the stack has gain.
+     - blocks byp_overshoot
+     - A small NMOS from swn grounds each series gate at once, the gate resistor delays only closing, and mode_control holds the stack's wake 100 ns after byp falls.
+     - mode bench at every corner (mode.series_gate_max_v), byp_change and byp_overshoot rows
+   * - 34
+     - S3's short to vss is an inductor above 10 GHz, and two 100 fF series switches leave the open path's own S12 near -16 dB at 20 GHz with 0.1 nH in vss.
+     - risks k_ground
+     - Series switches of 50 um, after 100 um gave -23.5 dB at 20 GHz (failure note "Open path's own S12 above its bound at 20 GHz"). The ground-return rows run in high gain with the path in place.
+     - path_s12 row (0.1 to 20 GHz, 0.1 nH), k_ground and delta_ground rows, s12 row
+   * - 35
+     - The hold divider alone draws 5.5 uA at ff_cold, above the 5 uA first budgeted for bypass.
+     - minor
+     - Budget of 6 uA, row limit of 10 uA unchanged. The switch and collector-shunt drives add 2.25 uA in bypass.
+     - byp_idd row
+   * - 36
+     - With the stack off, the output match still presents the tank to rf_out as about 50 ohm, so the tank took a third of the bypass power, and centring the high-gain S22 on 5.8 GHz left bypass S21 at -6.7 dB at tt.
+     - blocks byp_s21
+     - A collector shunt (S6) grounds the collector through 0.9 pF in bypass (failure note "The output tank takes the bypass power"). Lc and Cout were retuned with its off capacitance in place.
+     - byp_s21, byp_s22 and s22 rows
+   * - 37
+     - A closed series gate follows the RF on its channel. With 0 dBm at 1.95 V the sg13_lv gate pull-downs saw 1.54 V, and with the drive at 0.65 vcc S1's Vgd reached 1.30 V.
+     - blocks vlv
+     - The pull-downs are sg13_hv, 10 um so that they still hold the series gates at AC ground in high gain (at 2 um, k with 0.1 nH fell from 1.36 to 1.11 at ff_cold), and the series drive sits at 0.62 vcc with a speed-up capacitor across its divider.
+     - vlv row with 0 dBm in bypass, k_ground row
+   * - 38
+     - The stack's bias overshoots as it wakes from bypass, and the gain stood 2.7 dB over its settled level for about 1 us at tt. With S4 shorting the base, Rf also pulled the helper source down in bypass, and the supply peaked at 11.3 mA after byp fell at ff_cold and 85 C.
+     - blocks byp_overshoot, wake_peak
+     - S4 works behind 5 pF, so the base and the helper source keep their power-down levels in bypass, which took that peak to 6.0 mA. mode_control holds S6 closed for about 1.1 us after byp falls, which mutes the output by 10 dB over what is left of the overshoot. The drawn core, whose mirror sets the overshoot, is unchanged in this release.
+     - byp_overshoot and byp_change rows, wake_peak row (which now takes the wake from bypass too)
+   * - 39
+     - With the path closing 200 ns after byp rises, a series gate reached 0.31 V at ss_hot while the stack still carried a tenth of its current, since the stack keeps its bias until the core's ref clamp acts.
+     - risks byp_overshoot
+     - The closing delay is 300 ns.
+     - mode.series_gate_max_v at every corner
+   * - 40
+     - A slip that puts S3's gate on the series drive instead of its complement closes S3 with the path in bypass.
+     - planted
+     - The s3_gate_on_sw fault in the sign-off configuration.
+     - byp_s21 row (the fault must fail it)

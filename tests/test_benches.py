@@ -458,6 +458,7 @@ def vce_nodes(time, coll, hd, pd, supply=None, byp=None, mid=0.9, base=0.8, bypa
         "v(xdut.xbypass.n2)": 0.6 * path,
         "v(xdut.xbypass.g3)": zero if bypass else on,
         "v(xdut.xbypass.g4)": on if bypass else zero,
+        "v(xdut.xbypass.b4)": 0.05 * path,
         "v(xdut.xbypass.x)": 0.1 * path,
         "v(xdut.xbypass.g6)": on if bypass else zero,
         "v(xdut.swn)": zero if bypass else on,

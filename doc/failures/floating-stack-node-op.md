@@ -16,7 +16,13 @@ The runs that showed it, on copies of the extracted sign-off decks:
 | same | `.option rshunt=1e12` | converges |
 | rf, tt, bypass | 1 Tohm at mid of the stack alone | NaN |
 | same | 1 Tohm at the NOR's stack node alone | converges |
+| mode, ff_cold (-40 C, 1.95 V), high gain, KLU | 1 Tohm from every node | NaN |
+| same | 100 Gohm from every node, or relative pivot threshold 0.01 | converges |
+| idd, tt, mismatch sample 5, KLU | 100 Gohm or 10 Gohm from every node | NaN |
+| same | relative pivot threshold 0.01 alone | NaN |
+| same | 100 Gohm and relative pivot threshold 0.01 | converges |
+| same | without KLU, or with a nodeset on the stack's nodes | converges |
 
 ## Fix
 
-benches/board.spice, which every deck and every command bench includes, sets `.option rshunt=1e11`: 100 Gohm from every node to ground. It stands for the junction leakage that holds such nodes in silicon and leaks 20 pA a node at 1.95 V. 1 Tohm, tried first, was enough for the runs above but not for the mode bench at ff_cold (-40 C, 1.95 V), whose KLU solve still lost the high-gain operating point. 10 Gohm solved it too, but moved the stack current at tt by 0.4 % (3.2555 to 3.2675 mA in the idd bench). 100 Gohm solves it and moves the stack current by 0.03 %. The circuit is unchanged, since nclamp lies in the drawn core and the NOR's stack node is ordinary CMOS. `make crossings` now runs sf and fs at both temperature ends and 1.95 V, in both modes and with mismatch (Corner crossings, Result).
+benches/board.spice, which every deck and every command bench includes, sets `.option rshunt=1e11 pivrel=0.01`: 100 Gohm from every node to ground, and a relative pivot threshold ten times the default, so that the factorisation no longer takes the near-empty rows as pivots. The leak stands for the junction leakage that holds such nodes in silicon, leaks 20 pA a node at 1.95 V, and moves the stack current at tt by 0.03 % (10 Gohm moved it by 0.4 %). Neither change alone cured every case above. The circuit is unchanged, since nclamp lies in the drawn core and the NOR's stack node is ordinary CMOS. `make crossings` now runs sf and fs at both temperature ends and 1.95 V, in both modes and with mismatch (Corner crossings, Result).
