@@ -10,12 +10,13 @@ caelum-lna mode changes with a 5.8 GHz tone
 
 * SEQUENCE
 * High gain from the operating point, into bypass, pd up and down again during bypass, then back
-* to high gain. Each state lasts just long enough at tt for its last 200 ns to hold within 0.1 dB,
-* and leaving bypass has the stack's wake-up tail to settle.
+* to high gain. Each state lasts just long enough at the slowest corner for its last 200 ns to
+* hold within 0.1 dB. After pd falls the path takes up to 0.4 us to close, and leaving bypass
+* has the stack's wake-up tail and the output mute to settle.
 .param t_byp_rise = 0.25u
 .param t_pd_rise = {t_byp_rise + 0.7u}
 .param t_pd_fall = {t_pd_rise + 0.3u}
-.param t_byp_fall = {t_pd_fall + 0.7u}
+.param t_byp_fall = {t_pd_fall + 0.9u}
 
 * SUPPLY AND BIAS
 vsup vdd_board 0 {vdd}
@@ -42,7 +43,7 @@ save v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.x
 * 10.8 ps steps in a longer sequence, the change times moved by 30 ns at most and the overshoot
 * by 0.05 dB. The run ends 2 us after byp falls, written out because the control block takes no
 * parameters.
-tran 10p 3.95u 0 14.4p
+tran 10p 4.15u 0 14.4p
 wrdata mode.txt v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
 + l.xdut.xout.xlc.l1#branch
 .endc

@@ -62,13 +62,17 @@ xmn_c2 closed closedn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=
 xmp_sw nsw closedn vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrsw1 nsw sw vss rppd w=0.5e-6 l=887e-6
 xrsw2 sw vss vss rppd w=0.5e-6 l=1447e-6
-* 0.8 pF across the upper resistor, against about 0.5 pF of gates at sw, makes the divider step
-* at once rather than with its 0.3 us time constant, over which the bypass gain crept
-xcsw nsw sw cap_cmim w=23e-6 l=23e-6
+* 0.6 pF across the upper resistor, against about 0.4 pF of gates at sw, makes the divider step
+* at once to near its DC level rather than with its 0.3 us time constant, over which the bypass
+* gain crept. 0.8 pF overshot the level by 0.09 V at ss_hot, and the gain crept the other way.
+xcsw nsw sw cap_cmim w=20e-6 l=20e-6
 xmn_sw sw closedn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmp_swn nswn closed vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrswn1 nswn swn vss rppd w=0.5e-6 l=817e-6
 xrswn2 swn vss vss rppd w=0.5e-6 l=1517e-6
+* The same for swn, whose S3 and pull-down gates take about 0.2 pF. Without it S3 closed over
+* about 0.5 us when pd rose in bypass.
+xcswn nswn swn cap_cmim w=16e-6 l=16e-6
 xmn_swn swn closed vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 * The collector shunt's drive sits at 0.65 vcc with twice the divider resistance, 0.75 uA, since
 * S6 needs no fast edge.

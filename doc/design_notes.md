@@ -71,6 +71,29 @@ The supply peaks at 3.2 to 5.9 mA after pd falls at -40 C and at 3.6 to 8.3 mA a
 
 The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or more after pd rises, the sequence that the vce bench runs. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.04 V (ff, 85 C).
 
+## Bypass gain step
+
+In bypass the stack is powered down and a T network of sg13_lv switches joins rf_in to rf_out. mode_control (static sg13_hv gates outside the core) makes the core's pd_int, the series drive sw, its complement swn and the collector-shunt drive csh. The drawn core is unchanged, and bypass_switch and mode_control are schematics beside it, simulated with junction areas and estimated wire loads.
+
+| Part | Value | Reason |
+|---|---|---|
+| S1, S2 | 50 um sg13_lv, about 14 ohm at 1.12 V | the open path's own S12 at 20 GHz with 0.1 nH in vss, -23.5 dB at 100 um |
+| S3 | 50 um sg13_lv | the 0.1 nH, not its resistance, sets the isolation above 10 GHz |
+| Cb1, Cb2 | 9.6 pF cap_cmim | little series reactance between the inductive input branch and the capacitive output branch |
+| S4 and its block | 100 um sg13_lv behind 5 pF | grounds the Q1 base in bypass without pulling the helper source |
+| S6 and Cx | 200 um sg13_lv behind 0.9 pF | grounds the collector in bypass, so the tank no longer takes the through power |
+| Gate resistors | 20 kohm rppd | each gate follows the RF on its channel |
+| Gate pull-downs | 10 um sg13_hv from swn | open the path at once, and take the gate's RF swing |
+| sw, swn, csh | dividers at 0.62, 0.65 and 0.65 vcc | the sg13_lv gates stay under 1.32 V with 0 dBm at 1.95 V |
+| Wake hold | 100 ns after byp falls | the series gates are low before the stack wakes |
+| Closing delay | 300 ns after byp rises | the stack has lost its bias before the path closes |
+| Output mute | S6 held 1.1 us after byp falls | covers the stack's wake-up overshoot |
+| Pin routes | 40 pH from each pin to the path | about 1 pH per um of TopMetal2, estimated by hand |
+
+When byp rises, pd_int rises at once, S6 closes and mutes the output, and S1, S2 and S4 close 300 ns later, once the core's ref clamp has taken the stack's bias. When byp falls, sw is grounded at once, the pull-downs ground the series gates within a few ns, the stack wakes 100 ns later, and S6 opens about 1.1 us after byp fell, once the mirror's overshoot has mostly decayed. pd high opens the path and keeps the stack off whatever byp does.
+
+The output network is the reason for S6. With the stack off, the L match still presents the tank to rf_out as about 50 ohm, and with the high-gain S22 centred on 5.8 GHz the bypass S21 was -6.7 dB at tt with 60 um series switches. With ideal series switches and the landed output match it was -2.8 dB, a copy of the extracted deck at tt only. S6 grounds the collector through 0.9 pF, which leaves rf_out a capacitive branch that the path's match absorbs together with the inductive one of Cin and Lb at rf_in.
+
 ## Real-number model
 
 The model bench fits S21 of the extracted core from 5.7 to 5.9 GHz with one pole and one zero about 5.8 GHz, by linear least squares on 21 points. The fitted pole has a half-bandwidth of 1.3 GHz and sits 0.5 to 0.8 GHz below the carrier, which is the low Q of the input and output networks, and the fit is within 1e-4 dB of the circuit at every point. The model realises it exactly on its 50 ps envelope step, taking a1 as linear between samples (doc/failures/model-held-input-lag.md). A single -40 dBm tone through the model then lands within 0.003 dB of the extracted S21 at 5.7, 5.8 and 5.9 GHz at every locked corner, against the model_s21 row's 0.5 dB. The residue is the model's own compression at -40 dBm.
