@@ -14,9 +14,9 @@ caelum-lna mode changes with a 5.8 GHz tone
 * hold within 0.1 dB. After pd falls the path takes up to 0.4 us to close, and leaving bypass
 * has the stack's wake-up tail and the output mute to settle.
 .param t_byp_rise = 0.25u
-.param t_pd_rise = {t_byp_rise + 0.7u}
+.param t_pd_rise = {t_byp_rise + 0.8u}
 .param t_pd_fall = {t_pd_rise + 0.3u}
-.param t_byp_fall = {t_pd_fall + 0.9u}
+.param t_byp_fall = {t_pd_fall + 1.0u}
 
 * SUPPLY AND BIAS
 vsup vdd_board 0 {vdd}
@@ -38,12 +38,10 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
 + l.xdut.xout.xlc.l1#branch
-* 12 steps a period at most, which takes three quarters of the time of the tran bench's 16. At tt
-* the coarser step reads the high gain 0.16 dB lower and the bypass gain 0.12 dB higher. Against
-* 10.8 ps steps in a longer sequence, the change times moved by 30 ns at most and the overshoot
-* by 0.05 dB. The run ends 2 us after byp falls, written out because the control block takes no
-* parameters.
-tran 10p 4.15u 0 14.4p
+* 10 steps a period at most. At tt, against 12 steps, the change time was the same, the overshoot
+* moved by 0.001 dB and the high gain by 0.1 dB. The run ends 1.8 us after byp falls, written out
+* because the control block takes no parameters.
+tran 10p 4.15u 0 17.2p
 wrdata mode.txt v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
 + l.xdut.xout.xlc.l1#branch
 .endc

@@ -17,6 +17,10 @@ FINAL_SPAN = 200e-9
 TOLERANCE_DB = 0.5
 # Each final window must hold within a fifth of the tolerance, or the run is too short.
 FINAL_SPREAD_DB = 0.1
+# With pd high the path is open, and a level this far under the bypass level is isolation, which
+# need not hold still. At ss_hot it crept from -37 to -53 dB over 0.5 us.
+ISOLATION_DB = 30.0
+ISOLATED_STATE = "bypass with pd high"
 # The stack carries current above a tenth of its settled high-gain value.
 CARRYING = 0.1
 CURRENT_SPREAD = 0.01
@@ -54,14 +58,19 @@ def sequence_edges(data):
     return [when for when, _, _ in found]
 
 
-def settled_level(starts, ends, gain, start, stop, state):
-    """Mean gain over the last FINAL_SPAN of a state, which must hold within FINAL_SPREAD_DB."""
+def settled_level(starts, ends, gain, start, stop, state, ceiling=None):
+    """Mean gain over the last FINAL_SPAN of a state, which must hold within FINAL_SPREAD_DB.
+
+    A state given a ceiling may move more, as long as its whole final window stays below it.
+    """
     final = (ends <= stop) & (ends > stop - FINAL_SPAN)
     if not np.any(final) or starts[final][0] < start:
         raise BenchError(f"the run is too short for the final window of {state}")
     spread = gain[final].max() - gain[final].min()
     if spread > FINAL_SPREAD_DB:
-        raise BenchError(f"the gain still moves by {spread:.3f} dB at the end of {state}")
+        if ceiling is None or gain[final].max() > ceiling:
+            raise BenchError(f"the gain still moves by {spread:.3f} dB at the end of {state}")
+        print(f"{state}: moves by {spread:.3f} dB in its final window, all of it under {ceiling:.2f} dB")
     return gain[final].mean(), starts[final][0]
 
 
@@ -84,7 +93,8 @@ def measure():
     # SETTLED LEVELS
     levels, final_starts = [], []
     for state, start, stop in zip(STATES, bounds[:-1], bounds[1:]):
-        level, final_start = settled_level(starts, ends, gain, start, stop, state)
+        ceiling = levels[1] - ISOLATION_DB if state == ISOLATED_STATE else None
+        level, final_start = settled_level(starts, ends, gain, start, stop, state, ceiling)
         levels.append(level)
         final_starts.append(final_start)
         print(f"{state}: settled gain {level:.3f} dB")
@@ -96,7 +106,12 @@ def measure():
     for index, ((name, _, _), edge) in enumerate(zip(EDGES, edges)):
         after = (ends > edge) & (ends <= bounds[index + 2])
         span = (starts >= final_starts[index]) & (ends <= bounds[index + 2])
-        settle = settle_time(ends[after], gain[after], edge, TOLERANCE_DB, levels[index + 1])
+        if STATES[index + 1] == ISOLATED_STATE:
+            # the time to fall under the isolation ceiling, which the whole final window is under
+            ceiling = levels[1] - ISOLATION_DB
+            settle = settle_time(ends[after], gain[after], edge, ceiling - levels[index + 1], levels[index + 1])
+        else:
+            settle = settle_time(ends[after], gain[after], edge, TOLERANCE_DB, levels[index + 1])
         peak = gain[span].max()
         change.append(settle)
         overshoot.append(peak - max(levels[index], levels[index + 1]))

@@ -30,8 +30,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_source) v(rf_out) v(pd_drive)
-* 16 steps a period at most, so that the tone is resolved throughout
-tran 10p 3.1u 0 10.8p
+* 16 steps a period at most, so that the tone is resolved throughout. The wake-up takes under
+* 1 us at every corner, so 2 us leaves the final window a settled gain.
+tran 10p 2.0u 0 10.8p
 wrdata tran.txt v(rf_source) v(rf_out) v(pd_drive)
 .endc
 .end

@@ -62,10 +62,11 @@ xmn_c2 closed closedn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=
 xmp_sw nsw closedn vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrsw1 nsw sw vss rppd w=0.5e-6 l=887e-6
 xrsw2 sw vss vss rppd w=0.5e-6 l=1447e-6
-* 0.6 pF across the upper resistor, against about 0.4 pF of gates at sw, makes the divider step
+* 0.7 pF across the upper resistor, against about 0.4 pF of gates at sw, makes the divider step
 * at once to near its DC level rather than with its 0.3 us time constant, over which the bypass
-* gain crept. 0.8 pF overshot the level by 0.09 V at ss_hot, and the gain crept the other way.
-xcsw nsw sw cap_cmim w=20e-6 l=20e-6
+* gain crept. The gates' share moves with the corner: 0.8 pF overshot the level by 0.09 V at
+* ss_hot, and 0.6 pF fell 0.07 V short at tt.
+xcsw nsw sw cap_cmim w=21.5e-6 l=21.5e-6
 xmn_sw sw closedn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmp_swn nswn closed vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
 xrswn1 nswn swn vss rppd w=0.5e-6 l=817e-6

@@ -29,15 +29,19 @@ def step(time, start, stop):
     return (time >= start) & (time < stop)
 
 
-def gain_profile(time, entry_delay, exit_delay, entry_burst_db, exit_burst_db, pd_burst_db):
+def gain_profile(time, entry_delay, exit_delay, entry_burst_db, exit_burst_db, pd_burst_db, pd_level_db=PD_DB,
+                 pd_creep_db=0.0):
     """Gain in dB through the sequence. Entering bypass, a 30 ns burst follows the edge and the
     gain dips until entry_delay. Leaving it, the gain dips until a 50 ns burst that ends at exit_delay.
-    After pd falls in bypass, the gain dips for 200 ns and a 20 ns burst follows."""
+    With pd high the gain falls linearly by pd_creep_db to pd_level_db at the pd falling edge. After
+    pd falls in bypass, the gain stays there for 200 ns and a 20 ns burst follows."""
     gain = np.full_like(time, HIGH_DB)
     gain[time >= BYP_RISE] = PD_DB
     gain[step(time, BYP_RISE, BYP_RISE + 30e-9)] = HIGH_DB + entry_burst_db
     gain[time >= BYP_RISE + entry_delay] = BYPASS_DB
-    gain[time >= PD_RISE + 20e-9] = PD_DB
+    gain[time >= PD_RISE + 20e-9] = pd_level_db
+    creeping = step(time, PD_RISE + 20e-9, PD_FALL)
+    gain[creeping] += pd_creep_db * (PD_FALL - time[creeping]) / (PD_FALL - PD_RISE)
     gain[step(time, PD_FALL + 0.2e-6, PD_FALL + 0.22e-6)] = BYPASS_DB + pd_burst_db
     gain[time >= PD_FALL + 0.22e-6] = BYPASS_DB
     exit_end = BYP_FALL + exit_delay
@@ -49,11 +53,12 @@ def gain_profile(time, entry_delay, exit_delay, entry_burst_db, exit_burst_db, p
 
 def mode_run(folder, entry_delay=0.15e-6, exit_delay=0.4e-6, entry_burst_db=0.0, exit_burst_db=0.0,
              pd_burst_db=0.0, gate_delay=0.25e-6, gate_open_delay=0.0, gate_high=(1.2, 1.2), gate_low=(0.02, 0.03),
-             stack_ma=STACK_MA, stop=STOP, drop=None):
+             stack_ma=STACK_MA, stop=STOP, drop=None, pd_level_db=PD_DB, pd_creep_db=0.0):
     # 12 points a period, with the stack current carrying a tone of its own on top of its mean
     time = np.arange(0, stop, 1 / FREQUENCY / 12)
     phase = 2 * np.pi * FREQUENCY * time
-    gain = gain_profile(time, entry_delay, exit_delay, entry_burst_db, exit_burst_db, pd_burst_db)
+    gain = gain_profile(time, entry_delay, exit_delay, entry_burst_db, exit_burst_db, pd_burst_db, pd_level_db,
+                        pd_creep_db)
     output = 0.5 * SOURCE * 10 ** (gain / 20) * np.sin(phase + 1.0)
 
     # stack current falls over 0.2 us after byp rises and grows over 0.2 us from 0.1 us after it falls
@@ -201,3 +206,23 @@ def test_refuses_a_garbled_file(tmp_path, monkeypatch, capsys):
     lines[5000] = lines[5000].replace("e", "x", 1)
     (tmp_path / "mode.txt").write_text("\n".join(lines) + "\n")
     assert_post_fails(tmp_path, monkeypatch, capsys, "text")
+
+
+# ISOLATION WITH PD HIGH
+
+def test_pd_high_level_far_under_bypass_may_creep(tmp_path, monkeypatch, capsys):
+    # 5 dB of creep over the 0.5 us with pd high moves 2 dB in the final window, all of it 30 dB or
+    # more under the bypass level of -4 dB
+    found = run_post(mode_run(tmp_path, pd_creep_db=5.0), monkeypatch, capsys)
+    # the final window runs from 2 dB down to 0 dB over the -40 dB it ends at, so its mean is 1 dB over
+    assert found["pd_gain_db"] == pytest.approx(PD_DB + 1.0, abs=0.1)
+    # and the byp figures are those of the same run without the creep
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    assert found["byp_change_us"] == run_post(mode_run(plain), monkeypatch, capsys)["byp_change_us"]
+
+
+def test_pd_high_level_near_bypass_must_settle(tmp_path, monkeypatch, capsys):
+    # the same creep 20 dB under the bypass level is a gain that has not settled
+    folder = mode_run(tmp_path, pd_level_db=BYPASS_DB - 20.0, pd_creep_db=5.0)
+    assert_post_fails(folder, monkeypatch, capsys, "still moves")

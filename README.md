@@ -27,7 +27,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it, except noise_fit and rsopt, which check the sizing on the input device's schematic, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 28e0b55, which ended in SIGNOFF PASS for both configurations. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 28e0b55, which ended in SIGNOFF PASS for both configurations. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 Figures from the `signoff run` 2026-12-24 11:06 UTC of signoff/caelum_lna.toml.
