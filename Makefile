@@ -26,8 +26,12 @@ test: venv
 sizing: venv
 	$(PY) -m caelum.sizing
 
+# The configurations run side by side, each into its own log, which is printed once all are done
 signoff: venv
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do (signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1) & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 clean:
 	rm -rf build

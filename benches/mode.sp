@@ -39,9 +39,9 @@ set wr_vecnames
 save v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
 + l.xdut.xout.xlc.l1#branch
 * 10 steps a period at most. At tt, against 12 steps, the change time was the same, the overshoot
-* moved by 0.001 dB and the high gain by 0.1 dB. The run ends 1.8 us after byp falls, written out
+* moved by 0.001 dB and the high gain by 0.1 dB. The run ends 2 us after byp falls, written out
 * because the control block takes no parameters.
-tran 10p 4.15u 0 17.2p
+tran 10p 4.35u 0 17.2p
 wrdata mode.txt v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
 + l.xdut.xout.xlc.l1#branch
 .endc

@@ -84,7 +84,7 @@ In bypass the stack is powered down and a T network of sg13_lv switches joins rf
 | S6 and Cx | 200 um sg13_lv behind 0.9 pF | grounds the collector in bypass, so the tank no longer takes the through power |
 | Gate resistors | 20 kohm rppd | each gate follows the RF on its channel |
 | Gate pull-downs | 10 um sg13_hv from swn | open the path at once, and take the gate's RF swing |
-| sw, swn, csh | dividers at 0.62, 0.65 and 0.65 vcc | the sg13_lv gates stay under 1.32 V with 0 dBm at 1.95 V |
+| sw, swn, csh | dividers at 0.62, 0.65 and 0.65 vcc, 0.7 and 0.4 pF across the upper resistors of sw and swn | the sg13_lv gates stay under 1.32 V with 0 dBm at 1.95 V, and sw and swn step at once |
 | Wake hold | 100 ns after byp falls | the series gates are low before the stack wakes |
 | Closing delay | 300 ns after byp rises | the stack has lost its bias before the path closes |
 | Output mute | S6 held 1.1 us after byp falls | covers the stack's wake-up overshoot |
