@@ -27,41 +27,52 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 28e0b55, which ended in SIGNOFF PASS for both configurations. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 2a0bc47, which ended in SIGNOFF PASS for both configurations in 15 min 3 s. Every row is met, and signoff/pending holds the isolated well that the extraction can't carry and the runs of `make crossings` that gave no value.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-24 11:06 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-24 20:20 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| main_tt | >= 10 dB | 15.63 | 5.63 | tt | extracted | met |
-| main_all | >= 10 dB | 13.3 | 3.3 | ss_hot | extracted | met |
-| s21 | >= 10 dB | 13.51 | 3.51 | ss_hot | extracted | met |
-| nf | <= 3.8 dB | 2.043 | 1.76 | ss_hot | extracted | met |
-| s11 | <= -8 dB | -14.31 | 6.31 | ff_cold | extracted | met |
-| k | >= 1 | 19.84 | 18.8 | ff_cold | extracted | met |
-| delta | <= 1 | 0.978 | 0.022 | ff_cold | extracted | met |
-| ripple_sideband | <= -50 dBc | -67.52 | 17.5 | ff_cold | extracted | met |
-| idd | <= 9 mA | 3.241 | 5.76 | tt | extracted | met |
+| main_tt | >= 10 dB | 15.09 | 5.09 | tt | extracted | met |
+| main_all | >= 10 dB | 12.91 | 2.91 | ss_hot | extracted | met |
+| s21 | >= 10 dB | 13 | 3 | ss_hot | extracted | met |
+| nf | <= 3.8 dB | 2.127 | 1.67 | ss_hot | extracted | met |
+| s11 | <= -8 dB | -11.88 | 3.88 | ss_hot | extracted | met |
+| k | >= 1 | 24.92 | 23.9 | ff_cold | extracted | met |
+| delta | <= 1 | 0.9751 | 0.0249 | ff_cold | extracted | met |
+| ripple_sideband | <= -50 dBc | -67.49 | 17.5 | ff_cold | extracted | met |
+| idd | <= 9 mA | 3.258 | 5.74 | tt | extracted | met |
 | vce | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
-| bias_loop | >= 45 deg | 86.54 | 41.5 | ff_cold | extracted | met |
+| bias_loop | >= 45 deg | 86.29 | 41.3 | ff_cold | extracted | met |
 | noise_fit | <= 0.3 dB | 0.0331 | 0.267 | ss_hot | schematic | met |
-| s21_mismatch | >= 10 dB | 15.55 | 5.55 | tt sample 10 | extracted | met |
-| nf_mismatch | <= 3.8 dB | 1.506 | 2.29 | tt sample 10 | extracted | met |
-| idd_mismatch | <= 9 mA | 3.415 | 5.58 | tt sample 5 | extracted | met |
-| model_s21 | <= 0.5 dB | 0.0026 | 0.497 | tt | model | met |
-| iip3 (stretch) | >= -12 dBm | -2.592 | 9.41 | ff_cold | model | met |
-| nf_stretch (stretch) | <= 3.2 dB | 1.455 | 1.74 | tt | extracted | met |
-| ipd | <= 10 uA | 5.481 | 4.52 | ff_cold | extracted | met |
-| vlv | <= 1.32 V | 1.044 | 0.276 | ff_cold temp=85 vdd=1.95 | extracted | met |
+| s21_mismatch | >= 10 dB | 14.78 | 4.78 | tt sample 8 | extracted | met |
+| nf_mismatch | <= 3.8 dB | 1.549 | 2.25 | tt sample 5 | extracted | met |
+| idd_mismatch | <= 9 mA | 3.394 | 5.61 | tt sample 4 | extracted | met |
+| model_s21 | <= 0.5 dB | 0.004 | 0.496 | ff_cold | model | met |
+| iip3 (stretch) | >= -12 dBm | -5.388 | 6.61 | ff_cold | model | met |
+| nf_stretch (stretch) | <= 3.2 dB | 1.519 | 1.68 | tt | extracted | met |
+| ipd | <= 10 uA | 8.27 | 1.73 | ff_cold | extracted | met |
+| byp_idd | <= 10 uA | 8.278 | 1.72 | ff_cold | extracted | met |
+| vlv | <= 1.32 V | 1.283 | 0.0372 | ss_cold temp=-40 vdd=1.95 | extracted | met |
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 49.51 | 2.01 | tt | schematic | met |
-| wake | <= 2 us | 0.9695 | 1.03 | tt | extracted | met |
+| wake | <= 2 us | 0.8045 | 1.2 | ss_cold | extracted | met |
+| byp_change | <= 2 us | 1.504 | 0.496 | ss_cold | extracted | met |
+| byp_overshoot | <= 1 dB | 0.06871 | 0.931 | ss_hot | extracted | met |
 | vce_pd | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
-| mirror | >= 0.9, <= 1.1 | 0.9456 | 0.0456 | ss_hot | extracted | met |
+| mirror | >= 0.9, <= 1.1 | 0.9503 | 0.0503 | ss_hot | extracted | met |
 | viref | <= 1.35 V | 1.198 | 0.152 | ss_cold | extracted | met |
-| wake_peak | <= 9 mA | 8.311 | 0.689 | ff_cold temp=85 vdd=1.95 | extracted | met |
-| k_ground | >= 1 | 1.133 | 0.133 | ff_cold lgnd=1e-10 | extracted | met |
-| delta_ground | <= 1 | 0.978 | 0.022 | ff_cold lgnd=5e-11 | extracted | met |
+| wake_peak | <= 9 mA | 5.956 | 3.04 | ff_cold temp=85 vdd=1.95 | extracted | met |
+| k_ground | >= 1 | 1.3 | 0.3 | ff_cold lgnd=1e-10 | extracted | met |
+| delta_ground | <= 1 | 0.975 | 0.025 | ff_cold lgnd=5e-11 | extracted | met |
+| s12 | <= -35 dB | -50.48 | 15.5 | ss_hot | extracted | met |
+| s22 | <= -10 dB | -11.72 | 1.72 | ff_cold | extracted | met |
+| path_s12 | <= -26 dB | -28.65 | 2.65 | ss_hot | extracted | met |
+| byp_s21 | >= -6 dB | -5.178 | 0.822 | ss_hot | extracted | met |
+| byp_step | >= 15 dB | 18.18 | 3.18 | ss_hot | extracted | met |
+| byp_s11 | <= -10 dB | -10.78 | 0.78 | ss_hot | extracted | met |
+| byp_s22 | <= -10 dB | -11.4 | 1.4 | ss_hot | extracted | met |
+| byp_iip3 | >= 10 dBm | 19.39 | 9.39 | ss_hot | schematic | met |
 <!-- end of results -->
 
 ## Using it

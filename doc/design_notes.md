@@ -94,6 +94,8 @@ When byp rises, pd_int rises at once, S6 closes and mutes the output, and S1, S2
 
 The output network is the reason for S6. With the stack off, the L match still presents the tank to rf_out as about 50 ohm, and with the high-gain S22 centred on 5.8 GHz the bypass S21 was -6.7 dB at tt with 60 um series switches. With ideal series switches and the landed output match it was -2.8 dB, a copy of the extracted deck at tt only. S6 grounds the collector through 0.9 pF, which leaves rf_out a capacitive branch that the path's match absorbs together with the inductive one of Cin and Lb at rf_in.
 
+In the `.ci/run` sign-off of commit 2a0bc47 on 2026-12-24 (20:20 UTC, extracted core with the new cells as schematics), the bypass S21 is -3.6 to -5.2 dB over the locked corners, with the worst S11 and S22 in bypass at -10.8 and -11.4 dB (ss_hot), the gain step 18.2 dB or more, and IIP3 in bypass 19.4 dBm or more on the schematic. In high gain the worst S22 is -11.7 dB (ff_cold), S12 -50.5 dB, and the open path's own S12 -28.7 dB at 20 GHz with 0.1 nH in vss. The mode bench gives a change time of 1.50 us at most (ss_cold, leaving bypass) and an overshoot of 0.07 dB at most. The supply draws 8.3 uA in bypass at ff_cold, and the largest sg13_lv terminal voltage at 1.95 V over both modes is 1.28 V.
+
 ## Real-number model
 
 The model bench fits S21 of the extracted core from 5.7 to 5.9 GHz with one pole and one zero about 5.8 GHz, by linear least squares on 21 points. The fitted pole has a half-bandwidth of 1.3 GHz and sits 0.5 to 0.8 GHz below the carrier, which is the low Q of the input and output networks, and the fit is within 1e-4 dB of the circuit at every point. The model realises it exactly on its 50 ps envelope step, taking a1 as linear between samples (doc/failures/model-held-input-lag.md). A single -40 dBm tone through the model then lands within 0.003 dB of the extracted S21 at 5.7, 5.8 and 5.9 GHz at every locked corner, against the model_s21 row's 0.5 dB. The residue is the model's own compression at -40 dBm.
