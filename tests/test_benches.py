@@ -41,7 +41,7 @@ def run_post(module, folder, monkeypatch, capsys):
     return figures(capsys.readouterr().out)
 
 
-def assert_post_fails(module, folder, monkeypatch, capsys):
+def assert_post_fails(module, folder, monkeypatch, capsys, match="post script failed"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     with pytest.raises(SystemExit) as exit_info:
         main(module.measure)
@@ -49,6 +49,7 @@ def assert_post_fails(module, folder, monkeypatch, capsys):
     out, err = capsys.readouterr()
     assert "=" not in out
     assert "post script failed" in err
+    assert match in err
 
 
 # WRDATA FILES

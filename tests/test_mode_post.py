@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mode_post  # noqa: E402
-from measure import main  # noqa: E402
+from test_benches import assert_post_fails as bench_post_fails, run_post as bench_post, write_wrdata  # noqa: E402
 
 FREQUENCY = 5.8e9
 SOURCE = math.sqrt(8 * 50 * 1e-6)
@@ -17,12 +17,6 @@ HIGH_DB, BYPASS_DB, PD_DB = 20.0, -4.0, -40.0
 # edges on whole 5 ns windows, so that every level and burst fills whole windows
 BYP_RISE, PD_RISE, PD_FALL, BYP_FALL, STOP = 0.3e-6, 0.9e-6, 1.4e-6, 2.0e-6, 2.8e-6
 STACK_MA = 5.0
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    np.savetxt(path, table, fmt="%.10e", header=" ".join(names), comments=" ")
 
 
 def step(time, start, stop):
@@ -88,29 +82,12 @@ def mode_run(folder, entry_delay=0.15e-6, exit_delay=0.4e-6, entry_burst_db=0.0,
     return folder
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name.strip()] = float(value)
-    return found
-
-
 def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    main(mode_post.measure)
-    return figures(capsys.readouterr().out)
+    return bench_post(mode_post, folder, monkeypatch, capsys)
 
 
 def assert_post_fails(folder, monkeypatch, capsys, match):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    with pytest.raises(SystemExit) as exit_info:
-        main(mode_post.measure)
-    assert exit_info.value.code == 1
-    out, err = capsys.readouterr()
-    assert " = " not in out
-    assert match in err
+    bench_post_fails(mode_post, folder, monkeypatch, capsys, match)
 
 
 # LEVELS AND CHANGES
