@@ -9,15 +9,17 @@ rpd pd_drive pd 1k
 rbyp byp_drive byp 1k
 xdut rf_in rf_out vcc vss vss_in iref pd byp caelum_lna
 
-* NODE LEAKAGE AND PIVOTS
+* NODE LEAKAGE AND SOLVER
 * A node joined only through the channels of off transistors, such as the one between the two
 * ref clamp NMOS in high gain or inside a gate's series stack, gives the solver a row of almost
-* nothing. From the zero first guess the solver took such a pivot, and the Newton step that followed put
-* NaN in the Q1 array's self-heating (design review, case 18). 100 Gohm from every node to ground
-* and a relative pivot threshold of 0.01 against the default 0.001 each cured some of the cases,
-* and only both cured all of them. 100 Gohm leaks 20 pA a node at 1.95 V and moves the stack
-* current by 0.03 %.
-.option rshunt=1e11 pivrel=0.01
+* nothing. 100 Gohm from every node to ground stands for the junction leakage that holds such a
+* node in silicon. It leaks 20 pA a node at 1.95 V and moves the stack current by 0.03 %.
+* No deck may take `.option klu`. The first Newton steps from the zero guess put NaN into the
+* self-heating node of some npn13G2 in every operating point here, a lone grounded npn13G2 too, and
+* only gmin stepping recovers. Under KLU that stepping failed in 7 of 400 operating points at random
+* corners and samples, and every node ended NaN. The default solver solved all 400 (failure note
+* "Operating point lost to NaN in the HBT self-heating").
+.option rshunt=1e11
 
 * GROUND RETURN
 * The package's return from vss to the board, 0 at the locked corners. The 10 mohm keeps vss

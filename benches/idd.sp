@@ -31,9 +31,6 @@ rload rf_out 0 50
 * in the power-down current.
 .option method=gear
 
-* KLU runs the extracted core three times faster, and this deck has no .noise, which KLU breaks.
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

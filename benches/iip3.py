@@ -238,7 +238,6 @@ def deck_body(where, settings):
             "rload rf_out 0 50",
             "",
             *([f".option {settings.options}"] if settings.options else []),
-            ".option klu",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",

@@ -10,11 +10,13 @@ caelum-lna mode changes with a 5.8 GHz tone
 
 * SEQUENCE
 * High gain from the operating point, into bypass, pd up and down again during bypass, then back
-* to high gain. Each state lasts just long enough at the slowest corner for its last 200 ns to
-* hold within 0.1 dB. After pd falls the path takes up to 0.4 us to close, and leaving bypass
-* has the stack's wake-up tail and the output mute to settle.
+* to high gain. Each state lasts long enough for its last 200 ns to hold within 0.1 dB. After pd
+* falls the path takes up to 0.4 us to close, and leaving bypass has the stack's wake-up tail and
+* the output mute to settle. The series drive creeps to its level with a time constant near 0.3 us
+* where slow passives meet fast MOS, and 0.8 us of bypass left its gain moving by 0.107 dB in the
+* final window at ff with wcs passives and 85 C, so bypass lasts 1 us.
 .param t_byp_rise = 0.25u
-.param t_pd_rise = {t_byp_rise + 0.8u}
+.param t_pd_rise = {t_byp_rise + 1.0u}
 .param t_pd_fall = {t_pd_rise + 0.3u}
 .param t_byp_fall = {t_pd_fall + 1.0u}
 
@@ -29,9 +31,6 @@ vtone rf_source 0 sin(0 {tone_amplitude} {tone_frequency})
 rsource rf_source rf_in 50
 rload rf_out 0 50
 
-* KLU runs the extracted core three times faster, and this deck has no .noise, which KLU breaks.
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,7 +40,7 @@ save v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.x
 * 10 steps a period at most. At tt, against 12 steps, the change time was the same, the overshoot
 * moved by 0.001 dB and the high gain by 0.1 dB. The run ends 2 us after byp falls, written out
 * because the control block takes no parameters.
-tran 10p 4.35u 0 17.2p
+tran 10p 4.55u 0 17.2p
 wrdata mode.txt v(rf_source) v(rf_out) v(byp_drive) v(pd_drive) v(xdut.xbypass.g1) v(xdut.xbypass.g2)
 + l.xdut.xout.xlc.l1#branch
 .endc

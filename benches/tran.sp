@@ -21,10 +21,6 @@ vtone rf_source 0 sin(0 {tone_amplitude} {tone_frequency})
 rsource rf_source rf_in 50
 rload rf_out 0 50
 
-* KLU runs the extracted core's transient three times faster than the default solver, and this
-* deck has no .noise, which KLU breaks.
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -60,9 +60,6 @@ rload rf_out 0 50
 * with 0.1 ns steps gave the same peaks within 0.5 mV.
 .option method=gear
 
-* KLU runs the extracted core three times faster, and this deck has no .noise, which KLU breaks.
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale

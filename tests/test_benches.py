@@ -52,6 +52,20 @@ def assert_post_fails(module, folder, monkeypatch, capsys, match="post script fa
     assert match in err
 
 
+# SOLVER
+# KLU lost about one operating point in fifty to NaN in the HBT self-heating, where the default
+# solver lost none, so no deck, deck writer or configuration may select it.
+
+def test_no_bench_selects_klu():
+    sources = [*sorted((ROOT / "benches").iterdir()), *sorted((ROOT / "signoff").glob("*.toml")),
+               *sorted((ROOT / "crossings").glob("*.toml"))]
+    assert any(path.name == "mode.sp" for path in sources)
+    selecting = [f"{path.name}: {line.strip()}" for path in sources if path.is_file()
+                 for line in path.read_text().splitlines() if not line.lstrip().startswith(("*", "#"))
+                 if re.search(r"option", line, re.IGNORECASE) and re.search(r"\bklu\b", line, re.IGNORECASE)]
+    assert selecting == []
+
+
 # WRDATA FILES
 
 def test_read_columns_takes_columns_by_name():

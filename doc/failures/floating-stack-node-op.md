@@ -26,3 +26,5 @@ The runs that showed it, on copies of the extracted sign-off decks:
 ## Fix
 
 benches/board.spice, which every deck and every command bench includes, sets `.option rshunt=1e11 pivrel=0.01`: 100 Gohm from every node to ground, and a relative pivot threshold ten times the default, so that the factorisation no longer takes the near-empty rows as pivots. The leak stands for the junction leakage that holds such nodes in silicon, leaks 20 pA a node at 1.95 V, and moves the stack current at tt by 0.03 % (10 Gohm moved it by 0.4 %). Neither change alone cured every case above. The circuit is unchanged, since nclamp lies in the drawn core and the NOR's stack node is ordinary CMOS. `make crossings` now runs sf and fs at both temperature ends and 1.95 V, in both modes and with mismatch (Corner crossings, Result).
+
+The leak stays. The pivot threshold went later, with KLU: every case in the table that the leak alone did not cure ran under KLU, and KLU turned out to be what lost them (failure note "Operating point lost to NaN in the HBT self-heating").
