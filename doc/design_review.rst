@@ -160,8 +160,8 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 30
      - The operating point failed with NaN in the Q1 array's self-heating at corners outside the locked list (the vce bench at fs, 85 C and 1.95 V, the rf bench at fs, 0 C, 1.7 V and mismatch seed 4), so one kit update could turn a locked corner into a failed run.
      - risks every row
-     - The cause is a node held only by the channels of off transistors (the ref clamp's middle node in high gain, and in bypass the stack node of a NOR in mode_control). Every bench takes 100 Gohm from each node to ground from the board file (failure note "Operating point lost to a node held by nothing").
-     - every bench at every locked corner, and ``make crossings`` at sf and fs at both temperature ends and 1.95 V, in both modes and with mismatch (Corner crossings)
+     - There were two causes. A node held only by the channels of off transistors (the ref clamp's middle node in high gain, and in bypass the stack node of a NOR in mode_control) is cured by 100 Gohm from each node to ground in the board file (failure note "Operating point lost to a node held by nothing"). The first Newton steps put NaN into some npn13G2's self-heating node in every operating point, and under KLU the gmin stepping that follows failed in 15 of 670 operating points at random and skewed corners with mismatch, against none under the default solver, so no bench takes KLU (failure note "Operating point lost to NaN in the HBT self-heating").
+     - every bench at every locked corner, ``make crossings`` at sf and fs at both temperature ends and 1.95 V, in both modes and with mismatch (Corner crossings), and a test that no bench selects KLU
    * - 31
      - With the stack off, Cin, Lb and the off Q1 resonate at 6.2 to 7.1 GHz, which alone puts bypass S11 at -14.5 dB at ss_hot and caps an ideal path at -8.5 dB.
      - blocks byp_s21
