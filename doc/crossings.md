@@ -15,7 +15,7 @@ The locked corners leave out some crossings of the specification's ranges. We ru
 
 ## Result
 
-All figures are from the extracted core with the bypass path's schematics beside it, in the `make crossings` run of 2026-12-24 started at 19:34 UTC on commit 2a0bc47 (spec/values.csv of build/signoff/caelum_lna_crossings, written 20:02 UTC). The run ended in SIGNOFF FAIL with 36 of 41 rows passed. Every row that measured a value met its limit at every crossing, and five rows lost runs, which are listed below and in signoff/pending. The table gives the worst crossing for each row that measured one. As in the locked run, the vce, vce_pd, vlv and wake_peak rows run at 1.95 V and at both ends of the temperature range at every corner, and k_ground and delta_ground with 0.05 and 0.1 nH in each ground return.
+All figures are from the extracted core with the bypass path's schematics beside it, except noise_fit and byp_iip3, which are the schematic's, and the model bench's rows model_s21 (the real-number model's S21 against the extracted core's) and iip3 (the schematic's two-tone run, which sets the model's), in the `make crossings` run of 2026-12-24 started at 23:43 UTC on commit 6cebef5 (spec/values.csv of build/signoff/caelum_lna_crossings, written 00:08 UTC on 2026-12-25). The spec group passed with 41 of 41 items in 1495 s; the run's last line is SIGNOFF PARTIAL, as for every `--only spec` run, because the other groups are not run by this target. Every bench converged at every crossing in both modes, and every mismatch run at the skews gave a value. The table gives the worst crossing for each row (for the skew_*_mismatch rows, the worst sample). As in the locked run, the vce, vce_pd, vlv and wake_peak rows run at 1.95 V and at both ends of the temperature range at every corner, and k_ground and delta_ground with 0.05 and 0.1 nH in each ground return.
 
 | Row | Limit | Worst over the crossings | Where | Margin |
 |---|---|---|---|---|
@@ -23,22 +23,26 @@ All figures are from the extracted core with the bypass path's schematics beside
 | s21 | >= 10 dB | 13.09 dB | ss_fast_passives_hot | 3.09 |
 | nf | <= 3.8 dB | 2.138 dB | ss_fast_passives_hot | 1.66 |
 | s11 | <= -8 dB | -12.05 dB | ss_fast_passives_hot | 4.05 |
-| k | >= 1  | 24.41  | ss_fast_passives_cold | 23.4 |
-| delta | <= 1  | 0.9745  | ff_slow_passives_hot | 0.0255 |
+| k | >= 1 | 24.41 | ss_fast_passives_cold | 23.4 |
+| delta | <= 1 | 0.9745 | ff_slow_passives_hot | 0.0255 |
 | ripple_sideband | <= -50 dBc | -65.5 dBc | ss_fast_passives_cold | 15.5 |
 | vce | <= 1.5 V | 1.376 V | ff_slow_passives_hot temp=-40 vdd=1.95 | 0.124 |
 | bias_loop | >= 45 deg | 86.83 deg | ff_hot_low | 41.8 |
 | noise_fit | <= 0.3 dB | 0.0331 dB | ss_fast_passives_hot | 0.267 |
+| model_s21 | <= 0.5 dB | 0.0038 dB | ff_hot_low | 0.496 |
+| iip3 | >= -12 dBm | -5.177 dBm | ff_hot_low | 6.82 |
 | ipd | <= 10 uA | 7.441 uA | fs_cold | 2.56 |
 | byp_idd | <= 10 uA | 7.445 uA | fs_cold | 2.56 |
-| vlv | <= 1.32 V | 1.268 V | ss_fast_passives_hot temp=-40 vdd=1.95 | 0.0516 |
+| vlv | <= 1.32 V | 1.268 V | ss_fast_passives_cold temp=-40 vdd=1.95 | 0.0516 |
 | wake | <= 2 us | 1.024 us | ff_slow_passives_hot | 0.976 |
+| byp_change | <= 2 us | 1.554 us | ff_slow_passives_hot | 0.446 |
+| byp_overshoot | <= 1 dB | 0.45 dB | ff_hot_low | 0.55 |
 | vce_pd | <= 1.5 V | 1.376 V | ff_slow_passives_hot temp=-40 vdd=1.95 | 0.124 |
-| mirror | 0.9 to 1.1  | 0.94  | ss_fast_passives_hot | 0.04 |
+| mirror | 0.9 to 1.1 | 0.94 | ss_fast_passives_hot | 0.04 |
 | viref | <= 1.35 V | 1.198 V | ss_fast_passives_cold | 0.152 |
 | wake_peak | <= 9 mA | 5.956 mA | ff_hot_low temp=85 vdd=1.95 | 3.04 |
-| k_ground | >= 1  | 1.576  | sf_cold lgnd=1e-10 | 0.576 |
-| delta_ground | <= 1  | 0.9745  | ff_slow_passives_hot lgnd=5e-11 | 0.0255 |
+| k_ground | >= 1 | 1.576 | sf_cold lgnd=1e-10 | 0.576 |
+| delta_ground | <= 1 | 0.9745 | ff_slow_passives_hot lgnd=5e-11 | 0.0255 |
 | s12 | <= -35 dB | -49.42 dB | ss_fast_passives_hot | 14.4 |
 | s22 | <= -10 dB | -12.36 dB | ff_hot_low | 2.36 |
 | path_s12 | <= -26 dB | -28.87 dB | sf_hot | 2.87 |
@@ -49,11 +53,13 @@ All figures are from the extracted core with the bypass path's schematics beside
 | byp_iip3 | >= 10 dBm | 19.68 dBm | ss_fast_passives_hot | 9.68 |
 | skew_s21_mismatch | >= 10 dB | 14.13 dB | sf_hot sample 2 | 4.13 |
 | skew_byp_s21_mismatch | >= -6 dB | -4.211 dB | sf_hot sample 1 | 1.79 |
+| skew_idd_mismatch | <= 9 mA | 3.335 mA | fs_hot sample 1 | 5.67 |
+| skew_vce_mismatch | <= 1.5 V | 1.37 V | fs_cold sample 1 | 0.13 |
 
-Runs that gave no value:
+byp_s11 has its least margin at ss_fast_passives_hot, 0.16 dB, and byp_s21 0.8 dB there; delta and delta_ground have 0.026 at ff_slow_passives_hot.
 
-- Four of the 24 mismatch runs at the skews lost their operating point ("timestep too small" after gmin and source stepping): idd at sf_hot sample 1 and fs_cold sample 3, vce at fs_cold sample 3 and fs_hot sample 3. The node leak and pivot threshold of the board file (failure note "Operating point lost to a node held by nothing") cured every case recorded before this run, and not these, so case 18 of the review is still open for mismatch at the skews.
-- The mode bench at ff_slow_passives_hot: the bypass gain still moved by 0.107 dB in the last 200 ns of the first bypass state, against the bench's 0.1 dB, so byp_change and byp_overshoot have no value there. The bypass state is 0.8 us long, chosen for the locked corners.
-- The model bench's two-tone run at ss_fast_passives_hot: ngspice stopped with "incomplete or empty netlist" on the deck the bench wrote, so model_s21 has no value there. It was not looked into further.
+The run before this one (2026-12-24 19:34 UTC, commit 2a0bc47) lost three sets of runs, each fixed here:
 
-byp_s11 has its least margin at ss_fast_passives_hot, 0.16 dB, and byp_s21 0.8 dB there.
+- Four of the 24 mismatch runs at the skews lost their operating point. The cause was KLU's gmin stepping after NaN in the npn13G2 self-heating node; the benches now take the default solver (failure note "Operating point lost to NaN in the HBT self-heating").
+- The mode bench at ff_slow_passives_hot found the first bypass state still moving by 0.107 dB in its last 200 ns, against the bench's 0.1 dB, because g1 creeps with a time constant near 0.29 us at that corner. The bypass state is now 1.0 us long instead of 0.8 us.
+- The model bench's two-tone run at ss_fast_passives_hot stopped with "incomplete or empty netlist". Its cause was not found. In a single run of that deck under the default solver, and in this run, it ran to the end, and model_s21 has a value there.
