@@ -23,14 +23,14 @@ The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.t
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-off run with the main curves at every corner, the operating conditions, the model's figures and an estimate of the inductors' area.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-off run with the main curves at every corner, the operating conditions, the model's figures and an estimate of the inductors' area. It is still the one generated from the high-gain sign-off run of 2026-12-24 11:06 UTC, before the bypass mode and the retune of Lb, Le, Lc and Cout, so its figures are not those of the table below. Its generator can't yet read the vce bench with the bypass input (it stops on a deck that sets tone_dbm more than once), and the datasheet takes both modes in the next issue.
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 2a0bc47, which ended in SIGNOFF PASS for both configurations in 15 min 3 s. Every row is met, and signoff/pending holds the isolated well that the extraction can't carry and the runs of `make crossings` that gave no value.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 28637b7 with an empty HOME, which ended in SIGNOFF PASS for both configurations in 11 min 34 s. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-24 20:20 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-25 00:25 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Figures from the `signoff run` 2026-12-24 20:20 UTC of signoff/caelum_lna.toml.
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 49.51 | 2.01 | tt | schematic | met |
 | wake | <= 2 us | 0.8045 | 1.2 | ss_cold | extracted | met |
 | byp_change | <= 2 us | 1.504 | 0.496 | ss_cold | extracted | met |
-| byp_overshoot | <= 1 dB | 0.06871 | 0.931 | ss_hot | extracted | met |
+| byp_overshoot | <= 1 dB | 0.06901 | 0.931 | ss_hot | extracted | met |
 | vce_pd | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
 | mirror | >= 0.9, <= 1.1 | 0.9503 | 0.0503 | ss_hot | extracted | met |
 | viref | <= 1.35 V | 1.198 | 0.152 | ss_cold | extracted | met |
