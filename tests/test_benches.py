@@ -14,42 +14,11 @@ import idd_post  # noqa: E402
 import rf_post  # noqa: E402
 import tran_post  # noqa: E402
 import vce_post  # noqa: E402
-from measure import (BenchError, available_gain_db, crossing, greatest, main, mean_over,  # noqa: E402
-                     period_mean, read_columns, settle_time, settled_mean, tone_phasors, value_at, worst_in_band)
+from measure import (BenchError, available_gain_db, crossing, greatest, main, mean_over, period_mean,  # noqa: E402
+                     read_columns, settle_time, settled_mean, tone_phasors, value_at, worst_in_band)
+from post_helpers import assert_post_fails, figures, run_post, write_wrdata  # noqa: E402
 
 FREQUENCY = 5.8e9
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([np.atleast_1d(columns[name]) for name in names])
-    np.savetxt(path, table, fmt="%.10e", header=" ".join(names), comments=" ")
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if "=" in line:
-            name, value = line.split("=")
-            found[name.strip()] = float(value)
-    return found
-
-
-def run_post(module, folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    main(module.measure)
-    return figures(capsys.readouterr().out)
-
-
-def assert_post_fails(module, folder, monkeypatch, capsys, match="post script failed"):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    with pytest.raises(SystemExit) as exit_info:
-        main(module.measure)
-    assert exit_info.value.code == 1
-    out, err = capsys.readouterr()
-    assert "=" not in out
-    assert "post script failed" in err
-    assert match in err
 
 
 # SOLVER

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mode_post  # noqa: E402
-from test_benches import assert_post_fails as bench_post_fails, run_post as bench_post, write_wrdata  # noqa: E402
+from post_helpers import assert_post_fails as bench_post_fails, run_post as bench_post, write_wrdata  # noqa: E402
 
 FREQUENCY = 5.8e9
 SOURCE = math.sqrt(8 * 50 * 1e-6)

@@ -7,7 +7,7 @@ After the node leak of the failure note "Operating point lost to a node held by 
 Two things together.
 
 - The first Newton steps from the zero guess put NaN into the self-heating node of some npn13G2 in every operating point of this circuit. It is a property of the kit's model in ngspice, not of the circuit: a lone npn13G2 with every terminal grounded gives the same message at 27 C and at 85 C, and needs gmin stepping to reach its trivial operating point. With self-heating off (`selft=0`) the message goes. ngspice resets the NaN once in a run, and gmin stepping then recovers in almost every case.
-- The transient decks and the two-tone deck took `.option klu` for speed. Under KLU the gmin stepping after that first NaN failed in 15 of the 670 operating points below, and every node ended NaN. Under the default sparse solver it never failed in this session's runs.
+- The transient decks and the two-tone deck took `.option klu` for speed. Under KLU the gmin stepping after that first NaN failed in 15 of the 670 operating points below, and every node ended NaN. Under the default sparse solver it failed in none of the runs below.
 
 The node leak and the relative pivot threshold of the earlier fix each changed which samples failed, which is why they looked like cures on the cases that had been seen.
 
@@ -29,7 +29,7 @@ Operating points of the idd deck on the extracted core, each an `op` on a copy o
 | random set | default solver, node leak | 0 |
 | random set | default solver, no node leak | 20 |
 
-The transients that `make crossings` had lost behave the same way. The idd transient at fs_cold sample 3 lost its operating point under KLU and ran under the default solver. The two-tone deck at ss with fast passives and 85 C lost its first level's operating point under KLU in this session's rerun and ran both levels under the default solver (the log of the earlier run, which ended in "incomplete or empty netlist", was not kept).
+The transients that `make crossings` had lost behave the same way. The idd transient at fs_cold sample 3 lost its operating point under KLU and ran under the default solver. The two-tone deck at ss with fast passives and 85 C lost its first level's operating point under KLU in a rerun on a copy of that deck and ran both levels under the default solver (the log of the earlier run, which ended in "incomplete or empty netlist", was not kept).
 
 ## Fix
 
