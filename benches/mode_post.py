@@ -24,6 +24,8 @@ ISOLATED_STATE = "bypass with pd high"
 # The stack carries current above a tenth of its settled high-gain value.
 CARRYING = 0.1
 CURRENT_SPREAD = 0.01
+# A series gate at this level has begun to close the path.
+CLOSING_GATE_V = 0.3
 
 # The sequence's edges, and the state that each edge leads into
 EDGES = [("byp rises", BYP, True), ("pd rises in bypass", PD, True), ("pd falls in bypass", PD, False),
@@ -74,10 +76,25 @@ def settled_level(starts, ends, gain, start, stop, state, ceiling=None):
     return gain[final].mean(), starts[final][0]
 
 
-def stack_carrying(time, current, starts, ends, reference):
-    """Samples at which the stack's mean current over a tone window exceeds CARRYING of reference."""
+def stack_share(time, current, starts, ends, reference):
+    """The stack's mean current over each tone window, as a share of reference, at every sample."""
     means = np.array([mean_over(time, current, start, end) for start, end in zip(starts, ends)])
-    return np.interp(time, 0.5 * (starts + ends), means) > CARRYING * reference
+    return np.interp(time, 0.5 * (starts + ends), means) / reference
+
+
+def closing_share(time, gates, share, edge, stop, name):
+    """The stack's share when the first series gate rises through CLOSING_GATE_V between edge and stop."""
+    rises = []
+    for gate in gates.values():
+        try:
+            rises.append(crossing(time, gate, CLOSING_GATE_V, rising=True, after=edge))
+        except BenchError:
+            continue
+    rises = [when for when in rises if when < stop]
+    if not rises:
+        raise BenchError(f"no series gate rises through {CLOSING_GATE_V} V after {name}")
+    first = min(rises)
+    return float(np.interp(first, time, share)), first
 
 
 def measure():
@@ -126,7 +143,8 @@ def measure():
     reference = settled_mean(time, current, final_starts[0], edges[0], CURRENT_SPREAD)
     if reference <= 0:
         raise BenchError(f"the stack carries no current in high gain ({reference * 1e3:.4g} mA)")
-    carrying = stack_carrying(time, current, starts, ends, reference)
+    share = stack_share(time, current, starts, ends, reference)
+    carrying = share > CARRYING
     gate_max, gate, place = greatest({name: (time[carrying], data[column][carrying])
                                       for name, column in GATES.items()})
     last = max((index for index, edge in enumerate(edges) if edge <= place), default=None)
@@ -136,12 +154,23 @@ def measure():
     overall, gate, place = greatest({name: (time, data[column]) for name, column in GATES.items()})
     print(f"greatest series gate over the run: {overall:.4f} V on the {gate} at {place * 1e6:.4f} us")
 
+    # ORDER OF THE PATH AND THE STACK
+    # Each time the path closes, after byp rises and after pd falls in bypass
+    gates = {name: data[column] for name, column in GATES.items()}
+    order = []
+    for index in (0, 2):
+        value, first = closing_share(time, gates, share, edges[index], bounds[index + 2], EDGES[index][0])
+        order.append(value)
+        print(f"after {EDGES[index][0]}: a series gate rises through {CLOSING_GATE_V} V "
+              f"{(first - edges[index]) * 1e9:.1f} ns later, with the stack at {value:.2%} of its current")
+
     report({
         "byp_change_us": max(change[index] for index in byp_edges) * 1e6,
         "byp_overshoot_db": max(overshoot[index] for index in byp_edges),
         "gain_db": levels[0],
         "byp_gain_db": levels[1],
         "series_gate_max_v": gate_max,
+        "byp_order_pct": 100 * max(order),
         "pd_gain_db": levels[2],
         "pd_edge_overshoot_db": max(overshoot[index] for index in pd_edges),
         "pd_edge_change_us": max(change[index] for index in pd_edges) * 1e6,

@@ -26,9 +26,10 @@ rsteer4 port2 path_out {path_run ? 1e-3 : 1e9}
 * The bypass path as it sits in high gain, its series gates grounded and its shunt gate at the
 * drive level, with the Q1 base and collector ends each on 2 pF and 0.1 nH in its own vss, for
 * its own reverse isolation (design review, case 22)
-xpath path_in path_out path_base path_coll path_sw path_swn path_csh path_vss bypass_switch
+xpath path_in path_out path_base path_coll path_sw path_swn path_csh path_bsh path_vss bypass_switch
 vpath_sw path_sw path_vss 0
 vpath_csh path_csh path_vss 0
+vpath_bsh path_bsh path_vss 0
 vpath_swn path_swn path_vss {0.65 * vdd}
 cpath_base path_base path_vss 2p
 cpath_coll path_coll path_vss 2p

@@ -9,7 +9,8 @@ caelum-lna HBT and lv MOS voltages through power-down, bypass, a supply ramp and
 .param iref_lag = 4u
 .param t_pd_rise = 2u
 .param t_iref_off = {t_pd_rise + iref_lag}
-.param t_pd_fall = {10u + shift}
+.param pd_hold = 8u
+.param t_pd_fall = {t_pd_rise + pd_hold + shift}
 .param t_iref_on = {t_pd_fall - iref_lead}
 .param edge = 1n
 .param iref_edge = 100n
@@ -19,18 +20,20 @@ caelum-lna HBT and lv MOS voltages through power-down, bypass, a supply ramp and
 * with iref off, for the power-down operating point. ramped starts the supply at 0 V and
 * ramps it over the pin table's shortest time with pd high, then wakes 4 us later.
 * tone_on drives the largest input of the mode. byp_on holds byp high throughout, and
-* byp_sequence moves the pd pulse to byp, with pd low and iref on.
+* byp_sequence moves the pd pulse to byp, with pd low and iref on. iref_kept leaves iref on
+* with pd high, as the SoC does for iref_lag after pd rises.
 .param powered_down = 0
 .param ramped = 0
 .param tone_on = 0
 .param byp_on = 0
 .param byp_sequence = 0
+.param iref_kept = 0
 .param t_ramp = 10u
 .param shift = {ramped * 4u}
 .param pd_start = {max(powered_down, ramped)}
 .param pd_pulse = {1 - byp_sequence}
 .param byp_pulse = {max(byp_on, byp_sequence)}
-.param iref_start = {(1 - pd_start) * iref}
+.param iref_start = {(1 - pd_start * (1 - iref_kept)) * iref}
 .param iref_low = {byp_sequence * iref}
 .param supply_start = {(1 - ramped) * vdd}
 
@@ -48,9 +51,10 @@ vbyp_level byp_level 0 pwl(0 {byp_on} {t_pd_rise} {byp_on} {t_pd_rise + edge} {b
 bbyp byp_drive 0 v = v(vdd_board) * v(byp_level)
 
 * RF SOURCE AND LOAD
-* Available from 50 ohm at 5.8 GHz, -25 dBm in operation and 0 dBm in bypass, the largest
-* input of each mode
-.param tone_dbm = {byp_on ? 0 : -25}
+* Available from 50 ohm at 5.8 GHz, -25 dBm in operation and 0 dBm in bypass and in
+* power-down, the largest input of each mode. In power-down it is the radio's own transmit
+* leakage through the T/R switch.
+.param tone_dbm = {max(byp_on, powered_down) ? 0 : -25}
 .param tone_amplitude = {tone_on * sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))}
 vtone rf_source 0 sin(0 {tone_amplitude} 5.8g)
 rsource rf_source rf_in 50
@@ -112,9 +116,30 @@ reset
 tran 2p 30n 0 2p
 wrdata vce_byp_tone.txt $probes
 
+* largest input in power-down, from its operating point with iref on
+alterparam byp_on = 0
+alterparam powered_down = 1
+alterparam iref_kept = 1
+reset
+tran 2p 30n 0 2p
+wrdata vce_pd_tone.txt $probes
+
+* pd edges in bypass with the largest input, a short pulse: pd rises 0.1 us into bypass, and the
+* run ends 0.6 us after it falls, when the path has closed again. 10 steps a carrier period.
+alterparam powered_down = 0
+alterparam iref_kept = 0
+alterparam byp_on = 1
+alterparam t_pd_rise = 0.1u
+alterparam pd_hold = 0.5u
+reset
+tran 10p 1.2u 0 17.2p
+wrdata vce_byp_pd_tone.txt $probes
+
 * byp edges
 alterparam tone_on = 0
 alterparam byp_on = 0
+alterparam t_pd_rise = 2u
+alterparam pd_hold = 8u
 alterparam byp_sequence = 1
 reset
 tran 1n 14u 0 2n

@@ -49,6 +49,8 @@ SEQUENCE = "in the pd sequence"
 RAMP = "in the supply ramp"
 TONE = "with the -25 dBm tone"
 BYPASS_TONE = "with the 0 dBm tone in bypass"
+POWER_DOWN_TONE = "with the 0 dBm tone in power-down"
+BYPASS_PD_TONE = "with the 0 dBm tone across pd edges in bypass"
 BYPASS_SEQUENCE = "in the byp sequence"
 POWER_DOWN = "in the power-down operating point"
 POWER_DOWN_BYPASS = "in the power-down operating point with byp high"
@@ -159,6 +161,8 @@ def measure():
     tone = read_columns(folder / "vce_tone.txt", ["time", *NODES])
     bypass_tone = read_columns(folder / "vce_byp_tone.txt", ["time", *NODES])
     bypass_sequence = read_columns(folder / "vce_byp_tran.txt", ["time", *NODES])
+    power_down_tone = read_columns(folder / "vce_pd_tone.txt", ["time", *NODES])
+    bypass_pd_tone = read_columns(folder / "vce_byp_pd_tone.txt", ["time", *NODES])
     points = {
         POWER_DOWN: read_columns(folder / "vce_op.txt", NODES, rows=1),
         POWER_DOWN_BYPASS: read_columns(folder / "vce_op_byp.txt", NODES, rows=1),
@@ -168,7 +172,8 @@ def measure():
     # MODES
     supply = sequence[PD].max()
     edges = {SEQUENCE: drive_edges(sequence, PD, "pd"), RAMP: drive_edges(ramp, PD, "pd"),
-             BYPASS_SEQUENCE: drive_edges(bypass_sequence, BYP, "byp")}
+             BYPASS_SEQUENCE: drive_edges(bypass_sequence, BYP, "byp"),
+             BYPASS_PD_TONE: drive_edges(bypass_pd_tone, PD, "pd")}
     if ramp[PD][0] > 0.5 * ramp[PD].max():
         raise BenchError("pd in the supply ramp does not ramp up with the supply")
     require(sequence, SEQUENCE, supply, None, False)
@@ -176,27 +181,31 @@ def measure():
     require(tone, TONE, supply, False, False)
     require(bypass_tone, BYPASS_TONE, supply, False, True)
     require(bypass_sequence, BYPASS_SEQUENCE, supply, False, None)
+    require(power_down_tone, POWER_DOWN_TONE, supply, True, False)
+    require(bypass_pd_tone, BYPASS_PD_TONE, supply, None, True)
     require(points[POWER_DOWN], POWER_DOWN, supply, True, False)
     require(points[POWER_DOWN_BYPASS], POWER_DOWN_BYPASS, supply, True, True)
     require(points[BYPASS], BYPASS, supply, False, True)
     wake = {SEQUENCE: edges[SEQUENCE][1][0], RAMP: edges[RAMP][1][0]}
 
     # every run for the greatest voltages
-    runs = {SEQUENCE: sequence, RAMP: ramp, TONE: tone, BYPASS_TONE: bypass_tone, BYPASS_SEQUENCE: bypass_sequence}
+    runs = {SEQUENCE: sequence, RAMP: ramp, TONE: tone, BYPASS_TONE: bypass_tone, BYPASS_SEQUENCE: bypass_sequence,
+            POWER_DOWN_TONE: power_down_tone, BYPASS_PD_TONE: bypass_pd_tone}
     results = {
         "vce_max_v": worst(collector_emitter, runs, points, edges, "vce_max_v"),
         "vlv_max_v": worst(lv_terminals, runs, points, edges, "vlv_max_v"),
     }
     worst(switch_bulk, runs, points, edges, "bulk voltages of the bypass switches, no row")
 
-    # stack off, in the operating points, the ramp until pd falls and the tone in bypass
+    # stack off, in the operating points, the ramp until pd falls and the tones in bypass and power-down
     candidates = {f"{name} {case}": (case, values)
                   for case, point in points.items() for name, values in collector_emitter(point).items()}
     asleep = ramp["time"] < wake[RAMP]
     for name, values in collector_emitter(ramp).items():
         candidates[f"{name} {RAMP}"] = (ramp["time"][asleep], values[asleep])
-    for name, values in collector_emitter(bypass_tone).items():
-        candidates[f"{name} {BYPASS_TONE}"] = (bypass_tone["time"], values)
+    for case, run in ((BYPASS_TONE, bypass_tone), (POWER_DOWN_TONE, power_down_tone), (BYPASS_PD_TONE, bypass_pd_tone)):
+        for name, values in collector_emitter(run).items():
+            candidates[f"{name} {case}"] = (run["time"], values)
     value, name, _ = greatest(candidates)
     print(f"worst of vce_pd_v: {value:.4f} V on {name}")
     results["vce_pd_v"] = value
@@ -226,6 +235,22 @@ def measure():
           f"and {earlier * 1e6:.4f} uA over the {STACK_PERIODS} before")
     results["byp_stack_ua"] = stack * 1e6
     results["byp_vce_tone_v"] = max(float(values.max()) for values in collector_emitter(bypass_tone).values())
+
+    # POWER-DOWN AND PD EDGES IN BYPASS
+    base_emitter = power_down_tone[BASE] - power_down_tone[EMIT]
+    print(f"Q1 Vbe {POWER_DOWN_TONE}: {base_emitter.min():.4f} to {base_emitter.max():.4f} V")
+    results["pd_vbe_peak_v"] = float(base_emitter.max())
+    results["pd_stack_ua"] = 1e6 * period_mean(power_down_tone["time"], power_down_tone[TANK], FREQUENCY,
+                                               STACK_PERIODS)
+    results["pd_tone_supply_ua"] = 1e6 * period_mean(power_down_tone["time"], power_down_tone[SUPPLY], FREQUENCY,
+                                                     STACK_PERIODS)
+    print(f"{POWER_DOWN_TONE}: stack current (Lc) {results['pd_stack_ua']:.4f} uA and supply current "
+          f"{results['pd_tone_supply_ua']:.4f} uA over the last {STACK_PERIODS} periods")
+    base_emitter = bypass_pd_tone[BASE] - bypass_pd_tone[EMIT]
+    place = bypass_pd_tone["time"][np.argmax(base_emitter)]
+    print(f"Q1 Vbe {BYPASS_PD_TONE}: peak {base_emitter.max():.4f} V "
+          f"{describe(place, edges[BYPASS_PD_TONE], BYPASS_PD_TONE)}")
+    results["byp_pd_vbe_peak_v"] = float(base_emitter.max())
     report(results)
 
 

@@ -23,12 +23,23 @@ FAILURE = re.compile(
 STEPPING = re.compile(r"^.*(starting dynamic gmin stepping|stepping failed|stepping completed).*$",
                       re.IGNORECASE | re.MULTILINE)
 
+# ngspice -b closes with this note whenever the last analysis of a .control section failed, as
+# well as when no circuit was loaded. A lost operating point therefore reads as an empty netlist,
+# so the note is named only where no other line says what went wrong.
+CLOSING_NOTE = re.compile(r"incomplete or empty netlist", re.IGNORECASE)
+
 
 def failure(log):
     """The first line of an ngspice log that voids the run, or None."""
-    fault = FAILURE.search(log)
-    if fault:
-        return log[log.rfind("\n", 0, fault.start()) + 1:].split("\n")[0].strip()
+    faults = [log[log.rfind("\n", 0, match.start()) + 1:].split("\n")[0].strip() for match in FAILURE.finditer(log)]
+    causes = [line for line in faults if not CLOSING_NOTE.search(line)]
+    if causes:
+        return causes[0]
+    return failed_stepping(log) or (faults[0] if faults else None)
+
+
+def failed_stepping(log):
+    """The first stepping failure that no later stepping of the same operating point made good, or None."""
     failed = None
     for match in STEPPING.finditer(log):
         event = match[1].lower()
@@ -84,9 +95,10 @@ def run_deck(folder, name, text, environment=None):
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     everything = result.stdout + "\n" + result.stderr
     log.write_text(everything)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
     line = failure(everything)
+    if result.returncode != 0:
+        cause = f" after '{line}'" if line else ""
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck}{cause}, see {log}")
     if line:
         raise SpiceError(f"ngspice reported '{line}' on {deck}, see {log}")
     return result.stdout

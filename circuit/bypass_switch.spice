@@ -1,4 +1,4 @@
-.subckt bypass_switch rf_in rf_out base coll sw swn csh vss
+.subckt bypass_switch rf_in rf_out base coll sw swn csh bsh vss
 
 * DC BLOCKS
 * About 9.6 pF each, -j2.9 ohm at 5.8 GHz. The input branch across rf_in (Cin and Lb to vss
@@ -36,14 +36,16 @@ xrbm mid vss vss rppd w=0.5e-6 l=195e-6
 xrb2 n2 vss vss rppd w=0.5e-6 l=195e-6
 
 * BASE SHUNT
-* Closed in bypass, so that rf_in sees Cin and Lb to vss instead of their resonance with the
-* off Q1, and Q1 stays off at 0 dBm. At 100 um, about 7 ohm, the high-gain noise figure is
+* Closed whenever the stack is off, in bypass and in power-down, so that rf_in sees Cin and Lb to
+* vss instead of their resonance with the off Q1, and Q1 stays off at 0 dBm: open in power-down,
+* 0 dBm took Q1's Vbe to 0.79 V and the supply to 0.81 mA at tt and 1.95 V. Its drive, bsh, is
+* mode_control's switch level, below 1.32 V. At 100 um, about 7 ohm, the high-gain noise figure is
 * 0.04 dB lower and S11 4 dB better than at 200 um. It works behind 5 pF, because a DC short
 * pulled the mirror's helper source down through Rf in bypass, and the stack's wake from bypass
 * then peaked at 11.3 mA at ff_cold and 85 C, against 8.4 mA with the base left alone.
 xcs4 base b4 cap_cmim w=57.7e-6 l=57.7e-6
 xs4 b4 g4 vss vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=23.5e-12 ad=22e-12 ps=19.4e-6 pd=8.8e-6
-xrg4 sw g4 vss rppd w=0.5e-6 l=39e-6
+xrg4 bsh g4 vss rppd w=0.5e-6 l=39e-6
 xrb4 b4 vss vss rppd w=0.5e-6 l=195e-6
 
 * COLLECTOR SHUNT

@@ -468,7 +468,8 @@ def vce_point(**levels):
 
 
 def vce_run(folder, op_mid=0.97, ramp_peak_ma=5.0, ramp_asleep_coll=1.9, tone_coll=1.9, bypass_coll=1.85,
-            bypass_gate=DRIVE, bypass_stack_ua=0.5, bypass_wake_ma=6.0, bypass_wake_mid=0.9):
+            bypass_gate=DRIVE, bypass_stack_ua=0.5, bypass_wake_ma=6.0, bypass_wake_mid=0.9, pd_tone_coll=1.9,
+            pd_tone_base=0.1, pd_edge_base=0.3):
     # pd sequence: edges from 2 to 2.002 us and from 10 to 10.002 us, so each crossing falls 1 ns in
     time = np.arange(0, 14e-6 + 1e-12, 2e-9)
     pd = np.interp(time, [0, 2e-6, 2.002e-6, 10e-6, 10.002e-6, 14e-6], [0, 0, VCC, VCC, 0, 0])
@@ -505,6 +506,20 @@ def vce_run(folder, op_mid=0.97, ramp_peak_ma=5.0, ramp_asleep_coll=1.9, tone_co
                         gate=DRIVE + (bypass_gate - DRIVE) * carrier)
     columns["l.xdut.xout.xlc.l1#branch"] = bypass_stack_ua * 1e-6 + 4e-3 * np.cos(2 * np.pi * FREQUENCY * time)
     write_wrdata(folder / "vce_byp_tone.txt", columns)
+
+    # In power-down the base swings by pd_tone_base about 20 mV, and Lc carries 1.5 uA under 1 mA of the tone.
+    columns = vce_nodes(time, 1.9 + (pd_tone_coll - 1.9) * carrier ** 2, np.full_like(time, 0.0),
+                        np.full_like(time, VCC), supply=np.full_like(time, 2e-6), mid=0.9,
+                        base=0.02 + pd_tone_base * carrier, path=0.2 * carrier)
+    columns["l.xdut.xout.xlc.l1#branch"] = 1.5e-6 + 1e-3 * np.cos(2 * np.pi * FREQUENCY * time)
+    write_wrdata(folder / "vce_pd_tone.txt", columns)
+
+    # pd edges in bypass: pd high from 0.1 to 0.6 us, and the base peaks 100 ns after pd falls
+    time = np.arange(0, 1.2e-6 + 1e-12, 1e-9)
+    pd = np.interp(time, [0, 0.1e-6, 0.101e-6, 0.6e-6, 0.601e-6, 1.2e-6], [0, 0, VCC, VCC, 0, 0])
+    write_wrdata(folder / "vce_byp_pd_tone.txt",
+                 vce_nodes(time, np.full_like(time, 1.85), np.zeros_like(time), pd, byp=np.full_like(time, VCC),
+                           mid=0.95, base=0.01 + (pd_edge_base - 0.01) * pulse(time, 0.7e-6, 5e-9), bypass=True))
 
     write_wrdata(folder / "vce_op.txt", vce_point(pd=VCC, mid=op_mid, base=0.0))
     write_wrdata(folder / "vce_op_byp.txt", vce_point(pd=VCC, byp=VCC, mid=0.96, base=0.0))
@@ -633,8 +648,32 @@ def test_vce_post_takes_a_negative_stack_current(tmp_path, monkeypatch, capsys):
     assert found["byp_stack_ua"] == pytest.approx(-2.0, abs=0.005)
 
 
+@pytest.mark.parametrize("pd_tone_base, pd_edge_base", [(0.1, 0.3), (0.35, 0.2)])
+def test_vce_post_takes_the_power_down_tone_and_pd_edges(tmp_path, monkeypatch, capsys, pd_tone_base, pd_edge_base):
+    found, out = vce_figures(vce_run(tmp_path, pd_tone_base=pd_tone_base, pd_edge_base=pd_edge_base),
+                             monkeypatch, capsys)
+    assert found["pd_vbe_peak_v"] == pytest.approx(0.02 + pd_tone_base, abs=1e-4)
+    assert found["byp_pd_vbe_peak_v"] == pytest.approx(pd_edge_base, abs=1e-4)
+    # 1.5 uA of DC under 1 mA of the tone, and 2 uA of supply
+    assert found["pd_stack_ua"] == pytest.approx(1.5, abs=0.005)
+    assert found["pd_tone_supply_ua"] == pytest.approx(2.0, abs=1e-6)
+    assert "peak {:.4f} V at 0.7000 us with the 0 dBm tone across pd edges in bypass, 99.5 ns after pd falls".format(pd_edge_base) in out
+
+
+@pytest.mark.parametrize("pd_tone_coll, bypass_coll, expected, case", [
+    (2.6, 2.5, 1.7, "with the 0 dBm tone in power-down"),
+    (2.5, 2.75, 1.8, "with the 0 dBm tone in bypass"),
+])
+def test_vce_post_counts_the_power_down_tone_as_stack_off(tmp_path, monkeypatch, capsys, pd_tone_coll, bypass_coll,
+                                                           expected, case):
+    found, out = vce_figures(vce_run(tmp_path, pd_tone_coll=pd_tone_coll, bypass_coll=bypass_coll), monkeypatch, capsys)
+    assert found["vce_pd_v"] == pytest.approx(expected, abs=1e-3)
+    assert f"worst of vce_pd_v: {expected:.4f} V on Q2 (coll - mid) {case}" in out
+
+
 @pytest.mark.parametrize("missing", ["vce_op.txt", "vce_op_byp.txt", "vce_byp_op.txt", "vce_ramp.txt", "vce_tone.txt",
-                                     "vce_byp_tone.txt", "vce_tran.txt", "vce_byp_tran.txt"])
+                                     "vce_byp_tone.txt", "vce_tran.txt", "vce_byp_tran.txt", "vce_pd_tone.txt",
+                                     "vce_byp_pd_tone.txt"])
 def test_vce_post_refuses_a_missing_run(tmp_path, monkeypatch, capsys, missing):
     vce_run(tmp_path)
     (tmp_path / missing).unlink()
@@ -652,6 +691,9 @@ def test_vce_post_refuses_a_missing_run(tmp_path, monkeypatch, capsys, missing):
     ("vce_op.txt", "v(byp_drive)", "1.95"),
     ("vce_byp_tran.txt", "v(pd_drive)", "1.95"),
     ("vce_tran.txt", "v(byp_drive)", "1.95"),
+    ("vce_pd_tone.txt", "v(pd_drive)", "0"),
+    ("vce_pd_tone.txt", "v(byp_drive)", "1.95"),
+    ("vce_byp_pd_tone.txt", "v(byp_drive)", "0"),
 ])
 def test_vce_post_refuses_a_run_in_the_wrong_mode(tmp_path, monkeypatch, capsys, run, column, value):
     vce_run(tmp_path)

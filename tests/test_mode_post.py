@@ -47,7 +47,7 @@ def gain_profile(time, entry_delay, exit_delay, entry_burst_db, exit_burst_db, p
 
 def mode_run(folder, entry_delay=0.15e-6, exit_delay=0.4e-6, entry_burst_db=0.0, exit_burst_db=0.0,
              pd_burst_db=0.0, gate_delay=0.25e-6, gate_open_delay=0.0, gate_high=(1.2, 1.2), gate_low=(0.02, 0.03),
-             stack_ma=STACK_MA, stop=STOP, drop=None, pd_level_db=PD_DB, pd_creep_db=0.0):
+             gate_lags=(0.0, 0.0), stack_ma=STACK_MA, stop=STOP, drop=None, pd_level_db=PD_DB, pd_creep_db=0.0):
     # 12 points a period, with the stack current carrying a tone of its own on top of its mean
     time = np.arange(0, stop, 1 / FREQUENCY / 12)
     phase = 2 * np.pi * FREQUENCY * time
@@ -60,10 +60,13 @@ def mode_run(folder, entry_delay=0.15e-6, exit_delay=0.4e-6, entry_burst_db=0.0,
                                  [1, 1, 0, 0, 1, 1])
     stack = 1e-3 * (stack + 2.0 * np.sin(phase))
 
-    # series gates close gate_delay after byp rises, open at once when pd rises, close 0.2 us after
-    # pd falls, and open gate_open_delay after byp falls
-    closed = step(time, BYP_RISE + gate_delay, PD_RISE) | step(time, PD_FALL + 0.2e-6, BYP_FALL + gate_open_delay)
-    gates = {name: np.where(closed, high, low) for name, high, low in zip(mode_post.GATES.values(), gate_high, gate_low)}
+    # series gates close gate_delay (and each its own lag) after byp rises, open at once when pd
+    # rises, close 0.2 us after pd falls, and open gate_open_delay after byp falls
+    gates = {}
+    for name, high, low, lag in zip(mode_post.GATES.values(), gate_high, gate_low, gate_lags):
+        closed = (step(time, BYP_RISE + gate_delay + lag, PD_RISE)
+                  | step(time, PD_FALL + 0.2e-6, BYP_FALL + gate_open_delay))
+        gates[name] = np.where(closed, high, low)
 
     high = 1.8
     columns = {
@@ -147,6 +150,29 @@ def test_gate_counts_when_it_opens_late(tmp_path, monkeypatch, capsys):
     # opening 0.2 us after byp falls, with the stack already at half its current
     found = run_post(mode_run(tmp_path, gate_open_delay=0.2e-6), monkeypatch, capsys)
     assert found["series_gate_max_v"] == pytest.approx(1.2)
+
+
+# ORDER
+
+@pytest.mark.parametrize("gate_lags", [(0.0, 0.05e-6), (0.05e-6, 0.0)])
+def test_order_takes_the_first_gate_to_close(tmp_path, monkeypatch, capsys, gate_lags):
+    # the stack falls linearly over 0.2 us, so the first gate at 0.1 us finds half its current
+    found = run_post(mode_run(tmp_path, gate_delay=0.1e-6, gate_lags=gate_lags), monkeypatch, capsys)
+    assert found["byp_order_pct"] == pytest.approx(50, abs=1.5)
+
+
+def test_order_is_zero_once_the_stack_is_off(tmp_path, monkeypatch, capsys):
+    found = run_post(mode_run(tmp_path, gate_delay=0.25e-6), monkeypatch, capsys)
+    assert found["byp_order_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_order_at_a_quarter(tmp_path, monkeypatch, capsys):
+    found = run_post(mode_run(tmp_path, gate_delay=0.15e-6), monkeypatch, capsys)
+    assert found["byp_order_pct"] == pytest.approx(25, abs=1.5)
+
+
+def test_refuses_a_path_that_never_closes(tmp_path, monkeypatch, capsys):
+    assert_post_fails(mode_run(tmp_path, gate_high=(0.2, 0.2)), monkeypatch, capsys, "no series gate rises")
 
 
 # REFUSALS

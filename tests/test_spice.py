@@ -1,3 +1,5 @@
+import pytest
+
 from caelum import spice
 
 BENIGN = """Note: Starting dynamic gmin stepping
@@ -50,3 +52,27 @@ def test_run_deck_refuses_a_deck_with_an_error(tmp_path):
         assert "bad.cir" in str(error)
     else:
         raise AssertionError("a deck that prints a missing vector must fail")
+
+
+CLOSING_NOTE = """Error: incomplete or empty netlist
+       or no ".plot", ".print", or ".fourier" lines in batch mode;
+no simulations run!
+"""
+
+
+def test_the_empty_netlist_note_gives_way_to_the_line_that_says_what_failed():
+    assert spice.failure("Warning: Dynamic gmin stepping failed\n" + CLOSING_NOTE) == "Warning: Dynamic gmin stepping failed"
+    assert spice.failure(CLOSING_NOTE + "tran simulation(s) aborted\n") == "tran simulation(s) aborted"
+    assert spice.failure(CLOSING_NOTE) == "Error: incomplete or empty netlist"
+
+
+def test_run_deck_names_why_the_last_control_analysis_failed(tmp_path):
+    # two sources across one node leave no operating point, and ngspice -b then closes with its
+    # empty netlist note and exit status 1
+    text = "lost operating point\nv1 a 0 1\nv2 a 0 2\n.control\nset num_threads=1\ntran 1n 10n\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError) as caught:
+        spice.run_deck(tmp_path, "lost", text)
+    message = str(caught.value)
+    assert "incomplete or empty netlist" in (tmp_path / "lost.log").read_text()
+    assert "exited with 1" in message and "transient op" in message.lower()
+    assert "incomplete or empty netlist" not in message

@@ -102,13 +102,14 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | Reference (iref) | 100 uA into the pin, flowing from 1 us or more before pd falls until 4 us or more after pd rises |
 | Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm |
 | Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm |
+| Largest input in power-down | 0 dBm at 5.8 GHz from 50 ohm, the radio's own transmit leakage while the receiver is off, with pd held or changing in either mode |
 | Ground return | the rows hold with 0 to 0.1 nH in each of vss and vss_in |
 
 ## Pins
 
 | Pin | Kind | Description |
 |---|---|---|
-| rf_in | RF input | 50 ohm, DC-blocked on chip by Cin |
+| rf_in | RF input | 50 ohm, DC-blocked on chip by Cin. It takes up to -25 dBm in high gain and 0 dBm in bypass and in power-down |
 | rf_out | RF output | 50 ohm, DC-blocked on chip by Cout |
 | vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
 | vss | ground | substrate, bias, decoupling and output ground |
@@ -123,7 +124,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 |---|---|---|---|---|
 | 0 | 0 | high gain | on | open, S3 closed |
 | 0 | 1 | bypass | off | S1, S2, S4 and S6 closed, S3 open |
-| 1 | either | power-down | off | open, S3 closed |
+| 1 | either | power-down | off | open, S3 and S4 closed |
 
 mode_control orders the changes. When byp rises the stack is powered down at once, and the series switches close about 300 ns later, once the stack has lost its gain. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. The bypass path and the collector and base shunts are schematics in this release, simulated with junction areas and estimated wire loads beside the drawn core.
 

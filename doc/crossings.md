@@ -62,4 +62,4 @@ The run before this one (2026-12-24 19:34 UTC, commit 2a0bc47) lost three sets o
 
 - Four of the 24 mismatch runs at the skews lost their operating point. The cause was KLU's gmin stepping after NaN in the npn13G2 self-heating node; the benches now take the default solver (failure note "Operating point lost to NaN in the HBT self-heating").
 - The mode bench at ff_slow_passives_hot found the first bypass state still moving by 0.107 dB in its last 200 ns, against the bench's 0.1 dB, because g1 creeps with a time constant near 0.29 us at that corner. The bypass state is now 1.0 us long instead of 0.8 us.
-- The model bench's two-tone run at ss_fast_passives_hot stopped with "incomplete or empty netlist". Its cause was not found. In a single run of that deck under the default solver, and in this run, it ran to the end, and model_s21 has a value there.
+- The model bench's two-tone run at ss_fast_passives_hot stopped with "incomplete or empty netlist". The deck of 2a0bc47, rerun on its own at that corner, lost the operating point of both levels under KLU with the pivot threshold of 0.01, and ngspice -b closes with that note whenever the last analysis of a .control section has failed. Under the default solver, and in this run, it ran to the end, and model_s21 has a value there. A failed ngspice run now names the first line that voided it, since the exit status alone left only that closing note to go by.

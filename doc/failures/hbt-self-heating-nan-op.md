@@ -29,7 +29,7 @@ Operating points of the idd deck on the extracted core, each an `op` on a copy o
 | random set | default solver, node leak | 0 |
 | random set | default solver, no node leak | 20 |
 
-The transients that `make crossings` had lost behave the same way. The idd transient at fs_cold sample 3 lost its operating point under KLU and ran under the default solver. The two-tone deck at ss with fast passives and 85 C lost its first level's operating point under KLU in a rerun on a copy of that deck and ran both levels under the default solver (the log of the earlier run, which ended in "incomplete or empty netlist", was not kept).
+The transients that `make crossings` had lost behave the same way. The idd transient at fs_cold sample 3 lost its operating point under KLU and ran under the default solver. The two-tone deck at ss with fast passives and 85 C lost the operating point of both levels under KLU in a rerun on a copy of that deck and ran both levels under the default solver. Its log ends in "incomplete or empty netlist", the message that the crossings run stopped with, because ngspice -b closes with that note when the last analysis of a .control section has failed.
 
 ## Fix
 
