@@ -38,6 +38,7 @@ clean:
 
 crossings: venv
 	signoff run crossings/caelum_lna.toml --only spec
+	$(PY) tools/results_table.py --crossings
 
 results: venv
 	$(PY) tools/results_table.py

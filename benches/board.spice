@@ -17,8 +17,11 @@ xdut rf_in rf_out vcc vss vss_in iref pd byp caelum_lna
 * No deck may take `.option klu`. The first Newton steps from the zero guess put NaN into the
 * self-heating node of some npn13G2 in every operating point here, a lone grounded npn13G2 too, and
 * only gmin stepping recovers. Under KLU that stepping failed in 7 of 400 operating points at random
-* corners and samples, and every node ended NaN. The default solver solved all 400 (failure note
-* "Operating point lost to NaN in the HBT self-heating").
+* corners and samples, and every node ended NaN. The default solver solved all 400, but with the
+* mode control's reference clamp in place gmin and source stepping still failed in 5 of 352. Every
+* deck therefore starts with `optran 0 1 1 100n 10u 10u`: gmin stepping straight from the zero guess,
+* then source stepping, and last a transient that ramps the supplies over 10 us, as at power-up,
+* which solved all 352 (failure note "Operating point lost to NaN in the HBT self-heating").
 .option rshunt=1e11
 
 * GROUND RETURN

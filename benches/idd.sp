@@ -33,11 +33,14 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
+optran 0 1 1 100n 10u 10u
 set wr_singlescale
 set wr_vecnames
 save i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(byp_drive) v(xdut.base)
 + v(xdut.emit) v(xdut.xcore.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.hs)
-tran 5n 66u 0 20n
+* Steps of at most 2 ns through the stack's turn-off and wake. With 20 ns, Q1's solution was lost
+* within 300 ns of a pd edge in 7 of 50 runs at corners and samples, and with 10 ns in 2 of 50.
+tran 5n 66u 0 2n
 wrdata idd.txt i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(byp_drive)
 + v(xdut.base) v(xdut.emit) v(xdut.xcore.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.hs)
 .endc

@@ -240,6 +240,7 @@ def deck_body(where, settings):
             *([f".option {settings.options}"] if settings.options else []),
             ".control",
             "set num_threads=1",
+            "optran 0 1 1 100n 10u 10u",
             "set wr_singlescale",
             "set wr_vecnames",
             "save v(rf_source) v(rf_out)"]

@@ -6,21 +6,20 @@ caelum-lna S-parameters and noise figure
 vsup vdd_board 0 {vdd}
 iref vdd_board iref {iref}
 vpd pd_drive 0 0
-* byp_on picks the mode: 0 for high gain, 1 for bypass
-.param byp_on=0
-vbyp byp_drive 0 {byp_on * vdd}
+* byp is set from the control section, 0 V for high gain and the supply for bypass
+vbyp byp_drive 0 0
 
 * PORTS
 * Port resistances are noiseless in .noise, so the noise bench sees the amplifier alone
-* and the post script adds the 50 ohm source at 290 K. path_run steers the ports from the
-* amplifier to a bypass_switch of its own: 1 mohm in the path taken, 1 Gohm in the other.
-.param path_run=0
+* and the post script adds the 50 ohm source at 290 K. The steering resistors take the ports from
+* the amplifier to a bypass_switch of its own for the last run: 1 mohm in the path taken, 1 Gohm
+* in the other.
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
-rsteer1 port1 rf_in {path_run ? 1e9 : 1e-3}
-rsteer2 port2 rf_out {path_run ? 1e9 : 1e-3}
-rsteer3 port1 path_in {path_run ? 1e-3 : 1e9}
-rsteer4 port2 path_out {path_run ? 1e-3 : 1e9}
+rsteer1 port1 rf_in 1e-3
+rsteer2 port2 rf_out 1e-3
+rsteer3 port1 path_in 1e9
+rsteer4 port2 path_out 1e9
 
 * OPEN PATH ALONE
 * The bypass path as it sits in high gain, its series gates grounded and its shunt gate at the
@@ -37,6 +36,7 @@ lpath_vss path_vss 0 0.1n
 
 .control
 set num_threads=1
+optran 0 1 1 100n 10u 10u
 set wr_singlescale
 set wr_vecnames
 
@@ -54,17 +54,24 @@ setplot noise1
 wrdata rf_noise.txt inoise_spectrum onoise_spectrum
 
 * BYPASS
-alterparam byp_on=1
-reset
+* The mode and the steering change by alter, not by alterparam and reset: after a reset the
+* bypass operating point at ss with fast passives and 85 C was lost to NaN in the HBT
+* self-heating in 1 of 76 decks, and by alter in none (failure note "Operating point lost to NaN
+* in the HBT self-heating").
+op
+let supply = v(vdd_board)
+alter vbyp dc = $&supply
 sp lin 3991 0.1g 40g
 let Rbase = 50
 wrs2p rf_bypass.s2p
 
 * OPEN PATH'S OWN S12
 * 10 MHz steps to 20 GHz
-alterparam byp_on=0
-alterparam path_run=1
-reset
+alter vbyp dc = 0
+alter rsteer1 = 1e9
+alter rsteer2 = 1e9
+alter rsteer3 = 1e-3
+alter rsteer4 = 1e-3
 sp lin 1991 0.1g 20g
 let Rbase = 50
 wrs2p rf_path.s2p

@@ -72,7 +72,8 @@ def deck_lines(setting, name, texts, stimulus, control):
             path = setting.folder / f"{name}_{key}.spice"
             path.write_text(text)
         includes.append(f".include {path}")
-    return includes + [f".include {ROOT / 'benches/board.spice'}", *stimulus, ".control", "set num_threads=1", "set numdgt=10", *control, ".endc"]
+    return includes + [f".include {ROOT / 'benches/board.spice'}", *stimulus, ".control", "set num_threads=1",
+                       "optran 0 1 1 100n 10u 10u", "set numdgt=10", *control, ".endc"]
 
 
 def original_path(setting, key):

@@ -23,6 +23,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
+optran 0 1 1 100n 10u 10u
 set wr_singlescale
 set wr_vecnames
 save v(rf_source) v(rf_out) v(pd_drive)

@@ -66,6 +66,7 @@ rload rf_out 0 50
 
 .control
 set num_threads=1
+optran 0 1 1 100n 10u 10u
 set wr_singlescale
 set wr_vecnames
 * the stack, the helper, the bypass switches and the drives

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The bypass section of the plan was reviewed by hand calculation from the landed netlists and the kit's models (cases 30 to 35, the review's cases 18 to 23), and building the bypass mode found cases 36 to 39. Case 40 is a planted fault. The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
+The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The bypass section of the plan was reviewed by hand calculation from the landed netlists and the kit's models (cases 30 to 35, the review's cases 18 to 23), and building the bypass mode found cases 36 to 39. Case 40 is a planted fault. The bypass mode on transistors and the plan for drawing the whole IP were then reviewed at corners outside the project's lists and by reading (cases 41 to 53, numbered after case 40). Their cases go into the table as the work that they name is built: cases 43, 44, 48 and 51 are here, and cases 41, 42, 45 to 47, 49, 50, 52 and 53 wait on the drawn bypass path, the ratings bench and the wider band. The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +205,30 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 39
      - With the path closing 200 ns after byp rises, a series gate reached 0.31 V at ss_hot while the stack still carried a tenth of its current, since the stack keeps its bias until the core's ref clamp acts.
      - risks byp_overshoot
-     - The closing delay is 300 ns.
-     - mode.series_gate_max_v at every corner
+     - The closing delay was set to 300 ns, and that did not hold: at ss_hot the stack still carried 10 % of its current when the path closed (case 43). The path now closes on ref, after mode_control has grounded it.
+     - byp_order row at every locked corner, mode.series_gate_max_v at every corner
    * - 40
      - A slip that puts S3's gate on the series drive instead of its complement closes S3 with the path in bypass.
      - planted
      - The s3_gate_on_sw fault in the sign-off configuration.
      - byp_s21 row (the fault must fail it)
+   * - 43
+     - At ss_hot the stack still carried 10 to 16 % of its current from 250 to 450 ns after byp rose, while the series gates rose, so the path closed on an amplifier that still had gain; the 300 ns delay of case 39 held only at the other three corners.
+     - risks byp_overshoot
+     - mode_control grounds ref itself on entering bypass, and the closing delay starts when ref has fallen, so the path waits on the stack's own state (failure note "Stack still on when the bypass path closes").
+     - byp_order row (at most 5 %) at every locked corner, mode bench at the crossings
+   * - 44
+     - The idd bench lost its operating point in 3 of 60 mismatch runs at corners outside the project's lists, one at tt, with NaN in Q1's self-heating; the node leak and the pivot threshold did not cure it.
+     - risks every row
+     - The first Newton steps put NaN into the self-heating node of the kit's npn13G2, and gmin stepping under KLU then failed. No deck takes KLU. With the reference clamp of case 43 the default solver still lost 5 of 352 points and the idd transient 7 of 50 runs, so every deck now ends its operating-point search in a supply ramp, and the idd transient steps at 2 ns (failure note "Operating point lost to NaN in the HBT self-heating").
+     - crossing_s21_mismatch, crossing_byp_s21_mismatch, crossing_idd_mismatch and crossing_vce_mismatch rows of ``make crossings``, a test that refuses KLU in any bench
+   * - 48
+     - At ff transistors with wcs passives, -40 C and 1.95 V, the output mute held S6 closed until 1.65 us after byp fell, and the mode bench, which ended 2 us after byp fell, gave no value.
+     - risks byp_change at crossings
+     - The path's close waits on ref (case 43), and the mode bench runs 2.5 us after byp falls, so that its final window sees the settled gain at every corner. The output mute stays an RC of 1.0 to 1.6 us over the corners; it holds byp_change with 0.36 us of margin at that crossing.
+     - byp_change and byp_overshoot rows at the ff_slow_passives_cold and ff_slow_passives_hot crossings of ``make crossings``
+   * - 51
+     - In power-down S4 was open, so with 0 dBm at rf_in (the radio's own transmit leakage) Q1's Vbe peaked at 0.79 V and the supply drew 0.81 mA at tt and 1.95 V.
+     - blocks vce_pd in use
+     - S4 closes whenever the stack is off, pd or byp, from the bsh drive of mode_control, held below 1.32 V.
+     - vce, vce_pd and vlv rows, with the vce bench's 0 dBm in power-down and across pd edges in bypass at 1.95 V and both temperature ends

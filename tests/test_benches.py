@@ -35,6 +35,15 @@ def test_no_bench_selects_klu():
     assert selecting == []
 
 
+def test_every_deck_and_deck_writer_ramps_its_operating_point():
+    # gmin and source stepping alone lost 5 of 352 operating points, the supply ramp none
+    writers = [ROOT / "benches" / "spice_run.py", ROOT / "benches" / "iip3.py", ROOT / "caelum" / "device.py"]
+    decks = sorted((ROOT / "benches").glob("*.sp"))
+    assert any(path.name == "idd.sp" for path in decks)
+    missing = [path.name for path in [*decks, *writers] if "optran 0 1 1 100n 10u 10u" not in path.read_text()]
+    assert missing == []
+
+
 # WRDATA FILES
 
 def test_read_columns_takes_columns_by_name():

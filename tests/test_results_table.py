@@ -76,3 +76,27 @@ def test_bypass_two_tone_is_always_schematic():
     row = {"name": "byp_iip3", "figure": "bypass.iip3_dbm"}
     assert results_table.source(row, "configured", LAYOUT) == "schematic"
     assert results_table.source({"name": "byp_s21", "figure": "rf.byp_s21_db"}, "configured", LAYOUT) == "extracted"
+
+
+def test_crossings_table_goes_between_the_markers_and_names_rows_not_run(tmp_path):
+    config_path, _, _ = results_table.CROSSINGS
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                             "s21,ff_hot_low,14.0,dB,configured\ns21,sf_cold,12.5,dB,configured\n")
+    document = tmp_path / "crossings.md"
+    document.write_text(f"before\n{results_table.BEGIN}\nold\n{results_table.END}\nafter\n")
+    results_table.write_table(document, config_path, run, "not run at these corners")
+    text = document.read_text()
+    assert text.startswith("before\n") and text.endswith("after\n") and "\nold\n" not in text
+    s21 = next(line for line in text.splitlines() if line.startswith("| s21 |"))
+    assert "| 12.5 | 2.5 | sf_cold | extracted | met |" in s21
+    nf = next(line for line in text.splitlines() if line.startswith("| nf |"))
+    assert nf.endswith("| not run at these corners |")
+
+
+def test_a_document_without_markers_fails(tmp_path):
+    document = tmp_path / "crossings.md"
+    document.write_text("no markers\n")
+    with pytest.raises(results_table.TableError, match="no results markers"):
+        results_table.write_table(document, results_table.CONFIG, tmp_path, "not run")

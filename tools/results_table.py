@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the table of results in README.md from a sign-off run's spec/values.csv."""
+"""Writes the table of results in README.md, or with --crossings the one in doc/crossings.md, from a run's spec/values.csv."""
 import csv
 import sys
 import tomllib
@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "caelum_lna.toml"
 RUN = ROOT / "build" / "signoff" / "caelum_lna"
 README = ROOT / "README.md"
+CROSSINGS = (ROOT / "crossings" / "caelum_lna.toml", ROOT / "build" / "signoff" / "caelum_lna_crossings",
+             ROOT / "doc" / "crossings.md")
 BEGIN = "<!-- results: written by tools/results_table.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 
@@ -122,10 +124,10 @@ def run_name(config_path, values_path):
     return f"`signoff run` {stamp:%Y-%m-%d %H:%M} UTC of {config_path.relative_to(ROOT)}"
 
 
-def row_cells(row, found, config):
+def row_cells(row, found, config, missing="not measured, pending"):
     """Worst, margin, where, source and status of a row, from its (value, where, netlist) records."""
     if not found:
-        return ["", "", "", "", "not measured, pending"]
+        return ["", "", "", "", missing]
     value, where = worst(row, [(value, where) for value, where, _ in found])
     sources = sorted({source(row, netlist, config) for _, _, netlist in found})
     status = "met" if margin(row, value) >= 0 else "unmet"
@@ -136,7 +138,7 @@ def table_line(cells):
     return "|" + "|".join(f" {cell} " if cell else " " for cell in cells) + "|"
 
 
-def table(config_path, values_path):
+def table(config_path, values_path, missing="not measured, pending"):
     values = read_values(values_path)
     config = configuration(config_path)
     lines = [
@@ -147,19 +149,27 @@ def table(config_path, values_path):
     ]
     for row in rows(config_path):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        cells = [name, limit_text(row), *row_cells(row, values.get(row["name"], []), config)]
+        cells = [name, limit_text(row), *row_cells(row, values.get(row["name"], []), config, missing)]
         lines.append(table_line(cells))
     return "\n".join(lines)
 
 
-def main(arguments):
-    run = Path(arguments[0]) if arguments else RUN
-    text = README.read_text()
+def write_table(document, config_path, run, missing):
+    text = document.read_text()
     if BEGIN not in text or END not in text:
-        raise TableError(f"{README} has no results markers")
+        raise TableError(f"{document} has no results markers")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    README.write_text(f"{head}{BEGIN}\n{table(CONFIG, run / 'spec' / 'values.csv')}\n{END}{tail}")
+    document.write_text(f"{head}{BEGIN}\n{table(config_path, run / 'spec' / 'values.csv', missing)}\n{END}{tail}")
+
+
+def main(arguments):
+    if arguments[:1] == ["--crossings"]:
+        config_path, run, document = CROSSINGS
+        arguments, missing = arguments[1:], "not run at these corners"
+    else:
+        config_path, run, document, missing = CONFIG, RUN, README, "not measured, pending"
+    write_table(document, config_path, Path(arguments[0]) if arguments else run, missing)
 
 
 if __name__ == "__main__":

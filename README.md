@@ -126,7 +126,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | 0 | 1 | bypass | off | S1, S2, S4 and S6 closed, S3 open |
 | 1 | either | power-down | off | open, S3 and S4 closed |
 
-mode_control orders the changes. When byp rises the stack is powered down at once, and the series switches close about 300 ns later, once the stack has lost its gain. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. The bypass path and the collector and base shunts are schematics in this release, simulated with junction areas and estimated wire loads beside the drawn core.
+mode_control orders the changes. When byp rises the stack is powered down at once and the base shunt S4 closes; mode_control then grounds the stack's reference, and the series switches close a fixed delay after the reference has fallen, once the stack has lost its gain (0.49 to 0.61 us after byp rises in the single-corner runs that the design notes name, on the extracted core with these cells as schematics). S4 also stays closed in power-down, so the input takes 0 dBm with the stack off. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. The bypass path and the collector and base shunts are schematics in this release, simulated with junction areas and estimated wire loads beside the drawn core.
 
 ## Real-number model
 

@@ -73,28 +73,33 @@ The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or m
 
 ## Bypass gain step
 
-In bypass the stack is powered down and a T network of sg13_lv switches joins rf_in to rf_out. mode_control (static sg13_hv gates outside the core) makes the core's pd_int, the series drive sw, its complement swn and the collector-shunt drive csh. The drawn core is unchanged, and bypass_switch and mode_control are schematics beside it, simulated with junction areas and estimated wire loads.
+In bypass the stack is powered down and a T network of sg13_lv switches joins rf_in to rf_out. mode_control (static sg13_hv gates outside the core) makes the core's pd_int, the series drive sw, its complement swn, the base-shunt drive bsh and the collector-shunt drive csh, and grounds ref on entering bypass. The drawn core is unchanged, and bypass_switch and mode_control are schematics beside it, simulated with junction areas and estimated wire loads.
 
 | Part | Value | Reason |
 |---|---|---|
 | S1, S2 | 50 um sg13_lv, about 14 ohm at 1.12 V | the open path's own S12 at 20 GHz with 0.1 nH in vss, -23.5 dB at 100 um |
 | S3 | 50 um sg13_lv | the 0.1 nH, not its resistance, sets the isolation above 10 GHz |
 | Cb1, Cb2 | 9.6 pF cap_cmim | little series reactance between the inductive input branch and the capacitive output branch |
-| S4 and its block | 100 um sg13_lv behind 5 pF | grounds the Q1 base in bypass without pulling the helper source |
+| S4 and its block | 100 um sg13_lv behind 5 pF | grounds the Q1 base whenever the stack is off, in bypass and in power-down, without pulling the helper source |
 | S6 and Cx | 200 um sg13_lv behind 0.9 pF | grounds the collector in bypass, so the tank no longer takes the through power |
 | Gate resistors | 20 kohm rppd | each gate follows the RF on its channel |
 | Gate pull-downs | 10 um sg13_hv from swn | open the path at once, and take the gate's RF swing |
-| sw, swn, csh | dividers at 0.62, 0.65 and 0.65 vcc, 0.7 and 0.4 pF across the upper resistors of sw and swn | the sg13_lv gates stay under 1.32 V with 0 dBm at 1.95 V, and sw and swn step at once |
+| lvl | one divider at 0.62 vcc, 1.6 uA, with 6 pF on it | the sg13_lv gates stay under 1.32 V with 0 dBm at 1.95 V, and no drive can step above it |
+| sw, swn, bsh | a transmission gate from lvl and an NMOS to vss each | each steps at once to within 4 % of lvl at every corner |
+| csh | divider at 0.65 vcc, 0.75 uA | S6 needs no fast edge |
+| Ref clamp | three 20 um sg13_hv NMOS in series, from 200 ns after the stack is told off until the path has closed | the core's clamp alone can't sink iref at ss_hot |
 | Wake hold | 100 ns after byp falls | the series gates are low before the stack wakes |
-| Closing delay | 300 ns after byp rises | the stack has lost its bias before the path closes |
-| Output mute | S6 held 1.1 us after byp falls | covers the stack's wake-up overshoot |
+| Closing delay | 225 kohm into 2 pF, started when ref has fallen | the path waits on the stack's own state; it closes 0.49 to 0.61 us after byp rises |
+| Output mute | S6 held 1.0 to 1.6 us after byp falls, 1.26 us at tt | covers the stack's wake-up overshoot; the spread is the passives' |
 | Pin routes | 40 pH from each pin to the path | about 1 pH per um of TopMetal2, estimated by hand |
 
-When byp rises, pd_int rises at once, S6 closes and mutes the output, and S1, S2 and S4 close 300 ns later, once the core's ref clamp has taken the stack's bias. When byp falls, sw is grounded at once, the pull-downs ground the series gates within a few ns, the stack wakes 100 ns later, and S6 opens about 1.1 us after byp fell, once the mirror's overshoot has mostly decayed. pd high opens the path and keeps the stack off whatever byp does.
+When byp rises, pd_int rises at once, S4 closes, S6 closes and mutes the output, and about 200 ns later mode_control grounds ref, since the core's own clamp can't sink iref at ss_hot (failure note "Stack still on when the bypass path closes"). S1 and S2 close a fixed delay after ref has fallen, and the clamp then lets ref go back to the core clamp's level, from which the stack wakes quickly (failure note "Slow wake from bypass with ref held at 0 V"). When byp falls, sw is grounded at once, the pull-downs ground the series gates within a few ns, the stack wakes 100 ns later, and S6 opens 1.0 to 1.6 us after byp fell, once the mirror's overshoot has mostly decayed. pd high opens the path, keeps the stack off whatever byp does, and keeps S4 closed, so that 0 dBm at rf_in in power-down (the radio's own transmit leakage) meets Cin and Lb to vss instead of their resonance with the off Q1.
 
 The output network is the reason for S6. With the stack off, the L match still presents the tank to rf_out as about 50 ohm, and with the high-gain S22 centred on 5.8 GHz the bypass S21 was -6.7 dB at tt with 60 um series switches. With ideal series switches and the landed output match it was -2.8 dB, a copy of the extracted deck at tt only. S6 grounds the collector through 0.9 pF, which leaves rf_out a capacitive branch that the path's match absorbs together with the inductive one of Cin and Lb at rf_in.
 
 In the `.ci/run` sign-off of commit 2a0bc47 on 2026-12-24 (20:20 UTC, extracted core with the new cells as schematics), the bypass S21 is -3.6 to -5.2 dB over the locked corners, with the worst S11 and S22 in bypass at -10.8 and -11.4 dB (ss_hot), the gain step 18.2 dB or more, and IIP3 in bypass 19.4 dBm or more on the schematic. In high gain the worst S22 is -11.7 dB (ff_cold), S12 -50.5 dB, and the open path's own S12 -28.7 dB at 20 GHz with 0.1 nH in vss. The mode bench gives a change time of 1.50 us at most (ss_cold, leaving bypass) and an overshoot of 0.07 dB at most. The supply draws 8.3 uA in bypass at ff_cold, and the largest sg13_lv terminal voltage at 1.95 V over both modes is 1.28 V.
+
+The mode changes were rerun on the extracted core after the reference clamp, the closing on ref and the held switch level went in, with `signoff sim` at single corners on the circuit of commit a6e1c2b (2026-12-25; the ss_hot mode run still ended 2 us after byp fell, the others 2.5 us). At ss_hot the stack carried 0.072 % of its settled current when the first series gate rose through 0.3 V (byp_order), byp_change was 1.48 us and the overshoot 0.002 dB. At ff with wcs passives, -40 C and 1.95 V, the corner of case 48 of the design review, byp_order was 0.0066 %, byp_change 1.64 us (the output mute releasing near 1.6 us after byp fell) and the overshoot 0.025 dB; the gain then crept up by 0.3 dB over the last 0.8 us of the run, within the bench's 0.1 dB in its last 200 ns. With 0 dBm at rf_in in power-down at tt and 1.95 V, Q1's Vbe peaked at 0.11 V at -40 C and 0.27 V at 85 C and the stack drew under 1 nA, against 0.79 V and 0.81 mA with S4 open in the design review's check run; across pd edges in bypass with 0 dBm it peaked at 0.25 V. The largest sg13_lv terminal voltage there was 1.27 V and the largest HBT collector-emitter voltage 1.37 V. The supply in power-down and in bypass was 8.28 uA at ff_cold.
 
 ## Real-number model
 

@@ -34,3 +34,13 @@ The transients that `make crossings` had lost behave the same way. The idd trans
 ## Fix
 
 No deck takes `.option klu` any more (the idd, mode, tran and vce decks and the two-tone deck that benches/iip3.py writes). benches/board.spice keeps the 100 Gohm node leak, which the table shows is still needed, and drops the pivot threshold, which only served KLU. The default solver cost 5 to 10 % in run time on the transient benches at tt (mode 284 s against 256 s, tran 199 s against 187 s, vce 64 s against 60 s, idd 3.1 s against 2.9 s, timed with other runs sharing the machine). A test refuses any bench that selects KLU. `make crossings` runs the MOS skews with mismatch in both modes (Corner crossings, Result). Self-heating stays on, since the stack's own heating is part of the circuit.
+
+## Second round, with the reference clamp
+
+The `make crossings` run of commit a6e1c2b on 2026-12-25, the first with mode_control's own reference clamp and S4 closed in power-down, lost runs again, in two ways.
+
+- Operating points. The bypass operating point of the rf bench at ss with fast passives and 85 C, nominal and sample 1, ended NaN after gmin and source stepping and the built-in transient operating point had all failed. On the rf decks of that run cut to an `op` in high gain and in bypass (152 points), gmin and source stepping lost 4, and on 200 more points drawn with a fixed seed over the MOS, passive and HBT corners, -40 to 85 C, 1.65 to 1.95 V, mismatch seeds 1 to 60 and the three modes, they lost 1. With `.option noopiter` alone they lost 1 of the 152. With `optran 0 1 1 100n 10u 10u` (no direct iteration, then gmin and source stepping, then a transient of 10 us that ramps the supplies from zero, as at power-up) none of the 352 was lost, and every point that both solved matched to the last printed digit.
+- Transients. The idd bench lost its transient in 7 of its 50 runs (tt samples 6 and 8, sf_hot nominal and samples 1 and 3, ff_hot_low sample 2, fs_cold sample 2), each with "Timestep too small" in a Q1 instance 100 to 320 ns after a pd edge, as the stack turned off or woke. The deck of tt sample 6 ran through with the circuit of commit 28637b7 and with a6e1c2b's S4 drive held low in power-down, so the 5 pF that S4 now puts on the base as the stack turns off is what the step control met. The bench took steps of up to 20 ns. Rerun on copies of all 50 decks, 10 ns steps lost 2 other runs and 2 ns steps lost none. The vce bench, which crosses the same edges at 2 ns, lost none of its 53 runs.
+
+Every deck and deck writer now starts with that `optran` line, which a test checks, and the idd bench steps at 2 ns at most. The runs above were copies of the crossing run's decks with these two changes made by hand; the next `make crossings` runs them as landed.
+

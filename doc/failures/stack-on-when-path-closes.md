@@ -8,4 +8,4 @@ The path closed a fixed 300 ns after byp rose, and the stack lost its bias only 
 
 ## Fix
 
-mode_control grounds ref itself on entering bypass, through three 20 um sg13_hv NMOS in series gated by the stack-off signal delayed by about 200 ns, the path request and the path not yet closed. The closing delay now starts when ref has fallen below the threshold of an NMOS that reads it, so the path waits on the stack's own state rather than on a time from byp. The stack's share when the first series gate rises through 0.3 V is the own row byp_order, at most 5 %. In `signoff sim ... mode` runs of the working tree on 2026-12-25 it was 0.072 % at ss_hot and 0.0066 % at ff with wcs passives, -40 C and 1.95 V, with the path closing 0.61 and 0.49 us after byp rose.
+mode_control grounds ref itself on entering bypass, through three 20 um sg13_hv NMOS in series gated by the stack-off signal delayed by about 200 ns, the path request and the path not yet closed. The closing delay now starts when ref has fallen below the threshold of an NMOS that reads it, so the path waits on the stack's own state rather than on a time from byp. The stack's share when the first series gate rises through 0.3 V is the own row byp_order, at most 5 %. In `signoff sim ... mode` runs on the circuit of commit a6e1c2b it was 0.072 % at ss_hot and 0.0066 % at ff with wcs passives, -40 C and 1.95 V, with the path closing 0.61 and 0.49 us after byp rose.

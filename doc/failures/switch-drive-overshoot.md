@@ -8,4 +8,4 @@ sw and swn were each a resistive divider with a speed-up capacitor across its up
 
 ## Fix
 
-One always-on divider makes lvl at 0.62 vcc with 6 pF on it, and each drive (sw, swn and S4's bsh) is a transmission gate from lvl and an NMOS to vss. No drive can step above lvl. In the same deck sw came within 3 to 4 % of lvl at once at every corner with no overshoot, and lvl dipped by 4 % at most and recovered with a time constant near 1.7 us. One divider of 1.6 uA also replaces three, so the supply in power-down and in bypass stays at 8.28 uA at ff_cold (`signoff sim ... idd` run of the working tree on 2026-12-25).
+One always-on divider makes lvl at 0.62 vcc with 6 pF on it, and each drive (sw, swn and S4's bsh) is a transmission gate from lvl and an NMOS to vss. No drive can step above lvl. In the same deck sw came within 3 to 4 % of lvl at once at every corner with no overshoot, and lvl dipped by 4 % at most and recovered with a time constant near 1.7 us. One divider of 1.6 uA also replaces three, so the supply in power-down and in bypass stays at 8.28 uA at ff_cold (`signoff sim ... idd` run on the circuit of commit a6e1c2b).
