@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners leave out some crossings of the specification's ranges. We run them once by hand with `make crossings`, which signs off crossings/caelum_lna.toml. That configuration takes every bench and row of signoff/caelum_lna.toml and adds the eight corners below. Rows bounded at tt alone (idd, rsopt, nf_stretch) and the locked mismatch rows are not run there. The four MOS skews (sf and fs at both temperature ends and 1.95 V) also run the rf, idd and vce benches in both modes with three mismatch samples each, through rows of the crossings configuration's own (skew_*_mismatch) with the specification's limits. The target runs the spec group only, since the planted faults belong to the sign-off.
+The locked corners leave out some crossings of the specification's ranges. We run them once by hand with `make crossings`, which signs off crossings/caelum_lna.toml and writes the result table below. That configuration takes every bench and row of signoff/caelum_lna.toml and adds the nine corners below. Rows bounded at tt alone (idd, rsopt, nf_stretch) and the locked mismatch rows are not run there. Every crossing also runs the rf, idd and vce benches in both modes with three mismatch samples each, through rows of the crossings configuration's own (crossing_*_mismatch) with the specification's limits. The target runs the spec group only, since the planted faults belong to the sign-off.
 
 | Corner | Process | Passives (res, cap) | HBT | VCC | Temperature |
 |---|---|---|---|---|---|
@@ -8,6 +8,7 @@ The locked corners leave out some crossings of the specification's ranges. We ru
 | ss_fast_passives_cold | ss | bcs | wcs | 1.65 V | -40 C |
 | ss_fast_passives_hot | ss | bcs | wcs | 1.65 V | 85 C |
 | ff_slow_passives_hot | ff | wcs | bcs | 1.95 V | 85 C |
+| ff_slow_passives_cold | ff | wcs | bcs | 1.95 V | -40 C |
 | sf_cold | sf | typical | typical | 1.95 V | -40 C |
 | sf_hot | sf | typical | typical | 1.95 V | 85 C |
 | fs_cold | fs | typical | typical | 1.95 V | -40 C |
@@ -15,7 +16,16 @@ The locked corners leave out some crossings of the specification's ranges. We ru
 
 ## Result
 
-All figures are from the extracted core with the bypass path's schematics beside it, except noise_fit and byp_iip3, which are the schematic's, and the model bench's rows model_s21 (the real-number model's S21 against the extracted core's) and iip3 (the schematic's two-tone run, which sets the model's), in the `make crossings` run of 2026-12-24 started at 23:43 UTC on commit 6cebef5 (spec/values.csv of build/signoff/caelum_lna_crossings, written 00:08 UTC on 2026-12-25). The spec group passed with 41 of 41 items in 1495 s; the run's last line is SIGNOFF PARTIAL, as for every `--only spec` run, because the other groups are not run by this target. Every bench converged at every crossing in both modes, and every mismatch run at the skews gave a value. The table gives the worst crossing for each row (for the skew_*_mismatch rows, the worst sample). As in the locked run, the vce, vce_pd, vlv and wake_peak rows run at 1.95 V and at both ends of the temperature range at every corner, and k_ground and delta_ground with 0.05 and 0.1 nH in each ground return.
+The `signoff run crossings/caelum_lna.toml --only spec` of commit 693356b, started on 2026-12-25 at 04:38 UTC and ended at 06:33 UTC (6912 s, on a machine shared with other runs), has no figures. It was started by hand outside `make`, without build/venv on the PATH, so every post script and command bench stopped on "No module named 'scipy'" and every row reads "gave no value"; its last line is SIGNOFF FAIL. `make crossings` puts the venv on the PATH. The decks themselves ran: every one of the 205 ngspice runs of the deck benches (rf 76, vce 53, idd 50, mode 13, tran 13, the crossings and the locked corners with their mismatch samples, in both modes and in power-down) ended with "Simulation executed from .control section", and none of their logs holds a lost operating point, a time step too small or an aborted analysis. The previous run, of commit a6e1c2b, had lost 4 rf and 7 idd runs of the same sets (failure note "Operating point lost to NaN in the HBT self-heating", second round). The command benches (model, bypass, loop, ripple, noise_fit) did not reach ngspice.
+
+The table below is written by tools/results_table.py from the next `make crossings`; until then it holds no figures.
+
+<!-- results: written by tools/results_table.py, do not edit by hand -->
+<!-- end of results -->
+
+### Run of commit 6cebef5
+
+The run of commit 6cebef5 gave these figures, all from the extracted core with the bypass path's schematics beside it, except noise_fit and byp_iip3, which are the schematic's, and the model bench's rows model_s21 (the real-number model's S21 against the extracted core's) and iip3 (the schematic's two-tone run, which sets the model's), in the `make crossings` run of 2026-12-24 started at 23:43 UTC on commit 6cebef5 (spec/values.csv of build/signoff/caelum_lna_crossings, written 00:08 UTC on 2026-12-25). The spec group passed with 41 of 41 items in 1495 s; the run's last line is SIGNOFF PARTIAL, as for every `--only spec` run, because the other groups are not run by this target. Every bench converged at every crossing in both modes, and every mismatch run at the skews gave a value. The table gives the worst crossing for each row (for the skew_*_mismatch rows, the worst sample). As in the locked run, the vce, vce_pd, vlv and wake_peak rows run at 1.95 V and at both ends of the temperature range at every corner, and k_ground and delta_ground with 0.05 and 0.1 nH in each ground return.
 
 | Row | Limit | Worst over the crossings | Where | Margin |
 |---|---|---|---|---|
@@ -58,7 +68,11 @@ All figures are from the extracted core with the bypass path's schematics beside
 
 byp_s11 has its least margin at ss_fast_passives_hot, 0.16 dB, and byp_s21 0.8 dB there; delta and delta_ground have 0.026 at ff_slow_passives_hot.
 
-The run before this one (2026-12-24 19:34 UTC, commit 2a0bc47) lost three sets of runs, each fixed here:
+## Earlier runs
+
+The run of commit a6e1c2b (2026-12-25, 02:31 to 04:01 UTC, 5397 s) passed 20 of 42 items. The rest gave no value at one or more corners, because the rf bench lost its bypass operating point at ss_fast_passives_hot (nominal, sample 1 and both ground returns) and the idd bench lost its transient within 320 ns of a pd edge in 7 of 50 runs. The second round of the failure note "Operating point lost to NaN in the HBT self-heating" has the cause and the fix that commit 693356b carries.
+
+The run before that of 6cebef5 (2026-12-24 19:34 UTC, commit 2a0bc47) lost three sets of runs, each fixed here:
 
 - Four of the 24 mismatch runs at the skews lost their operating point. The cause was KLU's gmin stepping after NaN in the npn13G2 self-heating node; the benches now take the default solver (failure note "Operating point lost to NaN in the HBT self-heating").
 - The mode bench at ff_slow_passives_hot found the first bypass state still moving by 0.107 dB in its last 200 ns, against the bench's 0.1 dB, because g1 creeps with a time constant near 0.29 us at that corner. The bypass state is now 1.0 us long instead of 0.8 us.
