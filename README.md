@@ -27,52 +27,53 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 28637b7 with an empty HOME, which ended in SIGNOFF PASS for both configurations in 11 min 34 s. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 693356b with an empty HOME, which ended in SIGNOFF PASS for both configurations. It took 53 min 34 s, on a machine shared with a `make crossings` run and a second CI run; the clean-clone run of 28637b7 took 11 min 34 s alone, and the idd transient now steps at 2 ns. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-25 00:25 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-25 06:43 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | main_tt | >= 10 dB | 15.09 | 5.09 | tt | extracted | met |
 | main_all | >= 10 dB | 12.91 | 2.91 | ss_hot | extracted | met |
 | s21 | >= 10 dB | 13 | 3 | ss_hot | extracted | met |
-| nf | <= 3.8 dB | 2.127 | 1.67 | ss_hot | extracted | met |
+| nf | <= 3.8 dB | 2.126 | 1.67 | ss_hot | extracted | met |
 | s11 | <= -8 dB | -11.88 | 3.88 | ss_hot | extracted | met |
-| k | >= 1 | 24.92 | 23.9 | ff_cold | extracted | met |
+| k | >= 1 | 25.44 | 24.4 | ff_cold | extracted | met |
 | delta | <= 1 | 0.9751 | 0.0249 | ff_cold | extracted | met |
-| ripple_sideband | <= -50 dBc | -67.49 | 17.5 | ff_cold | extracted | met |
+| ripple_sideband | <= -50 dBc | -67.48 | 17.5 | ff_cold | extracted | met |
 | idd | <= 9 mA | 3.258 | 5.74 | tt | extracted | met |
 | vce | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
 | bias_loop | >= 45 deg | 86.29 | 41.3 | ff_cold | extracted | met |
 | noise_fit | <= 0.3 dB | 0.0331 | 0.267 | ss_hot | schematic | met |
-| s21_mismatch | >= 10 dB | 14.78 | 4.78 | tt sample 8 | extracted | met |
-| nf_mismatch | <= 3.8 dB | 1.549 | 2.25 | tt sample 5 | extracted | met |
-| idd_mismatch | <= 9 mA | 3.394 | 5.61 | tt sample 4 | extracted | met |
+| s21_mismatch | >= 10 dB | 14.95 | 4.95 | tt sample 3 | extracted | met |
+| nf_mismatch | <= 3.8 dB | 1.546 | 2.25 | tt sample 3 | extracted | met |
+| idd_mismatch | <= 9 mA | 3.616 | 5.38 | tt sample 2 | extracted | met |
 | model_s21 | <= 0.5 dB | 0.004 | 0.496 | ff_cold | model | met |
-| iip3 (stretch) | >= -12 dBm | -5.388 | 6.61 | ff_cold | model | met |
+| iip3 (stretch) | >= -12 dBm | -5.389 | 6.61 | ff_cold | model | met |
 | nf_stretch (stretch) | <= 3.2 dB | 1.519 | 1.68 | tt | extracted | met |
-| ipd | <= 10 uA | 8.27 | 1.73 | ff_cold | extracted | met |
-| byp_idd | <= 10 uA | 8.278 | 1.72 | ff_cold | extracted | met |
-| vlv | <= 1.32 V | 1.283 | 0.0372 | ss_cold temp=-40 vdd=1.95 | extracted | met |
+| ipd | <= 10 uA | 8.278 | 1.72 | ff_cold | extracted | met |
+| byp_idd | <= 10 uA | 8.281 | 1.72 | ff_cold | extracted | met |
+| vlv | <= 1.32 V | 1.269 | 0.0512 | ss_cold temp=-40 vdd=1.95 | extracted | met |
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 49.51 | 2.01 | tt | schematic | met |
-| wake | <= 2 us | 0.8045 | 1.2 | ss_cold | extracted | met |
-| byp_change | <= 2 us | 1.504 | 0.496 | ss_cold | extracted | met |
-| byp_overshoot | <= 1 dB | 0.06901 | 0.931 | ss_hot | extracted | met |
+| wake | <= 2 us | 0.7995 | 1.2 | ss_cold | extracted | met |
+| byp_change | <= 2 us | 1.51 | 0.49 | ss_cold | extracted | met |
+| byp_overshoot | <= 1 dB | 0.06874 | 0.931 | ss_cold | extracted | met |
+| byp_order | <= 5 % | 0.07223 | 4.93 | ss_hot | extracted | met |
 | vce_pd | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
 | mirror | >= 0.9, <= 1.1 | 0.9503 | 0.0503 | ss_hot | extracted | met |
 | viref | <= 1.35 V | 1.198 | 0.152 | ss_cold | extracted | met |
-| wake_peak | <= 9 mA | 5.956 | 3.04 | ff_cold temp=85 vdd=1.95 | extracted | met |
-| k_ground | >= 1 | 1.3 | 0.3 | ff_cold lgnd=1e-10 | extracted | met |
+| wake_peak | <= 9 mA | 5.943 | 3.06 | ff_cold temp=85 vdd=1.95 | extracted | met |
+| k_ground | >= 1 | 1.307 | 0.307 | ff_cold lgnd=1e-10 | extracted | met |
 | delta_ground | <= 1 | 0.975 | 0.025 | ff_cold lgnd=5e-11 | extracted | met |
-| s12 | <= -35 dB | -50.48 | 15.5 | ss_hot | extracted | met |
-| s22 | <= -10 dB | -11.72 | 1.72 | ff_cold | extracted | met |
+| s12 | <= -35 dB | -50.33 | 15.3 | ss_hot | extracted | met |
+| s22 | <= -10 dB | -11.74 | 1.74 | ff_cold | extracted | met |
 | path_s12 | <= -26 dB | -28.65 | 2.65 | ss_hot | extracted | met |
-| byp_s21 | >= -6 dB | -5.178 | 0.822 | ss_hot | extracted | met |
-| byp_step | >= 15 dB | 18.18 | 3.18 | ss_hot | extracted | met |
-| byp_s11 | <= -10 dB | -10.78 | 0.78 | ss_hot | extracted | met |
-| byp_s22 | <= -10 dB | -11.4 | 1.4 | ss_hot | extracted | met |
-| byp_iip3 | >= 10 dBm | 19.39 | 9.39 | ss_hot | schematic | met |
+| byp_s21 | >= -6 dB | -5.163 | 0.837 | ss_hot | extracted | met |
+| byp_step | >= 15 dB | 18.17 | 3.17 | ss_hot | extracted | met |
+| byp_s11 | <= -10 dB | -10.79 | 0.787 | ss_hot | extracted | met |
+| byp_s22 | <= -10 dB | -11.44 | 1.44 | ss_hot | extracted | met |
+| byp_iip3 | >= 10 dBm | 19.43 | 9.43 | ss_hot | schematic | met |
 <!-- end of results -->
 
 ## Using it
