@@ -54,16 +54,20 @@ datasheet: venv
 	$(PY) tools/datasheet.py build/signoff/caelum_lna
 
 rules: venv
-	$(PY) rules/layout_rules.py build/layout/lna_core.gds
+	for cell in $(LAYOUT_CELLS); do $(PY) rules/layout_rules.py build/layout/$$cell.gds || exit 1; done
 
-# Magic draws the core around the kit's npn13G2 cells, and its GDS then gets EXTBlock over the rppd.
-# The Magic GDS is removed first, so that a script that stops early leaves nothing to finish.
+# Magic draws the core around the kit's npn13G2 cells, and mode_control and the bypass path from the
+# kit's generators, and each GDS then gets EXTBlock over the rppd. The Magic GDS are removed first,
+# so that a script that stops early leaves nothing to finish.
+LAYOUT_CELLS := lna_core mode_control bypass_switch
 layout: $(if $(PYTHON_EXE),,venv)
 	mkdir -p build/layout
-	rm -f build/layout/lna_core_magic.gds build/layout/lna_core.gds
+	rm -f $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)_magic.gds build/layout/$(cell).gds)
 	$(KLAYOUT_PY) layout/kit_cells.py pcells build/layout/kit_cells.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	$(KLAYOUT_PY) layout/kit_cells.py extblock build/layout/lna_core_magic.gds build/layout/lna_core.gds
+	for cell in $(LAYOUT_CELLS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || exit 1; \
+	  $(KLAYOUT_PY) layout/kit_cells.py extblock build/layout/$${cell}_magic.gds build/layout/$$cell.gds || exit 1; \
+	done
 
 layout-png: layout
 	$(KLAYOUT_PY) layout/lna_core_png.py build/layout/lna_core.gds doc/lna_core.png

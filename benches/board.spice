@@ -7,7 +7,7 @@ vamm vcc_pin vcc 0
 riref vdd_board iref 100k
 rpd pd_drive pd 1k
 rbyp byp_drive byp 1k
-xdut rf_in rf_out vcc vss vss_in iref pd byp caelum_lna
+xdut rf_in rf_out vcc vss vss_in vss_rf iref pd byp caelum_lna
 
 * NODE LEAKAGE AND SOLVER
 * A node joined only through the channels of off transistors, such as the one between the two
@@ -25,9 +25,11 @@ xdut rf_in rf_out vcc vss vss_in iref pd byp caelum_lna
 .option rshunt=1e11
 
 * GROUND RETURN
-* The package's return from vss to the board, 0 at the locked corners. The 10 mohm keeps vss
-* a node of its own when lgnd is 0.
+* The package's returns from vss, vss_in and vss_rf to the board, 0 at the locked corners. The
+* 10 mohm keeps each a node of its own when lgnd is 0.
 lgnd vss vss_return {lgnd}
 rgnd vss_return 0 10m
 lgnd_in vss_in vss_in_return {lgnd}
 rgnd_in vss_in_return 0 10m
+lgnd_rf vss_rf vss_rf_return {lgnd}
+rgnd_rf vss_rf_return 0 10m

@@ -222,6 +222,7 @@ def deck_body(where, settings):
     end = stop + 0.1e-9
     body = [f".include {where.header}",
             f".include {ROOT / 'circuit/lna_core.spice'}",
+            f".include {ROOT / 'circuit/bypass_switch.spice'}",
             f".include {ROOT / 'circuit/caelum_lna.spice'}",
             f".include {ROOT / 'benches/board.spice'}",
             "",
@@ -256,7 +257,8 @@ def two_tone(where, settings=None):
     """IIP3 figures of the schematic amplifier at the corner of where, a Setting of spice_run.setting()."""
     settings = settings or Settings()
     _, q1_emitters, reference_emitters = check_core(where.netlist.read_text())
-    print(f"note: the two-tone deck simulates the schematic circuit/lna_core.spice, not $SIGNOFF_NETLIST, which is read only "
+    print(f"note: the two-tone deck simulates the schematics circuit/lna_core.spice and circuit/bypass_switch.spice, not "
+          f"$SIGNOFF_NETLIST, which is read only "
           f"to check that its {CORE} has the same ports and emitters ({q1_emitters} in Q1, {reference_emitters} in the reference)")
     body, start, stop = deck_body(where, settings)
     run(where.folder, "iip3_two_tone", body)

@@ -101,13 +101,16 @@ def mean_over(time, signal, start, stop):
     return np.trapezoid(values, points) / (stop - start)
 
 
-def settled_mean(time, signal, start, stop, tolerance):
-    """Mean over a window whose two halves agree within a fraction tolerance of the mean."""
+def settled_mean(time, signal, start, stop, tolerance, floor=0.0):
+    """Mean over a window whose two halves agree within a fraction tolerance of the mean.
+
+    floor is an absolute allowance that holds where it is the larger, for a level near zero.
+    """
     middle = 0.5 * (start + stop)
     first = mean_over(time, signal, start, middle)
     second = mean_over(time, signal, middle, stop)
     mean = 0.5 * (first + second)
-    if abs(second - first) > tolerance * abs(mean):
+    if abs(second - first) > max(tolerance * abs(mean), floor):
         raise BenchError(f"the signal is still moving from {start:g} to {stop:g} s "
                          f"({first:.4g} in the first half, {second:.4g} in the second)")
     return mean

@@ -11,28 +11,9 @@ vbyp byp_drive 0 0
 
 * PORTS
 * Port resistances are noiseless in .noise, so the noise bench sees the amplifier alone
-* and the post script adds the 50 ohm source at 290 K. The steering resistors take the ports from
-* the amplifier to a bypass_switch of its own for the last run: 1 mohm in the path taken, 1 Gohm
-* in the other.
-vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
-vport2 port2 0 dc 0 ac 0 portnum 2 z0 50
-rsteer1 port1 rf_in 1e-3
-rsteer2 port2 rf_out 1e-3
-rsteer3 port1 path_in 1e9
-rsteer4 port2 path_out 1e9
-
-* OPEN PATH ALONE
-* The bypass path as it sits in high gain, its series gates grounded and its shunt gate at the
-* drive level, with the Q1 base and collector ends each on 2 pF and 0.1 nH in its own vss, for
-* its own reverse isolation (design review, case 22)
-xpath path_in path_out path_base path_coll path_sw path_swn path_csh path_bsh path_vss bypass_switch
-vpath_sw path_sw path_vss 0
-vpath_csh path_csh path_vss 0
-vpath_bsh path_bsh path_vss 0
-vpath_swn path_swn path_vss {0.65 * vdd}
-cpath_base path_base path_vss 2p
-cpath_coll path_coll path_vss 2p
-lpath_vss path_vss 0 0.1n
+* and the post script adds the 50 ohm source at 290 K.
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
@@ -54,7 +35,7 @@ setplot noise1
 wrdata rf_noise.txt inoise_spectrum onoise_spectrum
 
 * BYPASS
-* The mode and the steering change by alter, not by alterparam and reset: after a reset the
+* The mode changes by alter, not by alterparam and reset: after a reset the
 * bypass operating point at ss with fast passives and 85 C was lost to NaN in the HBT
 * self-heating in 1 of 76 decks, and by alter in none (failure note "Operating point lost to NaN
 * in the HBT self-heating").
@@ -64,16 +45,5 @@ alter vbyp dc = $&supply
 sp lin 3991 0.1g 40g
 let Rbase = 50
 wrs2p rf_bypass.s2p
-
-* OPEN PATH'S OWN S12
-* 10 MHz steps to 20 GHz
-alter vbyp dc = 0
-alter rsteer1 = 1e9
-alter rsteer2 = 1e9
-alter rsteer3 = 1e-3
-alter rsteer4 = 1e-3
-sp lin 1991 0.1g 20g
-let Rbase = 50
-wrs2p rf_path.s2p
 .endc
 .end

@@ -66,19 +66,22 @@ def mode_figures(network, prefix):
     return {prefix + name: value for name, value in figures.items()}
 
 
+def open_path_s12_db(network):
+    """Greatest S12 of the open bypass path alone, from 0.1 to 20 GHz."""
+    s12_db, at = worst_in_band(network.f, network.s_db[:, 0, 1], *SPAN, worst=max)
+    print(f"open path alone: greatest S12 to 20 GHz at {at / 1e9:.2f} GHz")
+    return s12_db
+
+
 def measure():
     folder = run_folder()
     high = read_network(folder / "rf.s2p")
     bypass = read_network(folder / "rf_bypass.s2p")
-    path = read_network(folder / "rf_path.s2p", SPAN)
     noise = read_columns(folder / "rf_noise.txt", ["frequency", "inoise_spectrum"], rows=31)
 
     figures = mode_figures(high, "")
     figures.update(mode_figures(bypass, "byp_"))
     figures["byp_step_db"] = figures["s21_db"] - figures["byp_s21_db"]
-    path_s12, path_at = worst_in_band(path.f, path.s_db[:, 0, 1], *SPAN, worst=max)
-    figures["path_s12_max_db"] = path_s12
-    print(f"open path alone: greatest S12 to 20 GHz at {path_at / 1e9:.2f} GHz")
     figures["nf_db"] = noise_figure_db(value_at(noise["frequency"], noise["inoise_spectrum"], CARRIER))
     report(figures)
 

@@ -97,7 +97,7 @@ def netlist_texts(setting):
     texts = {"cells": setting.netlist.read_text()}
     defined = Netlist(texts["cells"]).subckts
     in_header = header_includes(setting)
-    for cell in ("input_match", "output_match", "mode_control", "bypass_switch"):
+    for cell in ("input_match", "output_match", "mode_control", "bypass_switch", "stack_shunts"):
         if cell not in defined:
             if cell not in in_header:
                 print(f"note: {cell} is taken from circuit/{cell}.spice, since the bench's netlist does not hold it")

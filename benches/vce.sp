@@ -72,8 +72,8 @@ set wr_vecnames
 * the stack, the helper, the bypass switches and the drives
 set probes = ( v(xdut.base) v(xdut.emit) v(xdut.xcore.mid) v(xdut.coll) v(iref) v(xdut.xcore.re)
 + v(xdut.xcore.hd) v(xdut.xcore.hs) v(xdut.xbypass.n1) v(xdut.xbypass.g1) v(xdut.xbypass.mid)
-+ v(xdut.xbypass.g2) v(xdut.xbypass.n2) v(xdut.xbypass.g3) v(xdut.xbypass.g4) v(xdut.xbypass.b4) v(xdut.xbypass.x)
-+ v(xdut.xbypass.g6) v(xdut.swn) v(vss)
++ v(xdut.xbypass.g2) v(xdut.xbypass.n2) v(xdut.xbypass.g3) v(xdut.xshunt.g4) v(xdut.xshunt.b4) v(xdut.xshunt.x)
++ v(xdut.xshunt.g6) v(xdut.swn) v(vss) v(vss_rf)
 + v(pd_drive) v(byp_drive) i(vamm) l.xdut.xout.xlc.l1#branch )
 save $probes
 

@@ -16,27 +16,29 @@ PATH_MID = "v(xdut.xbypass.mid)"
 GATE_2 = "v(xdut.xbypass.g2)"
 PATH_OUT = "v(xdut.xbypass.n2)"
 GATE_3 = "v(xdut.xbypass.g3)"
-GATE_4 = "v(xdut.xbypass.g4)"
-SHUNT_B4 = "v(xdut.xbypass.b4)"
-SHUNT_X = "v(xdut.xbypass.x)"
-GATE_6 = "v(xdut.xbypass.g6)"
+GATE_4 = "v(xdut.xshunt.g4)"
+SHUNT_B4 = "v(xdut.xshunt.b4)"
+SHUNT_X = "v(xdut.xshunt.x)"
+GATE_6 = "v(xdut.xshunt.g6)"
 SWN = "v(xdut.swn)"
 VSS = "v(vss)"
+VSS_RF = "v(vss_rf)"
 PD = "v(pd_drive)"
 BYP = "v(byp_drive)"
 SUPPLY = "i(vamm)"
 TANK = "l.xdut.xout.xlc.l1#branch"
 NODES = [BASE, EMIT, MID, COLL, REF, REF_EMIT, HELPER_DRAIN, HELPER_SOURCE, PATH_IN, GATE_1, PATH_MID, GATE_2,
-         PATH_OUT, GATE_3, GATE_4, SHUNT_B4, SHUNT_X, GATE_6, SWN, VSS, PD, BYP, SUPPLY, TANK]
+         PATH_OUT, GATE_3, GATE_4, SHUNT_B4, SHUNT_X, GATE_6, SWN, VSS, VSS_RF, PD, BYP, SUPPLY, TANK]
 
-# sg13_lv devices of bypass_switch by drain, gate and source, with names as in the cell. Every bulk is vss.
+# sg13_lv devices of bypass_switch and stack_shunts by drain, gate and source, with names as in the cells.
+# Every bulk is vss, and the shunts return on vss_rf.
 # The gate pull-downs are sg13_hv, because a closed series gate follows the RF.
 SWITCHES = {
     "S1": ((PATH_IN, "n1"), (GATE_1, "g1"), (PATH_MID, "mid")),
     "S2": ((PATH_MID, "mid"), (GATE_2, "g2"), (PATH_OUT, "n2")),
-    "S3": ((PATH_MID, "mid"), (GATE_3, "g3"), (VSS, "vss")),
-    "S4": ((SHUNT_B4, "b4"), (GATE_4, "g4"), (VSS, "vss")),
-    "S6": ((SHUNT_X, "x"), (GATE_6, "g6"), (VSS, "vss")),
+    "S3": ((PATH_MID, "mid"), (GATE_3, "g3"), (VSS_RF, "vss_rf")),
+    "S4": ((SHUNT_B4, "b4"), (GATE_4, "g4"), (VSS_RF, "vss_rf")),
+    "S6": ((SHUNT_X, "x"), (GATE_6, "g6"), (VSS_RF, "vss_rf")),
 }
 
 FREQUENCY = 5.8e9

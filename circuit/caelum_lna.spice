@@ -1,9 +1,10 @@
-* The leaf cells lna_core, input_match, output_match, mode_control and bypass_switch come from the
-* sign-off configuration.
-.subckt caelum_lna rf_in rf_out vcc vss vss_in iref pd byp
+* The leaf cells lna_core, input_match, output_match, mode_control, bypass_switch and stack_shunts
+* come from the sign-off configuration.
+.subckt caelum_lna rf_in rf_out vcc vss vss_in vss_rf iref pd byp
 xmode pd byp vcc iref pd_int sw swn csh bsh vss mode_control
 xcore base emit coll vcc vss iref pd_int lna_core
-xbypass path_in path_out base coll sw swn csh bsh vss bypass_switch
+xshunt base coll bsh csh vss vss_rf stack_shunts
+xbypass path_in path_out sw swn vss vss_rf bypass_switch
 xin rf_in base_lb emit_le vss_in input_match
 xout coll_lc rf_out vcc vss output_match
 

@@ -58,10 +58,11 @@ xmn_o2 offd offn vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e
 xmp_rq request open vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmn_rq request open vss vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 * three in series, delayed stack-off, path requested and path not yet closed, 20 um each so that
-* ref sits near 0.2 V against 0.1 mA at the slowest corner
-xmn_cl1 ref offd ncl1 vss sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=3.4e-12 ad=3.4e-12 ps=24e-6 pd=24e-6
-xmn_cl2 ncl1 request ncl2 vss sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=3.4e-12 ad=3.4e-12 ps=24e-6 pd=24e-6
-xmn_cl3 ncl2 closedn vss vss sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=3.4e-12 ad=3.4e-12 ps=24e-6 pd=24e-6
+* ref sits near 0.2 V against 0.1 mA at the slowest corner. Junctions as drawn, the drain at
+* both ends and in the middle.
+xmn_cl1 ref offd ncl1 vss sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=3.8e-12 ad=5.3e-12 ps=21.52e-6 pd=32.12e-6
+xmn_cl2 ncl1 request ncl2 vss sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=3.8e-12 ad=5.3e-12 ps=21.52e-6 pd=32.12e-6
+xmn_cl3 ncl2 closedn vss vss sg13_hv_nmos w=20e-6 l=0.45e-6 ng=4 as=3.8e-12 ad=5.3e-12 ps=21.52e-6 pd=32.12e-6
 
 * CLOSING DELAY
 * The path closes a fixed delay after ref has fallen below the threshold of the NMOS that reads
@@ -95,15 +96,16 @@ xclvl lvl vss cap_cmim w=63e-6 l=63e-6
 * A transmission gate from lvl and an NMOS to vss for each. The PMOS sit in an n-well on lvl, so
 * that they pass the level at ss, -40 C and 1.65 V, where 1.02 V is little over their threshold.
 * sw closes S1 and S2, swn closes S3 and the series gate pull-downs, and bsh closes S4 whenever
-* the stack is off, in power-down as well as in bypass.
+* the stack is off, in power-down as well as in bypass. The PMOS junctions are as drawn, lvl at
+* both ends.
 xmn_sw1 lvl closed sw vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xmp_sw1 lvl closedn sw lvl sg13_hv_pmos w=8e-6 l=0.45e-6 ng=2 as=1.36e-12 ad=1.36e-12 ps=10.7e-6 pd=10.7e-6
+xmp_sw1 lvl closedn sw lvl sg13_hv_pmos w=8e-6 l=0.45e-6 ng=2 as=1.52e-12 ad=2.72e-12 ps=8.76e-6 pd=17.36e-6
 xmn_sw sw closedn vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmn_swn1 lvl closedn swn vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xmp_swn1 lvl closed swn lvl sg13_hv_pmos w=8e-6 l=0.45e-6 ng=2 as=1.36e-12 ad=1.36e-12 ps=10.7e-6 pd=10.7e-6
+xmp_swn1 lvl closed swn lvl sg13_hv_pmos w=8e-6 l=0.45e-6 ng=2 as=1.52e-12 ad=2.72e-12 ps=8.76e-6 pd=17.36e-6
 xmn_swn swn closed vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 xmn_bsh1 lvl pd_int bsh vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
-xmp_bsh1 lvl pdoff bsh lvl sg13_hv_pmos w=8e-6 l=0.45e-6 ng=2 as=1.36e-12 ad=1.36e-12 ps=10.7e-6 pd=10.7e-6
+xmp_bsh1 lvl pdoff bsh lvl sg13_hv_pmos w=8e-6 l=0.45e-6 ng=2 as=1.52e-12 ad=2.72e-12 ps=8.76e-6 pd=17.36e-6
 xmn_bsh bsh pdoff vss vss sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6
 
 * COLLECTOR SHUNT DRIVE

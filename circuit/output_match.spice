@@ -1,9 +1,10 @@
 .include inductor_q10.spice
 
 .subckt output_match coll rf_out vcc vss
-* Lc resonates the collector with Cout, the collector damper and the off collector shunt of the
-* bypass path, which centres the S22 dip on 5.8 GHz
-xlc vcc coll inductor_q10 l=1.5e-9
+* Lc resonates the collector with Cout, the collector damper and the off collector shunt, which
+* centres the S22 dip on 5.8 GHz. 1.6 nH since the drawn bypass path and the 0.4 pF collector shunt
+* block, where 1.5 nH left S22 at -8.6 dB at ff_cold.
+xlc vcc coll inductor_q10 l=1.6e-9
 * 1 kohm across Lc, in parallel with the damper's 0.85 kohm at 5.8 GHz, lowers the tank resistance
 * from about 1.1 kohm, trading spare gain for linearity, a wider match and a tank phase that the
 * supply ripple moves less

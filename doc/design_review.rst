@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The bypass section of the plan was reviewed by hand calculation from the landed netlists and the kit's models (cases 30 to 35, the review's cases 18 to 23), and building the bypass mode found cases 36 to 39. Case 40 is a planted fault. The bypass mode on transistors and the plan for drawing the whole IP were then reviewed at corners outside the project's lists and by reading (cases 41 to 53, numbered after case 40). Their cases go into the table as the work that they name is built: cases 43, 44, 48 and 51 are here, and cases 41, 42, 45 to 47, 49, 50, 52 and 53 wait on the drawn bypass path, the ratings bench and the wider band. The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
+The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The bypass section of the plan was reviewed by hand calculation from the landed netlists and the kit's models (cases 30 to 35, the review's cases 18 to 23), and building the bypass mode found cases 36 to 39. Case 40 is a planted fault. The bypass mode on transistors and the plan for drawing the whole IP were then reviewed at corners outside the project's lists and by reading (cases 41 to 53, numbered after case 40). Their cases go into the table as the work that they name is built: cases 43 to 45, 48, 51 and 53 are here, and cases 41, 42, 46, 47, 49, 50 and 52 wait on the macro, the ratings bench and the wider band. The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,8 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 40
      - A slip that puts S3's gate on the series drive instead of its complement closes S3 with the path in bypass.
      - planted
-     - The s3_gate_on_sw fault in the sign-off configuration.
-     - byp_s21 row (the fault must fail it)
+     - The s3_gate_on_sw fault, first a schematic patch in the IP's configuration and now a patch of the drawing in signoff/bypass_switch.toml, which takes S3's gate resistor to the sw line.
+     - LVS of bypass_switch (the fault must fail it)
    * - 43
      - At ss_hot the stack still carried 10 to 16 % of its current from 250 to 450 ns after byp rose, while the series gates rose, so the path closed on an amplifier that still had gain; the 300 ns delay of case 39 held only at the other three corners.
      - risks byp_overshoot
@@ -232,3 +232,13 @@ The plan was reviewed twice before the circuit existed, from the requirements an
      - blocks vce_pd in use
      - S4 closes whenever the stack is off, pd or byp, from the bsh drive of mode_control, held below 1.32 V.
      - vce, vce_pd and vlv rows, with the vce bench's 0 dBm in power-down and across pd edges in bypass at 1.95 V and both temperature ends
+   * - 45
+     - byp_s11 kept 0.78 dB of margin at ss_hot and 0.16 dB at a crossing, and the drawn path would add capacitance at the pins.
+     - risks byp_s11
+     - With the drawn path beside the core, the added capacitance fell at rf_out and took byp_s22 to -9.0 dB at ss_hot and the high-gain S22 to -8.6 dB at ff_cold once Cx was cut. Cx went from 0.9 to 0.4 pF and Lc from 1.5 to 1.6 nH (failure note "Output match detuned by the drawn bypass path"); byp_s11 is -12.9 dB at ss_hot. The shunts, Cin and Cout are still schematics.
+     - byp_s11, byp_s22, byp_s21 and s22 rows with the extracted path
+   * - 53
+     - path_s12 was judged on the rf bench's schematic copy of bypass_switch, which would pass while the drawn path was never judged.
+     - claim false
+     - bypass_switch is drawn as a leaf cell with its own configuration, and the path bench runs the extracted cell in both configurations. On it the open path's S12 reaches -13.7 dB at 20 GHz against -26 dB, through the DC blocks' bottom plates and the shared 0.1 nH (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). The row is kept and is unmet.
+     - path_s12 rows of signoff/bypass_switch.toml and signoff/caelum_lna.toml, both in signoff/pending

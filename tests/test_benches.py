@@ -204,10 +204,8 @@ def test_greatest_in_both_orders():
 
 # RF POST
 
-def rf_folder(tmp_path, s2p="bench_rf.s2p", noise="bench_rf_noise.txt", bypass="bench_rf_bypass.s2p",
-              path="bench_rf_path.s2p"):
-    for name, target in ((s2p, "rf.s2p"), (noise, "rf_noise.txt"), (bypass, "rf_bypass.s2p"),
-                         (path, "rf_path.s2p")):
+def rf_folder(tmp_path, s2p="bench_rf.s2p", noise="bench_rf_noise.txt", bypass="bench_rf_bypass.s2p"):
+    for name, target in ((s2p, "rf.s2p"), (noise, "rf_noise.txt"), (bypass, "rf_bypass.s2p")):
         if name:
             (tmp_path / target).write_bytes((CASES / name).read_bytes())
     return tmp_path
@@ -232,7 +230,7 @@ def test_rf_post_known_network(tmp_path, monkeypatch, capsys):
     assert found["wlan_s21_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-4)
 
 
-def test_rf_post_known_bypass_and_open_path(tmp_path, monkeypatch, capsys):
+def test_rf_post_known_bypass(tmp_path, monkeypatch, capsys):
     found = run_post(rf_post, rf_folder(tmp_path), monkeypatch, capsys)
     assert found["byp_s21_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-4)
     assert found["byp_s11_max_db"] == pytest.approx(20 * math.log10(0.25), abs=1e-4)
@@ -241,7 +239,7 @@ def test_rf_post_known_bypass_and_open_path(tmp_path, monkeypatch, capsys):
     assert found["byp_wlan_s22_max_db"] == pytest.approx(20 * math.log10(0.45), abs=1e-4)
     # high gain less bypass, 20 log 5 - 20 log 0.5
     assert found["byp_step_db"] == pytest.approx(20.0, abs=1e-4)
-    assert found["path_s12_max_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-4)
+    assert "path_s12_max_db" not in found
 
 
 def test_rf_post_takes_the_worse_bypass_port_match_in_either_order(tmp_path, monkeypatch, capsys):
@@ -252,13 +250,6 @@ def test_rf_post_takes_the_worse_bypass_port_match_in_either_order(tmp_path, mon
     (folder / "rf_bypass.s2p").write_text(swapped)
     found = run_post(rf_post, folder, monkeypatch, capsys)
     assert found["byp_s22_max_db"] == pytest.approx(20 * math.log10(0.35), abs=1e-4)
-
-
-def test_rf_post_refuses_an_open_path_sweep_short_of_20_ghz(tmp_path, monkeypatch, capsys):
-    folder = rf_folder(tmp_path)
-    lines = (folder / "rf_path.s2p").read_text().splitlines()
-    (folder / "rf_path.s2p").write_text("\n".join(line for line in lines if not line.startswith("2.0e10")) + "\n")
-    assert_post_fails(rf_post, folder, monkeypatch, capsys)
 
 
 def test_rf_post_k_to_40_ghz_keeps_a_lower_k_below_20_ghz(tmp_path, monkeypatch, capsys):
@@ -284,18 +275,16 @@ def test_noise_figure_is_referred_to_290_kelvin():
         rf_post.noise_figure_db(0.0)
 
 
-@pytest.mark.parametrize("s2p, noise, bypass, path", [
-    (None, "bench_rf_noise.txt", "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
-    ("bench_rf_garbled.s2p", "bench_rf_noise.txt", "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
-    ("bench_rf.s2p", None, "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
-    ("bench_rf.s2p", "bench_columns_garbled.txt", "bench_rf_bypass.s2p", "bench_rf_path.s2p"),
-    ("bench_rf.s2p", "bench_rf_noise.txt", None, "bench_rf_path.s2p"),
-    ("bench_rf.s2p", "bench_rf_noise.txt", "bench_rf_garbled.s2p", "bench_rf_path.s2p"),
-    ("bench_rf.s2p", "bench_rf_noise.txt", "bench_rf_bypass.s2p", None),
-    ("bench_rf.s2p", "bench_rf_noise.txt", "bench_rf_bypass.s2p", "bench_rf_garbled.s2p"),
+@pytest.mark.parametrize("s2p, noise, bypass", [
+    (None, "bench_rf_noise.txt", "bench_rf_bypass.s2p"),
+    ("bench_rf_garbled.s2p", "bench_rf_noise.txt", "bench_rf_bypass.s2p"),
+    ("bench_rf.s2p", None, "bench_rf_bypass.s2p"),
+    ("bench_rf.s2p", "bench_columns_garbled.txt", "bench_rf_bypass.s2p"),
+    ("bench_rf.s2p", "bench_rf_noise.txt", None),
+    ("bench_rf.s2p", "bench_rf_noise.txt", "bench_rf_garbled.s2p"),
 ])
-def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys, s2p, noise, bypass, path):
-    assert_post_fails(rf_post, rf_folder(tmp_path, s2p, noise, bypass, path), monkeypatch, capsys)
+def test_rf_post_refuses_missing_or_garbled_input(tmp_path, monkeypatch, capsys, s2p, noise, bypass):
+    assert_post_fails(rf_post, rf_folder(tmp_path, s2p, noise, bypass), monkeypatch, capsys)
 
 
 # IDD POST
@@ -450,12 +439,13 @@ def vce_nodes(time, coll, hd, pd, supply=None, byp=None, mid=0.9, base=0.8, bypa
         "v(xdut.xbypass.g2)": gate,
         "v(xdut.xbypass.n2)": 0.6 * path,
         "v(xdut.xbypass.g3)": zero if bypass else on,
-        "v(xdut.xbypass.g4)": on if bypass else zero,
-        "v(xdut.xbypass.b4)": 0.05 * path,
-        "v(xdut.xbypass.x)": 0.1 * path,
-        "v(xdut.xbypass.g6)": on if bypass else zero,
+        "v(xdut.xshunt.g4)": on if bypass else zero,
+        "v(xdut.xshunt.b4)": 0.05 * path,
+        "v(xdut.xshunt.x)": 0.1 * path,
+        "v(xdut.xshunt.g6)": on if bypass else zero,
         "v(xdut.swn)": zero if bypass else on,
         "v(vss)": zero,
+        "v(vss_rf)": zero,
         "v(pd_drive)": pd,
         "v(byp_drive)": zero if byp is None else byp,
         "i(vamm)": np.full_like(time, 3e-3) if supply is None else supply,

@@ -231,6 +231,7 @@ def test_the_deck_simulates_the_schematic_at_both_levels(tmp_path):
     body, start, stop = iip3.deck_body(where, iip3.Settings())
     text = "\n".join(body)
     assert f".include {ROOT / 'circuit/lna_core.spice'}" in body
+    assert f".include {ROOT / 'circuit/bypass_switch.spice'}" in body
     assert "cells.spice" not in text
     assert "set num_threads=1" in body
     assert iip3.peak_volts(-40) == pytest.approx(6.3246e-3, rel=1e-4)

@@ -29,7 +29,7 @@ def test_header_includes_names_only_circuit_files(tmp_path):
 def test_cells_from_the_header_are_read_but_not_included_again(tmp_path, capsys):
     where = setting(tmp_path, [f'.include "{ROOT}/circuit/input_match.spice"'])
     texts = netlist_texts(where)
-    assert set(texts) == {"cells", "input_match", "output_match", "mode_control", "bypass_switch", "top"}
+    assert set(texts) == {"cells", "input_match", "output_match", "mode_control", "bypass_switch", "stack_shunts", "top"}
     # only the cell that neither the netlist nor the header holds gets a note
     out = capsys.readouterr().out
     assert "output_match is taken from circuit/output_match.spice" in out

@@ -12,14 +12,14 @@ caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receiv
                                                       │  vb2     │ Rf     │                        │
  rf_in ──┬── Cin ── Lb (Q 10) ── base ───────────────────────────┴───── Q1 (input_device)        │
          │                        │                                       │                        │
-         │                       S4 (to vss in bypass)  iref pin ── ref  emit ── Le (Q 10) ── vss_in │
+         │                       S4 (to vss_rf, stack off) iref ── ref  emit ── Le (Q 10) ── vss_in │
          │                                                                                         │
          └── Cb1 ── S1 ──┬── S2 ── Cb2 ────────────────────────────────────────────────────────────┘
-                         S3 (to vss in high gain)        S6 with Cx: coll to vss in bypass
+                         S3 (to vss_rf in high gain)     S6 with Cx: coll to vss_rf in bypass
 
- pd, byp ── mode_control ── pd_int (core), sw (S1, S2, S4, S6), swn (S3, gate pull-downs)
+ pd, byp ── mode_control ── pd_int (core), sw (S1, S2), swn (S3, gate pull-downs), bsh (S4), csh (S6)
 ```
-The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors.
+The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors. mode_control and the bypass path (bypass_switch) are drawn as leaf cells of their own, 18,687 um2 and 19,699 um2 (their area_um2 figures in signoff/mode_control.toml and signoff/bypass_switch.toml). The IP's rows simulate the bypass path from its extraction beside the core, and mode_control from its schematic, since with its extraction (about 2,000 coupling capacitors) the mode bench took 25 minutes or more at one corner. Neither is placed in the macro yet, and the base and collector shunts (stack_shunts), Cin, Cout and Rq are still schematics.
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
 
@@ -27,53 +27,53 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core with the lumped inductors, Cin and Cout around it and the schematics of mode_control and bypass_switch beside it, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made in a clean clone of commit 693356b with an empty HOME, which ended in SIGNOFF PASS for both configurations. It took 53 min 34 s, on a machine shared with a `make crossings` run and a second CI run; the clean-clone run of 28637b7 took 11 min 34 s alone, and the idd transient now steps at 2 ns. Every row is met, and signoff/pending holds only the isolated well that the extraction can't carry.
+Every row of the locked limits and the project's own rows, at the worst corner, sample or supply and temperature that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core and the extracted bypass path with the lumped inductors, Cin and Cout around them and the schematics of mode_control and stack_shunts beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone whose files were those of the commit that added this table, the table and this paragraph aside, on 2026-12-25. It ended in SIGNOFF PASS for lna_core and mode_control and SIGNOFF OPEN for caelum_lna and bypass_switch, whose only open row is path_s12, the drawn path's own isolation, in signoff/pending. It took 36 min 23 s on a machine shared for its first half with another CI run; the clean-clone run of 28637b7 took 11 min 34 s alone. signoff/pending also holds the isolated well that the extraction can't carry.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-25 06:43 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-25 07:09 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| main_tt | >= 10 dB | 15.09 | 5.09 | tt | extracted | met |
-| main_all | >= 10 dB | 12.91 | 2.91 | ss_hot | extracted | met |
-| s21 | >= 10 dB | 13 | 3 | ss_hot | extracted | met |
-| nf | <= 3.8 dB | 2.126 | 1.67 | ss_hot | extracted | met |
-| s11 | <= -8 dB | -11.88 | 3.88 | ss_hot | extracted | met |
-| k | >= 1 | 25.44 | 24.4 | ff_cold | extracted | met |
+| main_tt | >= 10 dB | 15.12 | 5.12 | tt | extracted | met |
+| main_all | >= 10 dB | 13 | 3 | ss_hot | extracted | met |
+| s21 | >= 10 dB | 13.1 | 3.1 | ss_hot | extracted | met |
+| nf | <= 3.8 dB | 2.125 | 1.68 | ss_hot | extracted | met |
+| s11 | <= -8 dB | -11.12 | 3.12 | ff_cold | extracted | met |
+| k | >= 1 | 11.26 | 10.3 | ss_hot | extracted | met |
 | delta | <= 1 | 0.9751 | 0.0249 | ff_cold | extracted | met |
-| ripple_sideband | <= -50 dBc | -67.48 | 17.5 | ff_cold | extracted | met |
+| ripple_sideband | <= -50 dBc | -67.37 | 17.4 | ff_cold | extracted | met |
 | idd | <= 9 mA | 3.258 | 5.74 | tt | extracted | met |
 | vce | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
-| bias_loop | >= 45 deg | 86.29 | 41.3 | ff_cold | extracted | met |
+| bias_loop | >= 45 deg | 86.28 | 41.3 | ff_cold | extracted | met |
 | noise_fit | <= 0.3 dB | 0.0331 | 0.267 | ss_hot | schematic | met |
-| s21_mismatch | >= 10 dB | 14.95 | 4.95 | tt sample 3 | extracted | met |
-| nf_mismatch | <= 3.8 dB | 1.546 | 2.25 | tt sample 3 | extracted | met |
+| s21_mismatch | >= 10 dB | 15.01 | 5.01 | tt sample 3 | extracted | met |
+| nf_mismatch | <= 3.8 dB | 1.569 | 2.23 | tt sample 5 | extracted | met |
 | idd_mismatch | <= 9 mA | 3.616 | 5.38 | tt sample 2 | extracted | met |
-| model_s21 | <= 0.5 dB | 0.004 | 0.496 | ff_cold | model | met |
-| iip3 (stretch) | >= -12 dBm | -5.389 | 6.61 | ff_cold | model | met |
-| nf_stretch (stretch) | <= 3.2 dB | 1.519 | 1.68 | tt | extracted | met |
+| model_s21 | <= 0.5 dB | 0.0038 | 0.496 | ff_cold | model | met |
+| iip3 (stretch) | >= -12 dBm | -5.176 | 6.82 | ff_cold | model | met |
+| nf_stretch (stretch) | <= 3.2 dB | 1.544 | 1.66 | tt | extracted | met |
 | ipd | <= 10 uA | 8.278 | 1.72 | ff_cold | extracted | met |
 | byp_idd | <= 10 uA | 8.281 | 1.72 | ff_cold | extracted | met |
-| vlv | <= 1.32 V | 1.269 | 0.0512 | ss_cold temp=-40 vdd=1.95 | extracted | met |
+| vlv | <= 1.32 V | 1.297 | 0.0234 | ss_cold temp=85 vdd=1.95 | extracted | met |
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 49.51 | 2.01 | tt | schematic | met |
-| wake | <= 2 us | 0.7995 | 1.2 | ss_cold | extracted | met |
-| byp_change | <= 2 us | 1.51 | 0.49 | ss_cold | extracted | met |
-| byp_overshoot | <= 1 dB | 0.06874 | 0.931 | ss_cold | extracted | met |
-| byp_order | <= 5 % | 0.07223 | 4.93 | ss_hot | extracted | met |
+| wake | <= 2 us | 0.7845 | 1.22 | ss_cold | extracted | met |
+| byp_change | <= 2 us | 1.504 | 0.496 | ss_cold | extracted | met |
+| byp_overshoot | <= 1 dB | 0.06539 | 0.935 | ss_cold | extracted | met |
+| byp_order | <= 5 % | 0.0722 | 4.93 | ss_hot | extracted | met |
 | vce_pd | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
-| mirror | >= 0.9, <= 1.1 | 0.9503 | 0.0503 | ss_hot | extracted | met |
+| mirror | >= 0.9, <= 1.1 | 0.95 | 0.05 | ss_hot | extracted | met |
 | viref | <= 1.35 V | 1.198 | 0.152 | ss_cold | extracted | met |
 | wake_peak | <= 9 mA | 5.943 | 3.06 | ff_cold temp=85 vdd=1.95 | extracted | met |
-| k_ground | >= 1 | 1.307 | 0.307 | ff_cold lgnd=1e-10 | extracted | met |
+| k_ground | >= 1 | 1.468 | 0.468 | ff_cold lgnd=1e-10 | extracted | met |
 | delta_ground | <= 1 | 0.975 | 0.025 | ff_cold lgnd=5e-11 | extracted | met |
-| s12 | <= -35 dB | -50.33 | 15.3 | ss_hot | extracted | met |
-| s22 | <= -10 dB | -11.74 | 1.74 | ff_cold | extracted | met |
-| path_s12 | <= -26 dB | -28.65 | 2.65 | ss_hot | extracted | met |
-| byp_s21 | >= -6 dB | -5.163 | 0.837 | ss_hot | extracted | met |
-| byp_step | >= 15 dB | 18.17 | 3.17 | ss_hot | extracted | met |
-| byp_s11 | <= -10 dB | -10.79 | 0.787 | ss_hot | extracted | met |
-| byp_s22 | <= -10 dB | -11.44 | 1.44 | ss_hot | extracted | met |
-| byp_iip3 | >= 10 dBm | 19.43 | 9.43 | ss_hot | schematic | met |
+| s12 | <= -35 dB | -50.28 | 15.3 | ss_hot | extracted | met |
+| s22 | <= -10 dB | -11.55 | 1.55 | ff_cold | extracted | met |
+| path_s12 | <= -26 dB | -13.44 | -12.6 | ss_hot | extracted | unmet |
+| byp_s21 | >= -6 dB | -5.301 | 0.699 | ss_hot | extracted | met |
+| byp_step | >= 15 dB | 18.4 | 3.4 | ss_hot | extracted | met |
+| byp_s11 | <= -10 dB | -12.94 | 2.94 | ss_hot | extracted | met |
+| byp_s22 | <= -10 dB | -12 | 2 | ss_hot | extracted | met |
+| byp_iip3 | >= 10 dBm | 19.74 | 9.74 | ss_hot | schematic | met |
 <!-- end of results -->
 
 ## Using it
@@ -84,8 +84,8 @@ From a fresh clone:
 |---|---|
 | `make signoff` | The main job: `signoff run` on every configuration in signoff/. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. It needs `make layout` first. |
 | `make test` | The project's own tests (pytest): the noise-parameter equations on a hand-worked device, every measurement that a bench's script makes, the benches' netlist edits, the layout rule measures, the datasheet's readings, and the model's self-checking testbench in Icarus with its refused parameter files and a copy of the model with the cubic term's sign flipped, which must fail. |
-| `make layout` | Draws the core with Magic (layout/lna_core.tcl) around the kit's npn13G2 cells, into build/layout/lna_core.gds. |
-| `make rules` | The project's own measure of the kit's rules LU.b and the wide-line spacing on Metal1 to TopMetal2, on build/layout/lna_core.gds. |
+| `make layout` | Draws the core with Magic (layout/lna_core.tcl) around the kit's npn13G2 cells, and mode_control and bypass_switch, into build/layout/CELL.gds. |
+| `make rules` | The project's own measure of the kit's rules LU.b and the wide-line spacing on Metal1 to TopMetal2, on every drawn cell. |
 | `make layout-png` | Rewrites doc/lna_core.png from the drawn core. |
 | `make sizing` | The noise-parameter sizing of the input device, which rewrites doc/noise_sizing.md and its plot. |
 | `make crossings` | The corner crossings that CI leaves out, recorded in doc/crossings.md. |
@@ -104,7 +104,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm |
 | Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm |
 | Largest input in power-down | 0 dBm at 5.8 GHz from 50 ohm, the radio's own transmit leakage while the receiver is off, with pd held or changing in either mode |
-| Ground return | the rows hold with 0 to 0.1 nH in each of vss and vss_in |
+| Ground return | the rows hold with 0 to 0.1 nH in each of vss, vss_in and vss_rf |
 
 ## Pins
 
@@ -115,6 +115,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
 | vss | ground | substrate, bias, decoupling and output ground |
 | vss_in | ground | return of the emitter inductor Le alone, so that no supply or tank current flows in the input stage's return |
+| vss_rf | ground | return of the RF shunts S3, S4 and S6, apart from vss; it must not be tied to the substrate in the IP |
 | iref | bias input | 100 uA into the pin. The pin sits at up to 1.20 V on the extracted core (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.45 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. |
 | pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven. It overrides byp. |
 | byp | control | bypass, active high, CMOS levels from 0 to vcc, always driven |
@@ -127,7 +128,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | 0 | 1 | bypass | off | S1, S2, S4 and S6 closed, S3 open |
 | 1 | either | power-down | off | open, S3 and S4 closed |
 
-mode_control orders the changes. When byp rises the stack is powered down at once and the base shunt S4 closes; mode_control then grounds the stack's reference, and the series switches close a fixed delay after the reference has fallen, once the stack has lost its gain (0.49 to 0.61 us after byp rises in the single-corner runs that the design notes name, on the extracted core with these cells as schematics). S4 also stays closed in power-down, so the input takes 0 dBm with the stack off. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. The bypass path and the collector and base shunts are schematics in this release, simulated with junction areas and estimated wire loads beside the drawn core.
+mode_control orders the changes. When byp rises the stack is powered down at once and the base shunt S4 closes; mode_control then grounds the stack's reference, and the series switches close a fixed delay after the reference has fallen, once the stack has lost its gain (0.49 to 0.61 us after byp rises in the single-corner runs that the design notes name). S4 also stays closed in power-down, so the input takes 0 dBm with the stack off. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. mode_control and the bypass path are drawn leaf cells, and the IP's rows take the bypass path's extraction beside the drawn core and mode_control's schematic. The base and collector shunts are schematics in this release, simulated with junction areas and estimated wire loads. The open path's own S12 on the drawn cell misses its row (signoff/pending and the failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates").
 
 ## Real-number model
 
@@ -145,13 +146,13 @@ The model bench writes those files at every corner of each sign-off run from the
 
 | Folder | Contents |
 |---|---|
-| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10, mode_control, bypass_switch and the top caelum_lna with the estimated wiring around the core |
-| layout/ | The Magic script that draws lna_core, the KLayout step that writes the kit's npn13G2 cells, and the plot of the core |
+| circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10, mode_control, bypass_switch, stack_shunts and the top caelum_lna with the estimated wiring around the core |
+| layout/ | The Magic scripts that draw lna_core, mode_control and bypass_switch with their shared procedures, the KLayout step that writes the kit's npn13G2 cells, and the plot of the core |
 | rules/ | The project's own measure of two of the kit's layout rules |
-| benches/ | ngspice decks (tran, rf, idd, vce) with their post scripts, the command benches ripple, loop, noise_fit and model, the schematic two-tone IIP3 bench that the model bench runs, and the model's characterisation testbench |
+| benches/ | ngspice decks (tran, mode, rf, path, idd, vce, drive) with their post scripts, the command benches ripple, loop, noise_fit and model, the schematic two-tone IIP3 bench that the model bench runs, and the model's characterisation testbench |
 | model/ | The real-number model caelum_lna.sv and its parameter file at each corner (params/, copied from a sign-off run by `make datasheet`) |
 | caelum/ | The noise-parameter equations, the device characterisation, the netlist reader and the sizing flow |
-| signoff/ | The configurations (caelum_lna of kind models, lna_core of kind analog), the locked limits copy and the pending list |
+| signoff/ | The configurations (caelum_lna of kind models, and lna_core, mode_control and bypass_switch of kind analog), the locked limits copy and the pending list |
 | tests/ | pytest tests, the model's self-checking testbench in tests/model/, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | The datasheet, the design notes, the sizing record, the design review, the crossings record and the notes on design failures |
 | tools/ | The generators of the results table above and of the datasheet, and the inductor area estimate |

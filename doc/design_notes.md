@@ -81,7 +81,7 @@ In bypass the stack is powered down and a T network of sg13_lv switches joins rf
 | S3 | 50 um sg13_lv | the 0.1 nH, not its resistance, sets the isolation above 10 GHz |
 | Cb1, Cb2 | 9.6 pF cap_cmim | little series reactance between the inductive input branch and the capacitive output branch |
 | S4 and its block | 100 um sg13_lv behind 5 pF | grounds the Q1 base whenever the stack is off, in bypass and in power-down, without pulling the helper source |
-| S6 and Cx | 200 um sg13_lv behind 0.9 pF | grounds the collector in bypass, so the tank no longer takes the through power |
+| S6 and Cx | 200 um sg13_lv behind 0.4 pF | grounds the collector in bypass, so the tank no longer takes the through power; 0.9 pF beside the schematic path, 0.4 pF with the drawn one |
 | Gate resistors | 20 kohm rppd | each gate follows the RF on its channel |
 | Gate pull-downs | 10 um sg13_hv from swn | open the path at once, and take the gate's RF swing |
 | lvl | one divider at 0.62 vcc, 1.6 uA, with 6 pF on it | the sg13_lv gates stay under 1.32 V with 0 dBm at 1.95 V, and no drive can step above it |
@@ -100,6 +100,17 @@ The output network is the reason for S6. With the stack off, the L match still p
 In the `.ci/run` sign-off of commit 2a0bc47 on 2026-12-24 (20:20 UTC, extracted core with the new cells as schematics), the bypass S21 is -3.6 to -5.2 dB over the locked corners, with the worst S11 and S22 in bypass at -10.8 and -11.4 dB (ss_hot), the gain step 18.2 dB or more, and IIP3 in bypass 19.4 dBm or more on the schematic. In high gain the worst S22 is -11.7 dB (ff_cold), S12 -50.5 dB, and the open path's own S12 -28.7 dB at 20 GHz with 0.1 nH in vss. The mode bench gives a change time of 1.50 us at most (ss_cold, leaving bypass) and an overshoot of 0.07 dB at most. The supply draws 8.3 uA in bypass at ff_cold, and the largest sg13_lv terminal voltage at 1.95 V over both modes is 1.28 V.
 
 The mode changes were rerun on the extracted core after the reference clamp, the closing on ref and the held switch level went in, with `signoff sim` at single corners on the circuit of commit a6e1c2b (2026-12-25; the ss_hot mode run still ended 2 us after byp fell, the others 2.5 us). At ss_hot the stack carried 0.072 % of its settled current when the first series gate rose through 0.3 V (byp_order), byp_change was 1.48 us and the overshoot 0.002 dB. At ff with wcs passives, -40 C and 1.95 V, the corner of case 48 of the design review, byp_order was 0.0066 %, byp_change 1.64 us (the output mute releasing near 1.6 us after byp fell) and the overshoot 0.025 dB; the gain then crept up by 0.3 dB over the last 0.8 us of the run, within the bench's 0.1 dB in its last 200 ns. With 0 dBm at rf_in in power-down at tt and 1.95 V, Q1's Vbe peaked at 0.11 V at -40 C and 0.27 V at 85 C and the stack drew under 1 nA, against 0.79 V and 0.81 mA with S4 open in the design review's check run; across pd edges in bypass with 0 dBm it peaked at 0.25 V. The largest sg13_lv terminal voltage there was 1.27 V and the largest HBT collector-emitter voltage 1.37 V. The supply in power-down and in bypass was 8.28 uA at ff_cold.
+
+### Drawn leaf cells
+
+mode_control and bypass_switch are drawn as leaf cells of their own by layout/mode_control.tcl and layout/bypass_switch.tcl, which share their procedures with the core's script (layout/procs.tcl). Each has its own configuration with DRC, LVS and one row. The IP's configuration simulates bypass_switch from its extraction beside the drawn core, and mode_control from its schematic: its extraction holds about 2,000 coupling capacitors among its 225 devices, and with it one mode bench run at ss_hot took about 25 minutes and a second did not finish within signoff's 30 minutes, both on a machine shared with other runs, against about 5 minutes with the schematic. S4, S6 and their blocks moved out of bypass_switch into stack_shunts, which will sit beside the base and collector buses of the core and is still a schematic, and they return on vss_rf, a ground pin of their own. Every bench returns vss_rf to the board through lgnd, as it does vss and vss_in.
+
+| Cell | Size | Area | Row |
+|---|---|---|---|
+| mode_control | 169.6 um by 110.2 um | 18,687 um2 | drive_max_v, the greatest level of sw, swn and bsh over the four states, 1.209 V at ff_cold against 1.32 V |
+| bypass_switch | 216 um by 91.2 um | 19,699 um2 | path_s12, -13.7 dB against -26 dB, unmet |
+
+The figures are from the first `signoff run` of each configuration on 2026-12-25, on the extracted cells. In mode_control the rppd take 54 % of the area and the cap_cmim sit over them. In bypass_switch the extraction carries no capacitance from rf_in to rf_out, 61 fF from rf_out and 64 fF from n1 (Cb2's and Cb1's bottom plates) to vss, and 17 fF from mid to each of n1 and n2. Those bottom plates set the open path's own S12 with 0.1 nH in vss (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"), and with the path drawn, Cx went from 0.9 to 0.4 pF and Lc from 1.5 to 1.6 nH to re-centre both output matches (failure note "Output match detuned by the drawn bypass path").
 
 ## Real-number model
 
