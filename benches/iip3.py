@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from measure import BenchError, read_columns, time_axis
-from spice_run import ROOT, SpiceError, run, setting
+from spice_run import OPTRAN, ROOT, SpiceError, run, setting
 from caelum.netlist import CORE, CORE_Q1, CORE_REFERENCE, Netlist, NetlistError, emitters_on
 
 SCHEMATIC = ROOT / "circuit/lna_core.spice"
@@ -241,7 +241,7 @@ def deck_body(where, settings):
             *([f".option {settings.options}"] if settings.options else []),
             ".control",
             "set num_threads=1",
-            "optran 0 1 1 100n 10u 10u",
+            OPTRAN,
             "set wr_singlescale",
             "set wr_vecnames",
             "save v(rf_source) v(rf_out)"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from caelum.netlist import Netlist  # noqa: E402
-from caelum.spice import SpiceError, run_deck  # noqa: E402,F401
+from caelum.spice import OPTRAN, SpiceError, run_deck  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,7 +73,7 @@ def deck_lines(setting, name, texts, stimulus, control):
             path.write_text(text)
         includes.append(f".include {path}")
     return includes + [f".include {ROOT / 'benches/board.spice'}", *stimulus, ".control", "set num_threads=1",
-                       "optran 0 1 1 100n 10u 10u", "set numdgt=10", *control, ".endc"]
+                       OPTRAN, "set numdgt=10", *control, ".endc"]
 
 
 def original_path(setting, key):

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from caelum import noise
+from caelum.spice import OPTRAN
 
 DESIGN_FREQUENCY = 5.8e9  # Hz
 LOW_BAND = (0.1e9, 1e9)  # Hz, where Re{Z11 - Z12} and Re{Z12} are averaged
@@ -23,7 +24,7 @@ SMALLEST_CURRENT = 1e-18  # A, floor for the logarithm
 # amplifies error. The extra gmin steps are there because the self-heating HBT at
 # 85 C failed the default operating-point search at some biases.
 OPTIONS = [".option reltol=1e-6 vntol=1e-9 abstol=1e-15 gminsteps=100"]
-CONTROL = ["", ".control", "optran 0 1 1 100n 10u 10u", "set wr_singlescale", "set wr_vecnames", "option numdgt=15"]
+CONTROL = ["", ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames", "option numdgt=15"]
 
 
 @dataclass(frozen=True)

@@ -7,6 +7,9 @@ import numpy as np
 
 KIT = "ihp-sg13g2"
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# Every deck ends its operating-point search in a transient that ramps the supplies over 10 us,
+# after gmin and source stepping (failure note "Operating point lost to NaN in the HBT self-heating")
+OPTRAN = "optran 0 1 1 100n 10u 10u"
 
 # Lines of the ngspice log that void a run, since ngspice -b often exits with 0 after them.
 # A singular-matrix warning inside gmin stepping that then completes is not among them; an

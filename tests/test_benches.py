@@ -17,6 +17,7 @@ import vce_post  # noqa: E402
 from measure import (BenchError, available_gain_db, crossing, greatest, main, mean_over, period_mean,  # noqa: E402
                      read_columns, settle_time, settled_mean, tone_phasors, value_at, worst_in_band)
 from post_helpers import assert_post_fails, figures, run_post, write_wrdata  # noqa: E402
+from caelum.spice import OPTRAN  # noqa: E402
 
 FREQUENCY = 5.8e9
 
@@ -37,11 +38,12 @@ def test_no_bench_selects_klu():
 
 def test_every_deck_and_deck_writer_ramps_its_operating_point():
     # gmin and source stepping alone lost 5 of 352 operating points, the supply ramp none
-    writers = [ROOT / "benches" / "spice_run.py", ROOT / "benches" / "iip3.py", ROOT / "caelum" / "device.py"]
+    assert OPTRAN == "optran 0 1 1 100n 10u 10u"
     decks = sorted((ROOT / "benches").glob("*.sp"))
     assert any(path.name == "idd.sp" for path in decks)
-    missing = [path.name for path in [*decks, *writers] if "optran 0 1 1 100n 10u 10u" not in path.read_text()]
-    assert missing == []
+    assert [path.name for path in decks if OPTRAN not in path.read_text()] == []
+    writers = [ROOT / "benches" / "spice_run.py", ROOT / "benches" / "iip3.py", ROOT / "caelum" / "device.py"]
+    assert [path.name for path in writers if "OPTRAN" not in path.read_text()] == []
 
 
 # WRDATA FILES
