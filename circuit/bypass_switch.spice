@@ -3,17 +3,22 @@
 * DC BLOCKS
 * About 9.6 pF each, -j2.9 ohm at 5.8 GHz. The input branch across rf_in (Cin and Lb to vss
 * through S4) is inductive and the output branch (Cout and Cx to vss through S6) capacitive, and
-* the two of them match best with little series reactance between them.
-xcb1 rf_in n1 cap_cmim w=80e-6 l=80e-6
-xcb2 n2 rf_out cap_cmim w=80e-6 l=80e-6
+* the two of them match best with little series reactance between them. They sit between the
+* series switches, with both bottom plates on mid, so that each pin sees only its switch's
+* junction: at the pins, each block's 60 fF of bottom plate to the substrate coupled the pins
+* through the ground return and took the open path's S12 to -13.7 dB at 20 GHz (failure note
+* "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). In high gain S3
+* shorts the bottom plates with mid.
+xcb1 n1 mid cap_cmim w=80e-6 l=80e-6
+xcb2 n2 mid cap_cmim w=80e-6 l=80e-6
 
 * SERIES SWITCHES
 * sg13_lv, 10 fingers of 5 um, about 14 ohm on with 1.12 V on the gate. The open path's own S12
 * at 20 GHz with 0.1 nH in vss was -23.5 dB at 100 um and -27.4 dB at 60 um. Junctions are as
 * drawn, perimeters with their gate edges as the kit counts them: mid takes the five inner
-* strips of every switch, and n1, n2 and vss_rf the outer ones.
-xs1 n1 g1 mid vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=9.5e-12 ad=11e-12 ps=53.8e-6 pd=64.4e-6
-xs2 mid g2 n2 vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=11e-12 ad=9.5e-12 ps=64.4e-6 pd=53.8e-6
+* strips of S3, n1 and n2 those of S1 and S2, and the pins and vss_rf the outer ones.
+xs1 rf_in g1 n1 vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=9.5e-12 ad=11e-12 ps=53.8e-6 pd=64.4e-6
+xs2 n2 g2 rf_out vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=11e-12 ad=9.5e-12 ps=64.4e-6 pd=53.8e-6
 * 20 kohm gate resistors let each gate follow the RF and set the closing delay
 xrg1 sw g1 vss rppd w=0.5e-6 l=39e-6
 xrg2 sw g2 vss rppd w=0.5e-6 l=39e-6
