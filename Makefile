@@ -59,7 +59,7 @@ rules: venv
 # Magic draws the core around the kit's npn13G2 cells, and mode_control and the bypass path from the
 # kit's generators, and each GDS then gets EXTBlock over the rppd. The Magic GDS are removed first,
 # so that a script that stops early leaves nothing to finish.
-LAYOUT_CELLS := lna_core mode_control bypass_switch
+LAYOUT_CELLS := lna_core mode_control bypass_switch stack_shunts
 layout: $(if $(PYTHON_EXE),,venv)
 	mkdir -p build/layout
 	rm -f $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)_magic.gds build/layout/$(cell).gds)

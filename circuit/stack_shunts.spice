@@ -9,27 +9,25 @@
 * pulled the mirror's helper source down through Rf in bypass, and the stack's wake from bypass
 * then peaked at 11.3 mA at ff_cold and 85 C, against 8.4 mA with the base left alone.
 xcs4 base b4 cap_cmim w=57.7e-6 l=57.7e-6
-xs4 b4 g4 vss_rf vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=23.5e-12 ad=22e-12 ps=19.4e-6 pd=8.8e-6
+* Junctions are as drawn, perimeters with their gate edges as the kit counts them. The drain (b4,
+* and x in S6) takes the inner strips and vss_rf the outer ones.
+xs4 b4 g4 vss_rf vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=20.5e-12 ad=19e-12 ps=118.2e-6 pd=107.6e-6
 xrg4 bsh g4 vss rppd w=0.5e-6 l=39e-6
 xrb4 b4 vss vss rppd w=0.5e-6 l=195e-6
 
 * COLLECTOR SHUNT
-* Closed in bypass and for 1.0 to 1.6 us after it, it grounds the collector through about 0.4 pF.
-* The tank otherwise stays matched to rf_out with the stack off and takes a third of the through
-* power, which with the output match centred on 5.8 GHz left bypass S21 at -6.7 dB. The collector
-* sits at vcc, so the switch works behind its own DC block. A capacitor rather than a hard short
-* leaves rf_out a capacitive branch that balances the inductive one at rf_in. It was 0.9 pF beside
-* the schematic path, and the drawn path's own capacitance at rf_out then took the worst bypass
-* S22 to -9.0 dB at ss_hot, where 0.4 pF gives -12.0 dB. 200 um is about 3.2 ohm. In high gain its
-* off capacitance is part of the tank, and Lc is tuned with it in place. Closed in high gain, it
-* mutes the stack's wake-up.
-xcx coll x cap_cmim w=16e-6 l=16e-6
-xs6 x g6 vss_rf vss sg13_lv_nmos w=200e-6 l=0.13e-6 ng=40 as=45.5e-12 ad=44e-12 ps=28.2e-6 pd=17.6e-6
+* Closed in bypass and for 1.0 to 1.6 us after it, it grounds the collector through Cx. The tank
+* otherwise stays matched to rf_out with the stack off and takes a third of the through power, which
+* with the output match centred on 5.8 GHz left bypass S21 at -6.7 dB. The collector sits at vcc, so
+* the switch works behind its own DC block. A capacitor rather than a hard short leaves rf_out a
+* capacitive branch that balances the inductive one at rf_in. It was 0.9 pF beside the schematic
+* path, and the drawn path's own capacitance at rf_out then took the worst bypass S22 to -9.0 dB at
+* ss_hot, where 0.4 pF gave -12.0 dB. The drawn cell has it at 20 um by 20 um, about 0.6 pF, to be
+* retuned with the cell's extraction in place. 200 um is about 3.2 ohm. In high gain its off
+* capacitance is part of the tank, and Lc is tuned with it in place. Closed in high gain, it mutes
+* the stack's wake-up.
+xcx coll x cap_cmim w=20e-6 l=20e-6
+xs6 x g6 vss_rf vss sg13_lv_nmos w=200e-6 l=0.13e-6 ng=40 as=39.5e-12 ad=38e-12 ps=225.8e-6 pd=215.2e-6
 xrg6 csh g6 vss rppd w=0.5e-6 l=39e-6
 xrbx x vss vss rppd w=0.5e-6 l=195e-6
-
-* WIRE LOADS
-* Each block node on a short Metal5 strap beside the base and collector buses
-xcwx x vss cparasitic c=5f
-xcwb4 b4 vss cparasitic c=5f
 .ends stack_shunts

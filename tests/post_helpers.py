@@ -1,11 +1,15 @@
-"""Helpers that the bench post-script tests share: a wrdata file writer and a run of a post script."""
+"""Helpers that the bench post-script tests share: a wrdata file writer, a case copied into a run
+folder and a run of a post script."""
+import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import main  # noqa: E402
 
@@ -14,6 +18,12 @@ def write_wrdata(path, columns):
     names = list(columns)
     table = np.column_stack([np.atleast_1d(columns[name]) for name in names])
     np.savetxt(path, table, fmt="%.10e", header=" ".join(names), comments=" ")
+
+
+def case_run(folder, case, name):
+    """A run folder holding the case file under the name that the bench writes."""
+    shutil.copy(CASES / case, folder / name)
+    return folder
 
 
 def figures(text):

@@ -1,21 +1,14 @@
 import math
-import shutil
-import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests/cases"
-sys.path.insert(0, str(ROOT / "benches"))
+from post_helpers import assert_post_fails, case_run, run_post
 
-import path_post  # noqa: E402
-from post_helpers import assert_post_fails, run_post  # noqa: E402
+import path_post  # noqa: E402  (post_helpers puts benches/ on the path)
 
 
 def path_run(folder, case):
-    shutil.copy(CASES / case, folder / "rf_path.s2p")
-    return folder
+    return case_run(folder, case, "rf_path.s2p")
 
 
 def test_path_post_known_network(tmp_path, monkeypatch, capsys):
