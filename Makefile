@@ -56,9 +56,9 @@ datasheet: venv
 rules: venv
 	for cell in $(LAYOUT_CELLS); do $(PY) rules/layout_rules.py build/layout/$$cell.gds || exit 1; done
 
-# Magic draws the core around the kit's npn13G2 cells, and mode_control and the bypass path from the
-# kit's generators, and each GDS then gets EXTBlock over the rppd. The Magic GDS are removed first,
-# so that a script that stops early leaves nothing to finish.
+# Magic draws the core around the kit's npn13G2 cells, and mode_control, the bypass path and the
+# stack shunts from the kit's generators, and each GDS then gets EXTBlock over the rppd. The Magic GDS
+# are removed first, so that a script that stops early leaves nothing to finish.
 LAYOUT_CELLS := lna_core mode_control bypass_switch stack_shunts
 layout: $(if $(PYTHON_EXE),,venv)
 	mkdir -p build/layout

@@ -11,6 +11,8 @@ from spice_run import OPTRAN, ROOT, SpiceError, run, setting
 from caelum.netlist import CORE, CORE_Q1, CORE_REFERENCE, Netlist, NetlistError, emitters_on
 
 SCHEMATIC = ROOT / "circuit/lna_core.spice"
+# The drawn cells of the IP, which the two-tone deck takes as schematics
+DRAWN_CELLS = ("lna_core", "bypass_switch", "stack_shunts")
 
 # f1 and f2 are the 57th and 59th harmonics of 100 MHz, so every product lies on a 100 MHz bin
 BASE_HZ = 100e6
@@ -221,8 +223,7 @@ def deck_body(where, settings):
     saved = max(settings.settle - 0.1e-9, 0)
     end = stop + 0.1e-9
     body = [f".include {where.header}",
-            f".include {ROOT / 'circuit/lna_core.spice'}",
-            f".include {ROOT / 'circuit/bypass_switch.spice'}",
+            *(f".include {ROOT / 'circuit' / cell}.spice" for cell in DRAWN_CELLS),
             f".include {ROOT / 'circuit/caelum_lna.spice'}",
             f".include {ROOT / 'benches/board.spice'}",
             "",
@@ -257,7 +258,7 @@ def two_tone(where, settings=None):
     """IIP3 figures of the schematic amplifier at the corner of where, a Setting of spice_run.setting()."""
     settings = settings or Settings()
     _, q1_emitters, reference_emitters = check_core(where.netlist.read_text())
-    print(f"note: the two-tone deck simulates the schematics circuit/lna_core.spice and circuit/bypass_switch.spice, not "
+    print(f"note: the two-tone deck simulates the schematics of {', '.join(DRAWN_CELLS)} from circuit/, not "
           f"$SIGNOFF_NETLIST, which is read only "
           f"to check that its {CORE} has the same ports and emitters ({q1_emitters} in Q1, {reference_emitters} in the reference)")
     body, start, stop = deck_body(where, settings)

@@ -1,5 +1,7 @@
 * The leaf cells lna_core, input_match, output_match, mode_control, bypass_switch and stack_shunts
 * come from the sign-off configuration.
+* stack_shunts and bypass_switch are not placed in a drawn macro yet, so the shunts join the core's
+* base and collector without wiring of their own.
 .subckt caelum_lna rf_in rf_out vcc vss vss_in vss_rf iref pd byp
 xmode pd byp vcc iref pd_int sw swn csh bsh vss mode_control
 xcore base emit coll vcc vss iref pd_int lna_core

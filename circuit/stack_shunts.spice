@@ -20,13 +20,12 @@ xrb4 b4 vss vss rppd w=0.5e-6 l=195e-6
 * otherwise stays matched to rf_out with the stack off and takes a third of the through power, which
 * with the output match centred on 5.8 GHz left bypass S21 at -6.7 dB. The collector sits at vcc, so
 * the switch works behind its own DC block. A capacitor rather than a hard short leaves rf_out a
-* capacitive branch that balances the inductive one at rf_in. It was 0.9 pF beside the schematic
-* path, and the drawn path's own capacitance at rf_out then took the worst bypass S22 to -9.0 dB at
-* ss_hot, where 0.4 pF gave -12.0 dB. The drawn cell has it at 20 um by 20 um, about 0.6 pF, to be
-* retuned with the cell's extraction in place. 200 um is about 3.2 ohm. In high gain its off
-* capacitance is part of the tank, and Lc is tuned with it in place. Closed in high gain, it mutes
-* the stack's wake-up.
-xcx coll x cap_cmim w=20e-6 l=20e-6
+* capacitive branch that balances the inductive one at rf_in. 18 um by 18 um (about 0.5 pF) with
+* every cell of the IP extracted and the path's DC blocks between its switches: at ss_hot the worst
+* bypass S22 is -11.7 dB and S11 -12.9 dB, where 23 um took S22 to -12.1 dB at tt and 16 um left
+* S11 short of -12.5 dB. 200 um is about 3.2 ohm. In high gain its off capacitance is part of the
+* tank, and Lc is tuned with it in place. Closed in high gain, it mutes the stack's wake-up.
+xcx coll x cap_cmim w=18e-6 l=18e-6
 xs6 x g6 vss_rf vss sg13_lv_nmos w=200e-6 l=0.13e-6 ng=40 as=39.5e-12 ad=38e-12 ps=225.8e-6 pd=215.2e-6
 xrg6 csh g6 vss rppd w=0.5e-6 l=39e-6
 xrbx x vss vss rppd w=0.5e-6 l=195e-6

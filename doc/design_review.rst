@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The bypass section of the plan was reviewed by hand calculation from the landed netlists and the kit's models (cases 30 to 35, the review's cases 18 to 23), and building the bypass mode found cases 36 to 39. Case 40 is a planted fault. The bypass mode on transistors and the plan for drawing the whole IP were then reviewed at corners outside the project's lists and by reading (cases 41 to 53, numbered after case 40). Their cases go into the table as the work that they name is built: cases 43 to 45, 48, 51 and 53 are here, and cases 41, 42, 46, 47, 49, 50 and 52 wait on the macro, the ratings bench and the wider band. The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
+The plan was reviewed twice before the circuit existed, from the requirements and the plan alone, by hand calculation on the kit's npn13G2 card (cases 1 to 15). The changes that the design then made to the plan were reviewed once more, from the requirements, the plan, the design notes and the netlists, with short simulations of the amplifier at single corners (cases 16 to 21). The first working amplifier was then reviewed by reading its netlists and benches and by short runs at tt (cases 22 to 28, the review's cases 11 to 17). The bypass section of the plan was reviewed by hand calculation from the landed netlists and the kit's models (cases 30 to 35, the review's cases 18 to 23), and building the bypass mode found cases 36 to 39. Case 40 is a planted fault. The bypass mode on transistors and the plan for drawing the whole IP were then reviewed at corners outside the project's lists and by reading (cases 41 to 53, numbered after case 40). Their cases go into the table as the work that they name is built: cases 41, 43 to 45, 48, 49, 51 and 53 are here, cases 41 and 49 in part, and cases 42, 46, 47, 50 and 52 wait on the macro, the ratings bench and the wider band. The table keeps every failing case that held, with the fix that went into the design and the row, bench figure or test that covers it. Cases found by the design's own simulations are in doc/failures.
 
 .. list-table::
    :header-rows: 1
@@ -235,10 +235,20 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 45
      - byp_s11 kept 0.78 dB of margin at ss_hot and 0.16 dB at a crossing, and the drawn path would add capacitance at the pins.
      - risks byp_s11
-     - With the drawn path beside the core, the added capacitance fell at rf_out and took byp_s22 to -9.0 dB at ss_hot and the high-gain S22 to -8.6 dB at ff_cold once Cx was cut. Cx went from 0.9 to 0.4 pF and Lc from 1.5 to 1.6 nH (failure note "Output match detuned by the drawn bypass path"); byp_s11 is -12.9 dB at ss_hot. The shunts, Cin and Cout are still schematics.
-     - byp_s11, byp_s22, byp_s21 and s22 rows with the extracted path
+     - With the drawn path beside the core, the added capacitance fell at rf_out and took byp_s22 to -9.0 dB at ss_hot and the high-gain S22 to -8.6 dB at ff_cold once Cx was cut, and Cx went from 0.9 to 0.4 pF and Lc from 1.5 to 1.6 nH. With the path's blocks moved between its switches and the shunts drawn, the extracted shunts add about 80 fF at the base and 60 fF at the collector, and Lb 1.72 nH, Lc 1.44 nH and Cx 18 um re-centre both modes (failure note "Output match detuned by the drawn bypass path"). In single-corner runs at ss_hot byp_s11 is -12.9 dB and byp_s22 -11.7 dB, short of the plan's -14 dB, because the input's real part stays near 30 ohm with the drawn base shunt. Cin, Cout and Rq are still schematics.
+     - byp_s11, byp_s22, byp_s21, s11 and s22 rows with the extracted path and shunts
    * - 53
      - path_s12 was judged on the rf bench's schematic copy of bypass_switch, which would pass while the drawn path was never judged.
      - claim false
-     - bypass_switch is drawn as a leaf cell with its own configuration, and the path bench runs the extracted cell in both configurations. On it the open path's S12 reaches -13.7 dB at 20 GHz against -26 dB, through the DC blocks' bottom plates and the shared 0.1 nH (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). The row is kept and is unmet.
-     - path_s12 rows of signoff/bypass_switch.toml and signoff/caelum_lna.toml, both in signoff/pending
+     - bypass_switch is drawn as a leaf cell with its own configuration, and the path bench runs the extracted cell in both configurations. Drawn with the DC blocks at the pins, the open path's S12 reached -13.7 dB at 20 GHz against -26 dB, through the blocks' bottom plates and the shared 0.1 nH. The blocks now sit between the series switches with their bottom plates on the node that S3 grounds, so each pin sees only a switch junction, and the extracted cell gives -31.7 dB at worst (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). The pins now carry the switches' drains, and the pin table says that they take no DC.
+     - path_s12 rows of signoff/bypass_switch.toml and signoff/caelum_lna.toml
+   * - 41
+     - With 0.1 nH in each ground return at tt, high-gain S12 was -31.1 dB against the s12 row's -35 dB, which runs only with no return inductance, while the README said that the rows hold with 0 to 0.1 nH in each return.
+     - claim false
+     - The README's operating conditions now name the rows that hold with ground return (k_ground and delta_ground) and give the high-gain S12 with it. The RF shunts S3, S4 and S6 leave on vss_rf, and with them on their own pin S12 at tt is still -35.3 dB with 0.05 nH and -30.4 dB with 0.1 nH, so the coupling is elsewhere, most likely the output current's return through vss, which the core's bias and the Q2 base bypasses share. Finding it waits on the macro, where the core's own returns are drawn.
+     - s12_ground, a printed row of the rf bench at 0.05 and 0.1 nH, README operating conditions
+   * - 49
+     - Strapping S3, S4, S6 and the bias resistors to the tie ring adds the ring's inductance to their return, which a capacitance-only extraction does not see, against the margins of path_s12 and k_ground.
+     - risks k_ground, path_s12
+     - S3 in bypass_switch and S4 and S6 in stack_shunts return on vss_rf, a pin of their own that does not tap the substrate, each on its own TopMetal2 strap to the pin, and every bench returns vss_rf through lgnd. The Q2 base bypasses, the collector damper and the pin shield still return on vss inside the core, and the route from each leaf cell to the pins is not drawn until the macro is.
+     - path_s12 rows, k_ground and delta_ground rows, LVS of bypass_switch and stack_shunts (vss_rf apart from vss, and the s4_source_on_vss fault)

@@ -9,7 +9,7 @@ load stack_shunts
 # along the north edge, where their sources rise straight to vss_rf. The resistors hang below the
 # switches towards bsh, csh and vss on the south edge.
 
-set cx_side 20                  ;# Cx, square
+set cx_side 18                  ;# Cx, square
 set cs4_side 57.7
 set margin 4.0                  ;# ring edge to the capacitors' Metal5
 set captop [expr {$margin + $cs4_side + 1.2}]

@@ -232,6 +232,7 @@ def test_the_deck_simulates_the_schematic_at_both_levels(tmp_path):
     text = "\n".join(body)
     assert f".include {ROOT / 'circuit/lna_core.spice'}" in body
     assert f".include {ROOT / 'circuit/bypass_switch.spice'}" in body
+    assert f".include {ROOT / 'circuit/stack_shunts.spice'}" in body
     assert "cells.spice" not in text
     assert "set num_threads=1" in body
     assert iip3.peak_volts(-40) == pytest.approx(6.3246e-3, rel=1e-4)

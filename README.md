@@ -14,12 +14,12 @@ caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receiv
          │                        │                                       │                        │
          │                       S4 (to vss_rf, stack off) iref ── ref  emit ── Le (Q 10) ── vss_in │
          │                                                                                         │
-         └── Cb1 ── S1 ──┬── S2 ── Cb2 ────────────────────────────────────────────────────────────┘
+         └── S1 ── Cb1 ──┬── Cb2 ── S2 ────────────────────────────────────────────────────────────┘
                          S3 (to vss_rf in high gain)     S6 with Cx: coll to vss_rf in bypass
 
  pd, byp ── mode_control ── pd_int (core), sw (S1, S2), swn (S3, gate pull-downs), bsh (S4), csh (S6)
 ```
-The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors. mode_control and the bypass path (bypass_switch) are drawn as leaf cells of their own, 18,687 um2 and 19,699 um2 (their area_um2 figures in signoff/mode_control.toml and signoff/bypass_switch.toml). The IP's rows simulate the bypass path from its extraction beside the core, and mode_control from its schematic, since with its extraction (about 2,000 coupling capacitors) the mode bench took 25 minutes or more at one corner. Neither is placed in the macro yet, and the base and collector shunts (stack_shunts), Cin, Cout and Rq are still schematics.
+The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors. mode_control, the bypass path (bypass_switch) and the base and collector shunts (stack_shunts) are drawn as leaf cells of their own, 18,687 um2, 19,243 um2 and 8,505 um2 (their area_um2 figures in signoff/mode_control.toml, signoff/bypass_switch.toml and signoff/stack_shunts.toml). The IP's rows simulate the bypass path and the shunts from their extractions beside the core, and mode_control from its schematic: its extraction has 158 resistor segments, each a device of its own in ngspice, and with it the mode bench ran 2.1 times as long at tt. None of the three is placed in a macro yet, and Cin, Cout and Rq are still schematics.
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
 
@@ -84,7 +84,7 @@ From a fresh clone:
 |---|---|
 | `make signoff` | The main job: `signoff run` on every configuration in signoff/. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. It needs `make layout` first. |
 | `make test` | The project's own tests (pytest): the noise-parameter equations on a hand-worked device, every measurement that a bench's script makes, the benches' netlist edits, the layout rule measures, the datasheet's readings, and the model's self-checking testbench in Icarus with its refused parameter files and a copy of the model with the cubic term's sign flipped, which must fail. |
-| `make layout` | Draws the core with Magic (layout/lna_core.tcl) around the kit's npn13G2 cells, and mode_control and bypass_switch, into build/layout/CELL.gds. |
+| `make layout` | Draws the core with Magic (layout/lna_core.tcl) around the kit's npn13G2 cells, and mode_control, bypass_switch and stack_shunts, into build/layout/CELL.gds. |
 | `make rules` | The project's own measure of the kit's rules LU.b and the wide-line spacing on Metal1 to TopMetal2, on every drawn cell. |
 | `make layout-png` | Rewrites doc/lna_core.png from the drawn core. |
 | `make sizing` | The noise-parameter sizing of the input device, which rewrites doc/noise_sizing.md and its plot. |
@@ -110,8 +110,8 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 
 | Pin | Kind | Description |
 |---|---|---|
-| rf_in | RF input | 50 ohm, DC-blocked on chip by Cin. It takes up to -25 dBm in high gain and 0 dBm in bypass and in power-down |
-| rf_out | RF output | 50 ohm, DC-blocked on chip by Cout |
+| rf_in | RF input | 50 ohm. It takes up to -25 dBm in high gain and 0 dBm in bypass and in power-down. Cin blocks DC towards the stack, but the bypass path's S1 has its drain on the pin, held at 0 V through 100 kohm in bypass, so the pin must carry no DC from the board |
+| rf_out | RF output | 50 ohm. Cout blocks DC towards the stack, and S2's drain sits on the pin as S1's does on rf_in, so the pin must carry no DC from the board |
 | vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
 | vss | ground | substrate, bias, decoupling and output ground |
 | vss_in | ground | return of the emitter inductor Le alone, so that no supply or tank current flows in the input stage's return |
@@ -128,7 +128,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | 0 | 1 | bypass | off | S1, S2, S4 and S6 closed, S3 open |
 | 1 | either | power-down | off | open, S3 and S4 closed |
 
-mode_control orders the changes. When byp rises the stack is powered down at once and the base shunt S4 closes; mode_control then grounds the stack's reference, and the series switches close a fixed delay after the reference has fallen, once the stack has lost its gain (0.49 to 0.61 us after byp rises in the single-corner runs that the design notes name). S4 also stays closed in power-down, so the input takes 0 dBm with the stack off. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. mode_control and the bypass path are drawn leaf cells, and the IP's rows take the bypass path's extraction beside the drawn core and mode_control's schematic. The base and collector shunts are schematics in this release, simulated with junction areas and estimated wire loads. The open path's own S12 on the drawn cell misses its row (signoff/pending and the failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates").
+mode_control orders the changes. When byp rises the stack is powered down at once and the base shunt S4 closes; mode_control then grounds the stack's reference, and the series switches close a fixed delay after the reference has fallen, once the stack has lost its gain (0.49 to 0.61 us after byp rises in the single-corner runs that the design notes name). S4 also stays closed in power-down, so the input takes 0 dBm with the stack off. When byp falls the series gates are pulled low at once and the stack wakes 100 ns later. mode_control, the bypass path and the shunts are drawn leaf cells, and the IP's rows take the extractions of the bypass path and the shunts beside the drawn core, and mode_control's schematic. The path's DC blocks sit between its series switches, with their bottom plates on the middle node that S3 grounds in high gain, because at the pins they coupled rf_in to rf_out through the ground return (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates").
 
 ## Real-number model
 
@@ -147,12 +147,12 @@ The model bench writes those files at every corner of each sign-off run from the
 | Folder | Contents |
 |---|---|
 | circuit/ | One subcircuit a file: input_device, cascode_stage, cascode_bias, bias_mirror, pd_switch, pd_buffer, lna_core, input_match, output_match, inductor_q10, mode_control, bypass_switch, stack_shunts and the top caelum_lna with the estimated wiring around the core |
-| layout/ | The Magic scripts that draw lna_core, mode_control and bypass_switch with their shared procedures, the KLayout step that writes the kit's npn13G2 cells, and the plot of the core |
+| layout/ | The Magic scripts that draw lna_core, mode_control, bypass_switch and stack_shunts with their shared procedures, the KLayout step that writes the kit's npn13G2 cells, and the plot of the core |
 | rules/ | The project's own measure of two of the kit's layout rules |
-| benches/ | ngspice decks (tran, mode, rf, path, idd, vce, drive) with their post scripts, the command benches ripple, loop, noise_fit and model, the schematic two-tone IIP3 bench that the model bench runs, and the model's characterisation testbench |
+| benches/ | ngspice decks (tran, mode, rf, path, shunts, idd, vce, drive) with their post scripts, the command benches ripple, loop, noise_fit and model, the schematic two-tone IIP3 bench that the model bench runs, and the model's characterisation testbench |
 | model/ | The real-number model caelum_lna.sv and its parameter file at each corner (params/, copied from a sign-off run by `make datasheet`) |
 | caelum/ | The noise-parameter equations, the device characterisation, the netlist reader and the sizing flow |
-| signoff/ | The configurations (caelum_lna of kind models, and lna_core, mode_control and bypass_switch of kind analog), the locked limits copy and the pending list |
+| signoff/ | The configurations (caelum_lna of kind models, and lna_core, mode_control, bypass_switch and stack_shunts of kind analog), the locked limits copy and the pending list |
 | tests/ | pytest tests, the model's self-checking testbench in tests/model/, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | The datasheet, the design notes, the sizing record, the design review, the crossings record and the notes on design failures |
 | tools/ | The generators of the results table above and of the datasheet, and the inductor area estimate |

@@ -46,7 +46,7 @@ Q1 keeps 0.564 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask.
 
 ## Stability in the package
 
-The benches return vss and vss_in to the board through {lgnd} each, 0 at the locked corners and 0.05 and 0.1 nH in the own rows k_ground and delta_ground. Three parts of the design serve them.
+The benches return vss, vss_in and vss_rf to the board through {lgnd} each, 0 at the locked corners and 0.05 and 0.1 nH in the own rows k_ground and delta_ground. Only those two rows hold with ground return. The printed row s12_ground gives the high-gain S12 with it, which misses the s12 row's -35 dB with 0.1 nH (-30.4 dB at tt in a single-corner run on 2026-12-25, -35.3 dB with 0.05 nH), since some of the output current returns through vss, which the core's bias and the Q2 base bypasses share. Three parts of the design serve the stability rows.
 
 - The supply snubber damps the 1.5 GHz resonance of the bond wire with the decoupling. Without it k was 0.38 with 0.1 nH of return.
 - Le returns through its own pin, vss_in, so that the supply and tank currents do not flow in the emitter's return. A single return gave -11 dB of in-band S11 with 0.1 nH.
@@ -73,15 +73,15 @@ The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or m
 
 ## Bypass gain step
 
-In bypass the stack is powered down and a T network of sg13_lv switches joins rf_in to rf_out. mode_control (static sg13_hv gates outside the core) makes the core's pd_int, the series drive sw, its complement swn, the base-shunt drive bsh and the collector-shunt drive csh, and grounds ref on entering bypass. The drawn core is unchanged, and bypass_switch and mode_control are schematics beside it, simulated with junction areas and estimated wire loads.
+In bypass the stack is powered down and a T network of sg13_lv switches joins rf_in to rf_out. mode_control (static sg13_hv gates outside the core) makes the core's pd_int, the series drive sw, its complement swn, the base-shunt drive bsh and the collector-shunt drive csh, and grounds ref on entering bypass. The drawn core is unchanged, and bypass_switch, stack_shunts and mode_control are leaf cells beside it (see "Drawn leaf cells" below).
 
 | Part | Value | Reason |
 |---|---|---|
 | S1, S2 | 50 um sg13_lv, about 14 ohm at 1.12 V | the open path's own S12 at 20 GHz with 0.1 nH in vss, -23.5 dB at 100 um |
 | S3 | 50 um sg13_lv | the 0.1 nH, not its resistance, sets the isolation above 10 GHz |
-| Cb1, Cb2 | 9.6 pF cap_cmim | little series reactance between the inductive input branch and the capacitive output branch |
+| Cb1, Cb2 | 9.6 pF cap_cmim between S1 and S2, both bottom plates on the middle node | little series reactance between the inductive input branch and the capacitive output branch; at the pins their bottom plates coupled rf_in to rf_out through the ground return |
 | S4 and its block | 100 um sg13_lv behind 5 pF | grounds the Q1 base whenever the stack is off, in bypass and in power-down, without pulling the helper source |
-| S6 and Cx | 200 um sg13_lv behind 0.4 pF | grounds the collector in bypass, so the tank no longer takes the through power; 0.9 pF beside the schematic path, 0.4 pF with the drawn one |
+| S6 and Cx | 200 um sg13_lv behind about 0.5 pF (18 um square) | grounds the collector in bypass, so the tank no longer takes the through power; 0.9 pF beside the schematic path, 0.4 pF with the first drawn one, 18 um with the path redrawn and the shunts drawn |
 | Gate resistors | 20 kohm rppd | each gate follows the RF on its channel |
 | Gate pull-downs | 10 um sg13_hv from swn | open the path at once, and take the gate's RF swing |
 | lvl | one divider at 0.62 vcc, 1.6 uA, with 6 pF on it | the sg13_lv gates stay under 1.32 V with 0 dBm at 1.95 V, and no drive can step above it |
@@ -103,14 +103,19 @@ The mode changes were rerun on the extracted core after the reference clamp, the
 
 ### Drawn leaf cells
 
-mode_control and bypass_switch are drawn as leaf cells of their own by layout/mode_control.tcl and layout/bypass_switch.tcl, which share their procedures with the core's script (layout/procs.tcl). Each has its own configuration with DRC, LVS and one row. The IP's configuration simulates bypass_switch from its extraction beside the drawn core, and mode_control from its schematic: its extraction holds about 2,000 coupling capacitors among its 225 devices, and with it one mode bench run at ss_hot took about 25 minutes and a second did not finish within signoff's 30 minutes, both on a machine shared with other runs, against about 5 minutes with the schematic. S4, S6 and their blocks moved out of bypass_switch into stack_shunts, which will sit beside the base and collector buses of the core and is still a schematic, and they return on vss_rf, a ground pin of their own. Every bench returns vss_rf to the board through lgnd, as it does vss and vss_in.
+mode_control, bypass_switch and stack_shunts are drawn as leaf cells of their own by layout/mode_control.tcl, layout/bypass_switch.tcl and layout/stack_shunts.tcl, which share their procedures with the core's script (layout/procs.tcl). Each has its own configuration with DRC, LVS and one row. The IP's configuration simulates bypass_switch and stack_shunts from their extractions beside the drawn core, and mode_control from its schematic. Its extraction has 158 rppd segments of 39 um where the schematic has 8 resistors, and ngspice makes each segment an r3_cmc instance with nodes of its own. On the mode bench at tt with the other cells as schematics, that took the circuit from 1,259 to 2,401 equations with the same timepoints and iterations, and the run from 8 min 46 s to 18 min 39 s, both on a machine shared with other runs (`signoff sim` of scratch configurations, 2026-12-25). Every long transient of the IP (tran, mode, vce and idd) would grow alike, so mode_control stays a schematic in the IP until its resistors are drawn with fewer segments. S4, S6 and their blocks return on vss_rf, a ground pin of their own that taps no substrate, and every bench returns vss_rf to the board through lgnd, as it does vss and vss_in.
 
 | Cell | Size | Area | Row |
 |---|---|---|---|
 | mode_control | 169.6 um by 110.2 um | 18,687 um2 | drive_max_v, the greatest level of sw, swn and bsh over the four states, 1.209 V at ff_cold against 1.32 V |
-| bypass_switch | 216 um by 91.2 um | 19,699 um2 | path_s12, -13.7 dB against -26 dB, unmet |
+| bypass_switch | 203.2 um by 94.7 um | 19,243 um2 | path_s12, -31.7 dB at worst (ff_cold) against -26 dB |
+| stack_shunts | 127.7 um by 66.6 um | 8,505 um2 | shunt_r, the greater real part from base and from coll to ground with both shunts closed, 8.1 ohm at worst (ss_cold) against 10 ohm |
 
-The figures are from the first `signoff run` of each configuration on 2026-12-25, on the extracted cells. In mode_control the rppd take 54 % of the area and the cap_cmim sit over them. In bypass_switch the extraction carries no capacitance from rf_in to rf_out, 61 fF from rf_out and 64 fF from n1 (Cb2's and Cb1's bottom plates) to vss, and 17 fF from mid to each of n1 and n2. Those bottom plates set the open path's own S12 with 0.1 nH in vss (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"), and with the path drawn, Cx went from 0.9 to 0.4 pF and Lc from 1.5 to 1.6 nH to re-centre both output matches (failure note "Output match detuned by the drawn bypass path").
+The figures are from `signoff run` of each configuration on 2026-12-25, on the extracted cells. In mode_control the rppd take 54 % of the area and the cap_cmim sit over them.
+
+bypass_switch was first drawn with its DC blocks at the pins. Each block's Metal5 bottom plate then put about 60 fF from its pin side to vss, and with the switches' own capacitance the two pins formed a high-pass T through the 0.1 nH in vss: the open path's S12 reached -13.7 dB at 20 GHz (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). The blocks now sit between S1 and S2 with both bottom plates on the middle node, which S3 grounds in high gain. The extraction carries nothing from rf_in to rf_out, 3.1 fF from each pin to vss, 17.6 fF from each pin to its inner node, and 117 fF from the middle node to vss. The pins carry the switches' drains, so they must take no DC from the board.
+
+stack_shunts puts more capacitance on the stack than its schematic did. With both shunts open at tt the extracted cell presents 133 fF at the base and 144 fF at the collector, against 54 and 85 fF on the schematic: S4's node behind its block carries 37 fF of the block's bottom plate and 34 fF from the finger metal to vss_rf. With it the input's real part stays near 30 ohm whatever Le, and Lb, Lc and Cx were retuned to 1.72 nH, 1.44 nH and 18 um (failure note "Output match detuned by the drawn bypass path").
 
 ## Real-number model
 

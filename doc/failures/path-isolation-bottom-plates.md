@@ -24,3 +24,7 @@ No drawing of this path holds the row: a shield only moves the bottom plate's ca
 ## In the IP
 
 The whole IP with the drawn path and mode_control met every rf row at tt (`signoff sim signoff/caelum_lna.toml rf --corner tt`, 2026-12-25): s12 -51.0 dB, k_ground 1.68 with 0.1 nH in each return, byp_s21 -4.1 dB, byp_s11 -15.0 dB and byp_s22 -11.1 dB, against -51.1, -4.1, -11.2 and -15.0 dB with both cells as schematics in the same bench on the circuit of commit a6e1c2b. The locked corners run with no ground inductance, so the bottom plates show in the path's own row and not in s12. They do load the pins: the high-gain S22 at tt went from -18.8 to -14.1 dB, and the bypass S11 and S22 traded places.
+
+## Fix
+
+The path's order changed rather than its drawing: rf_in, S1, Cb1, Cb2, S2, rf_out, with S3 on the node between the blocks and both bottom plates on that node. Each pin now sees only its series switch's outer junction and a short TopMetal2 lead, and in high gain S3 shorts the bottom plates together with the middle node. The extraction of the redrawn cell carries 3.1 fF from each pin to vss, 117 fF from mid to vss and nothing from rf_in to rf_out, and `signoff run signoff/bypass_switch.toml` on 2026-12-25 gave path_s12 at -32.4, -32.7 and -31.7 dB at tt, ss_cold and ff_cold. Each pin now carries a switch drain, held at 0 V through 100 kohm while the path is closed, so the pin table states that rf_in and rf_out must carry no DC from the board. The two blocks still keep DC from passing between the pins.
