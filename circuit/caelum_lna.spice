@@ -4,7 +4,7 @@
 * base and collector without wiring of their own.
 .subckt caelum_lna rf_in rf_out vcc vss vss_in vss_rf iref pd byp
 xmode pd byp vcc iref pd_int sw swn csh bsh vss mode_control
-xcore base emit coll vcc vss iref pd_int lna_core
+xcore base emit coll vcc vss vss_rf iref pd_int lna_core
 xshunt base coll bsh csh vss vss_rf stack_shunts
 xbypass path_in path_out sw swn vss vss_rf bypass_switch
 xin rf_in base_lb emit_le vss_in input_match

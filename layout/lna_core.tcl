@@ -15,9 +15,9 @@ proc attach {net layer x y} {
 
 # FLOORPLAN
 # 244 um by 246 um. Base, emit and coll land on the south edge, which faces the inductors,
-# and vcc, vss, iref and pd on the north edge. The Q1 rows and Q2 sit along the south
-# edge, the resistor block and the routing channel with the MOS above them, and the
-# capacitors fill the rest.
+# vcc, vss, iref and pd on the north edge, and vss_rf along the east edge. The Q1 rows and
+# Q2 sit along the south edge, the resistor block and the routing channel with the MOS above
+# them, and the capacitors fill the rest.
 
 set width 244
 set height 246
@@ -39,8 +39,12 @@ set heads 74                    ;# top heads of the resistor block
 set pins {}
 
 # TIE RING
-# Metal1 to Metal5 over the ptap, which is the vss return
-tie_ring $width $height 5
+# Metal1 to Metal4 over the ptap, which is the vss return, and Metal5 on three sides. The
+# east side's Metal5 is left to vss_rf, which must not tap the substrate.
+tie_ring $width $height 4
+stack 4 5 0 0 $width 3
+stack 4 5 0 [expr {$height - 3}] $width $height
+stack 4 5 0 0 3 $height
 
 # Q1 ARRAY
 # Two rows of three Q1 instances, the reference instances at the centroid and an Nx=1
@@ -303,7 +307,8 @@ dict for {net xs} $extent {
 }
 
 # CAPACITORS
-# Units of at most 5625 um2 (MIM.g). Every bottom plate is vss but that of Cm, which is ref.
+# Units of at most 5625 um2 (MIM.g). The bottom plates of Cdec, Csnub, Cb2a, Cb2b and Cdamp
+# are vss_rf, that of Cm is ref, and the others are vss.
 capacitor [expr {36.5 * 36.5}] 55.2 1 33.2 136.8     ;# Cm
 capacitor [expr {36.5 * 36.5}] 55.2 1 33.2 163.6     ;# Cdsw
 capacitor [expr {25.8 * 25.8}] 55.2 1 90.8 136.8     ;# Cpg
@@ -318,22 +323,33 @@ capacitor [expr {32.7 * 32.7}] 32.7 1 220.25 32      ;# Cb2
 capacitor [expr {8.2 * 8.2}] 8.2 1 190 7.3           ;# Cdamp
 
 # vss plates joined on Metal5 and to the ring
-rect m5 182.2 120 182.8 165
-rect m5 182.2 185 182.8 230
 rect m5 70 239.8 110 243
 rect m5 61.4 180 62.6 187
 rect m5 3 170 5 185
 rect m5 61.4 170 62.6 185
 rect m5 70 149.5 110 152
 rect m5 70 176 110 179
+
+# Cb2 and Chd reach the ring's Metal4 under the vss_rf strip
+stack 4 5 237.2 40 240.3 60
+rect m4 240.3 40 241.5 60
+stack 4 5 239.5 80 240.3 100
+rect m4 240.3 80 241.5 100
+
+# VSS_RF
+# A strip of Metal5 to TopMetal2 on the east side of the ring, widened on TopMetal2 over the
+# capacitors. Csnub and Cdec abut it along their whole height. Cdamp, Cb2b and through it Cb2a
+# join a bus below Cb2, which meets the strip at the south-east corner.
+stack 5 7 241 19 244 242
+rect m7 233.5 19 244 242
+rect m5 182.2 120 182.8 165
+rect m5 182.2 185 182.8 230
+rect m5 239.2 112.6 241 174.1
+rect m5 239.2 178.7 241 240.2
+stack 5 7 196 19 241 26.3
+rect m5 194.7 19 196 26.3
+rect m5 185.3 16 194.7 32.5
 rect m5 163.2 40 164.4 60
-rect m5 202.1 40 203.3 60
-rect m5 237.2 40 241 60
-rect m5 239.5 80 241 100
-rect m5 239.2 130 241 160
-rect m5 239.2 190 241 230
-rect m5 189 3 191 7.3
-rect m5 124.5 3 127 32.5                ;# Cb2a and Cb2b to the south ring, beside Q2
 
 # Cm bottom plate to the ref lane
 rect m5 5.8 133 8.2 137
@@ -398,6 +414,7 @@ pin pd m7 15.8 [expr {$height - 2}] 18.2 $height
 pin vcc m7 138.8 [expr {$height - 2}] 141.2 $height
 via 5 7 100 [expr {$height - 1.5}]
 pin vss m7 98.8 [expr {$height - 2}] 101.2 $height
+pin vss_rf m7 242 19 244 242
 
 # PROBED NETS
 # named as in the flat extracted netlist

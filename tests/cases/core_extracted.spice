@@ -1,4 +1,4 @@
-.subckt lna_core base emit coll vcc vss iref pd
+.subckt lna_core base emit coll vcc vss vss_rf iref pd
 X0 hs iref hd hs sg13_lv_nmos w=5u l=0.5u
 X1 vb2 net_7 vss rppd l=253u w=0.5u
 X2 mid base xstage_xq1_e0 vss npn13g2 nx=10
@@ -25,8 +25,8 @@ X22 net_9 vss vss rppd l=97.5u w=0.5u
 X23 re vss vss rppd l=0.5u w=7.4u
 X24 xstage_xq1_e0 emit vss rppd l=0.5u w=10u
 X25 vcc hd vss rppd l=39u w=0.5u
-X26 xstage_b2a vss cap_cmim l=36.5u w=36.5u
-X27 xstage_b2b vss cap_cmim l=36.5u w=36.5u
+X26 xstage_b2a vss_rf cap_cmim l=36.5u w=36.5u
+X27 xstage_b2b vss_rf cap_cmim l=36.5u w=36.5u
 X28 xmirror_rb iref cap_cmim l=36.5u w=36.5u
 Xstage_xq2a coll xstage_b2a mid vss npn13g2 nx=10
 Xstage_xq2b coll xstage_b2b mid vss npn13g2 nx=10
@@ -35,5 +35,5 @@ Cw1 vb2 iref 4.5e-16
 Cw2 iref hs 1.2e-16
 Rfloat0 net_11 0 1e15
 .ends lna_core
-.subckt lna_core base emit coll vcc vss iref pd
+.subckt lna_core base emit coll vcc vss vss_rf iref pd
 .ends lna_core
