@@ -4,7 +4,7 @@
 * base and collector without wiring of their own.
 .subckt caelum_lna rf_in rf_out vcc vss vss_in vss_rf iref pd byp
 xmode pd byp vcc iref pd_int sw swn csh bsh vss mode_control
-xcore base emit coll vcc vss vss_rf iref pd_int lna_core
+xcore base emit coll vcc vss vss_rf q2_return iref pd_int lna_core
 xshunt base coll bsh csh vss vss_rf stack_shunts
 xbypass path_in path_out sw swn vss vss_rf bypass_switch
 xin rf_in base_lb emit_le vss_in input_match
@@ -23,6 +23,12 @@ rwc coll_route coll 0.07
 xcwb base vss cparasitic c=10f
 xcwe emit vss cparasitic c=10f
 xcwc coll vss cparasitic c=10f
+
+* Q2 BASE BYPASS RETURN
+* The bus from the Q2 base bypasses and the damper to the core's vss_rf strip: 45 um of 7.3 um
+* TopMetal2 (25 pH, 0.07 ohm) and the bypass plates up to it (about 5 pH)
+lq2 q2_return q2_route 30p
+rq2 q2_route vss_rf 0.07
 
 * PINS TO BYPASS PATH
 * The path sits beside the pins, about 40 um of TopMetal2 from each, estimated at 1 pH/um

@@ -4,12 +4,14 @@
 .include pd_switch.spice
 .include pd_buffer.spice
 
-.subckt lna_core base emit coll vcc vss vss_rf iref pd
+.subckt lna_core base emit coll vcc vss vss_rf q2_return iref pd
 xbuffer pd vcc pd_int vss pd_buffer
 xswitch pd_int vcc vcc_sw iref vss pd_switch
 xbias vcc vcc_sw vb2 pd_int vss cascode_bias
 xmirror vcc_sw iref base hd hs re vss bias_mirror
-xstage coll base emit vb2 mid vss vss_rf cascode_stage
+* The Q2 base bypasses and the damper reach vss_rf over a bus of their own, whose inductance
+* caelum_lna holds between q2_return and vss_rf
+xstage coll base emit vb2 mid vss q2_return cascode_stage
 * mid, hd, hs and re are brought out to this level, so that the benches probe them by one
 * name on the schematic and on the flat extracted core, which renames xmirror/hs xmirror_hs
 

@@ -339,14 +339,15 @@ rect m4 240.3 80 241.5 100
 # VSS_RF
 # A strip of Metal5 to TopMetal2 on the east side of the ring, widened on TopMetal2 over the
 # capacitors. Csnub and Cdec abut it along their whole height. Cdamp, Cb2b and through it Cb2a
-# join a bus below Cb2, which meets the strip at the south-east corner.
+# join a bus below Cb2, which stops short of the strip as the pin q2_return, so that caelum_lna
+# can hold the bus's inductance between the two.
 stack 5 7 241 19 244 242
 rect m7 233.5 19 244 242
 rect m5 182.2 120 182.8 165
 rect m5 182.2 185 182.8 230
 rect m5 239.2 112.6 241 174.1
 rect m5 239.2 178.7 241 240.2
-stack 5 7 196 19 241 26.3
+stack 5 7 196 19 228 26.3
 rect m5 194.7 19 196 26.3
 rect m5 185.3 16 194.7 32.5
 rect m5 163.2 40 164.4 60
@@ -415,6 +416,7 @@ pin vcc m7 138.8 [expr {$height - 2}] 141.2 $height
 via 5 7 100 [expr {$height - 1.5}]
 pin vss m7 98.8 [expr {$height - 2}] 101.2 $height
 pin vss_rf m7 242 19 244 242
+pin q2_return m7 196 19 228 26.3
 
 # PROBED NETS
 # named as in the flat extracted netlist

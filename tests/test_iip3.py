@@ -246,13 +246,13 @@ def test_the_schematic_matches_itself():
     texts = iip3.schematic_texts()
     assert {"lna_core.spice", "cascode_stage.spice", "input_device.spice", "bias_mirror.spice"} <= set(texts)
     ports, q1_emitters, reference_emitters = iip3.check_core("\n".join(texts.values()))
-    assert ports == ("base", "emit", "coll", "vcc", "vss", "vss_rf", "iref", "pd")
+    assert ports == ("base", "emit", "coll", "vcc", "vss", "vss_rf", "q2_return", "iref", "pd")
     assert q1_emitters > reference_emitters > 0
 
 
 def test_a_core_without_its_rf_ground_fails():
     texts = iip3.schematic_texts()
-    configured = texts["lna_core.spice"].replace("vcc vss vss_rf iref pd", "vcc vss iref pd", 1)
+    configured = texts["lna_core.spice"].replace("vcc vss vss_rf q2_return iref pd", "vcc vss iref pd", 1)
     assert configured != texts["lna_core.spice"]
     texts["lna_core.spice"] = configured
     with pytest.raises(NetlistError, match="not be this circuit"):

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from spice_run import Setting, SpiceError, deck_lines, header_includes, netlist_texts  # noqa: E402
 
-CELLS = ".subckt lna_core base emit coll vcc vss vss_rf iref pd\n.ends lna_core\n"
+CELLS = ".subckt lna_core base emit coll vcc vss vss_rf q2_return iref pd\n.ends lna_core\n"
 
 
 def setting(tmp_path, header_lines):
