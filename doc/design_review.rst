@@ -245,10 +245,10 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 41
      - With 0.1 nH in each ground return at tt, high-gain S12 was -31.1 dB against the s12 row's -35 dB, which runs only with no return inductance, while the README said that the rows hold with 0 to 0.1 nH in each return.
      - claim false
-     - The README's operating conditions now name the rows that hold with ground return (k_ground and delta_ground) and give the high-gain S12 with it. The RF shunts S3, S4 and S6 leave on vss_rf, and with them on their own pin S12 at tt is still -35.3 dB with 0.05 nH and -30.4 dB with 0.1 nH, so the coupling is elsewhere, most likely the output current's return through vss, which the core's bias and the Q2 base bypasses share. Finding it waits on the macro, where the core's own returns are drawn.
-     - s12_ground, a printed row of the rf bench at 0.05 and 0.1 nH, README operating conditions
+     - The output current returned through vss, which the mirror and the bias share: with the RF shunts alone on vss_rf, S12 at tt was still -30.4 dB with 0.1 nH. The core's decoupling, snubber, Q2 base bypasses and damper now return on vss_rf too, with the 30 pH of the bypasses' bus in caelum_lna, and S12 with 0.1 nH is -35.3 dB at worst (ff_cold) in single-corner runs. The README's operating conditions name the three rows that run and hold with ground return (k_ground, delta_ground and s12_ground).
+     - s12_ground row (the rf bench at 0.05 and 0.1 nH in each return), README operating conditions
    * - 49
      - Strapping S3, S4, S6 and the bias resistors to the tie ring adds the ring's inductance to their return, which a capacitance-only extraction does not see, against the margins of path_s12 and k_ground.
      - risks k_ground, path_s12
-     - S3 in bypass_switch and S4 and S6 in stack_shunts return on vss_rf, a pin of their own that does not tap the substrate, each on its own TopMetal2 strap to the pin, and every bench returns vss_rf through lgnd. The Q2 base bypasses, the collector damper and the pin shield still return on vss inside the core, and the route from each leaf cell to the pins is not drawn until the macro is.
+     - S3 in bypass_switch and S4 and S6 in stack_shunts return on vss_rf, a pin of their own that does not tap the substrate, each on its own TopMetal2 strap to the pin, and every bench returns vss_rf through lgnd. In the core the decoupling, the snubber, the Q2 base bypasses and the damper return on a vss_rf strip along its east edge, and the bypasses' bus to it is a port pair with its estimated 30 pH in caelum_lna. The core has no pin shield yet, and the routes from each leaf cell to the pins are not drawn until the macro is.
      - path_s12 rows, k_ground and delta_ground rows, LVS of bypass_switch and stack_shunts (vss_rf apart from vss, and the s4_source_on_vss fault)

@@ -7,7 +7,7 @@ caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receiv
                                                 │      pd_switch          Lc (Q 10)    1 kohm
                                     Cdec, snubber 10 ohm + 10 pF  vcc_sw   │            │
                                                 │     ┌────┴─────┐       coll ─────────┴── Cout ──┬── rf_out
-                                               vss  cascode   bias        │  └── damper            │
+                                            vss_rf  cascode   bias        │  └── damper            │
                                                      bias      mirror    Q2 ── 25 ohm ── 2 pF     │
                                                       │  vb2     │ Rf     │                        │
  rf_in ──┬── Cin ── Lb (Q 10) ── base ───────────────────────────┴───── Q1 (input_device)        │
@@ -19,7 +19,7 @@ caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receiv
 
  pd, byp ── mode_control ── pd_int (core), sw (S1, S2), swn (S3, gate pull-downs), bsh (S4), csh (S6)
 ```
-The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors. mode_control, the bypass path (bypass_switch) and the base and collector shunts (stack_shunts) are drawn as leaf cells of their own, 18,687 um2, 19,243 um2 and 8,505 um2 (their area_um2 figures in signoff/mode_control.toml, signoff/bypass_switch.toml and signoff/stack_shunts.toml). The IP's rows simulate the bypass path and the shunts from their extractions beside the core, and mode_control from its schematic: its extraction has 158 resistor segments, each a device of its own in ngspice, and with it the mode bench ran 2.1 times as long at tt. None of the three is placed in a macro yet, and Cin, Cout and Rq are still schematics.
+The decoupling, its snubber, the Q2 base bypasses (2 pF) and the collector damper return on vss_rf with the shunts; the bias and the substrate return on vss. The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors. mode_control, the bypass path (bypass_switch) and the base and collector shunts (stack_shunts) are drawn as leaf cells of their own, 18,687 um2, 19,243 um2 and 8,505 um2 (their area_um2 figures in signoff/mode_control.toml, signoff/bypass_switch.toml and signoff/stack_shunts.toml). The IP's rows simulate the bypass path and the shunts from their extractions beside the core, and mode_control from its schematic: its extraction has 158 resistor segments, each a device of its own in ngspice, and with it the mode bench ran 2.1 times as long at tt. None of the three is placed in a macro yet, and Cin, Cout and Rq are still schematics.
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
 
@@ -104,7 +104,7 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm |
 | Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm |
 | Largest input in power-down | 0 dBm at 5.8 GHz from 50 ohm, the radio's own transmit leakage while the receiver is off, with pd held or changing in either mode |
-| Ground return | the rows hold with 0 to 0.1 nH in each of vss, vss_in and vss_rf |
+| Ground return | 0 to 0.1 nH in each of vss, vss_in and vss_rf. The rows k_ground, delta_ground and s12_ground run with 0.05 and 0.1 nH and hold there; every other row runs with none |
 
 ## Pins
 
@@ -113,9 +113,9 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | rf_in | RF input | 50 ohm. It takes up to -25 dBm in high gain and 0 dBm in bypass and in power-down. Cin blocks DC towards the stack, but the bypass path's S1 has its drain on the pin, held at 0 V through 100 kohm in bypass, so the pin must carry no DC from the board |
 | rf_out | RF output | 50 ohm. Cout blocks DC towards the stack, and S2's drain sits on the pin as S1's does on rf_in, so the pin must carry no DC from the board |
 | vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
-| vss | ground | substrate, bias, decoupling and output ground |
+| vss | ground | substrate and bias ground |
 | vss_in | ground | return of the emitter inductor Le alone, so that no supply or tank current flows in the input stage's return |
-| vss_rf | ground | return of the RF shunts S3, S4 and S6, apart from vss; it must not be tied to the substrate in the IP |
+| vss_rf | ground | return of the RF shunts S3, S4 and S6, the supply decoupling and its snubber, the Q2 base bypasses and the collector damper, apart from vss, so that the output current does not return through the bias ground; it must not be tied to the substrate in the IP |
 | iref | bias input | 100 uA into the pin. The pin sits at up to 1.20 V on the extracted core (ss_cold, 1.65 V and -40 C), so the SoC's source must work with 0.45 V across it at 1.65 V. The viref row holds the pin at 1.35 V or less. |
 | pd | control | power-down, active high, CMOS levels from 0 to vcc, always driven. It overrides byp. |
 | byp | control | bypass, active high, CMOS levels from 0 to vcc, always driven |
