@@ -342,7 +342,7 @@ rect m4 240.3 80 241.5 100
 # join a bus below Cb2, which stops short of the strip as the pin q2_return, so that caelum_lna
 # can hold the bus's inductance between the two.
 stack 5 7 241 19 244 242
-rect m7 233.5 19 244 242
+rect m7 236.5 19 244 242
 rect m5 182.2 120 182.8 165
 rect m5 182.2 185 182.8 230
 rect m5 239.2 112.6 241 174.1
