@@ -13,12 +13,12 @@ xcb1 n1 mid cap_cmim w=80e-6 l=80e-6
 xcb2 n2 mid cap_cmim w=80e-6 l=80e-6
 
 * SERIES SWITCHES
-* sg13_lv, 10 fingers of 5 um, about 14 ohm on with 1.12 V on the gate. The open path's own S12
+* sg13_lv, 5 fingers of 10 um, about 14 ohm on with 1.12 V on the gate. The open path's own S12
 * at 20 GHz with 0.1 nH in vss was -23.5 dB at 100 um and -27.4 dB at 60 um. Junctions are as
-* drawn, perimeters with their gate edges as the kit counts them: mid takes the five inner
-* strips of S3, n1 and n2 those of S1 and S2, and the pins and vss_rf the outer ones.
-xs1 rf_in g1 n1 vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=9.5e-12 ad=11e-12 ps=53.8e-6 pd=64.4e-6
-xs2 n2 g2 rf_out vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=11e-12 ad=9.5e-12 ps=64.4e-6 pd=53.8e-6
+* drawn, perimeters with their gate edges as the kit counts them. Each side takes three of the six
+* strips, one of them outer, so that mid, n1 and n2 have the same junction as the pins and vss_rf.
+xs1 rf_in g1 n1 vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=5 as=11e-12 ad=11e-12 ps=62.2e-6 pd=62.2e-6
+xs2 n2 g2 rf_out vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=5 as=11e-12 ad=11e-12 ps=62.2e-6 pd=62.2e-6
 * 20 kohm gate resistors let each gate follow the RF and set the closing delay
 xrg1 sw g1 vss rppd w=0.5e-6 l=39e-6
 xrg2 sw g2 vss rppd w=0.5e-6 l=39e-6
@@ -33,7 +33,7 @@ xmpd2 g2 swn vss vss sg13_hv_nmos w=10e-6 l=0.45e-6 ng=2 as=1.9e-12 ad=3.4e-12 p
 * SHUNT SWITCH
 * Closed whenever the path is open. Its 0.1 nH of ground return, not its 13 ohm, sets the
 * isolation above 10 GHz, so 50 um is enough and adds little off capacitance at mid in bypass.
-xs3 mid g3 vss_rf vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=10 as=11e-12 ad=9.5e-12 ps=64.4e-6 pd=53.8e-6
+xs3 mid g3 vss_rf vss sg13_lv_nmos w=50e-6 l=0.13e-6 ng=5 as=11e-12 ad=11e-12 ps=62.2e-6 pd=62.2e-6
 xrg3 swn g3 vss rppd w=0.5e-6 l=39e-6
 
 * CHANNEL BIAS

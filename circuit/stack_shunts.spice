@@ -11,7 +11,7 @@
 xcs4 base b4 cap_cmim w=57.7e-6 l=57.7e-6
 * Junctions are as drawn, perimeters with their gate edges as the kit counts them. The drain (b4,
 * and x in S6) takes the inner strips and vss_rf the outer ones.
-xs4 b4 g4 vss_rf vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=20 as=20.5e-12 ad=19e-12 ps=118.2e-6 pd=107.6e-6
+xs4 b4 g4 vss_rf vss sg13_lv_nmos w=100e-6 l=0.13e-6 ng=10 as=22e-12 ad=19e-12 ps=124.4e-6 pd=103.8e-6
 xrg4 bsh g4 vss rppd w=0.5e-6 l=39e-6
 xrb4 b4 vss vss rppd w=0.5e-6 l=195e-6
 
@@ -26,7 +26,7 @@ xrb4 b4 vss vss rppd w=0.5e-6 l=195e-6
 * S11 short of -12.5 dB. 200 um is about 3.2 ohm. In high gain its off capacitance is part of the
 * tank, and Lc is tuned with it in place. Closed in high gain, it mutes the stack's wake-up.
 xcx coll x cap_cmim w=18e-6 l=18e-6
-xs6 x g6 vss_rf vss sg13_lv_nmos w=200e-6 l=0.13e-6 ng=40 as=39.5e-12 ad=38e-12 ps=225.8e-6 pd=215.2e-6
+xs6 x g6 vss_rf vss sg13_lv_nmos w=200e-6 l=0.13e-6 ng=20 as=41e-12 ad=38e-12 ps=228.2e-6 pd=207.6e-6
 xrg6 csh g6 vss rppd w=0.5e-6 l=39e-6
 xrbx x vss vss rppd w=0.5e-6 l=195e-6
 .ends stack_shunts

@@ -17,12 +17,13 @@ set cb1 55.2
 set centre 101.9                ;# middle column
 set cb2 148.0
 set s2 194.6                    ;# east column
-set row [expr {$height - 11.2}] ;# switch row
-set heads [expr {$row - 7.5}]   ;# top heads of the resistors
-set pad1 [expr {$row + 3}]      ;# pads above the switches
-set pad2 [expr {$row + 5.6}]
-set bus1 [expr {$row - 5.4}]    ;# pads below the switches
-set bus2 [expr {$row - 3}]
+set finger 10                   ;# switch finger width
+set row [expr {$height - 8.7 - $finger / 2.0}]  ;# switch row
+set pad1 [expr {$row + $finger / 2.0 + 0.5}]    ;# pads above the switches
+set pad2 [expr {$pad1 + 2.6}]
+set bus2 [expr {$row - $finger / 2.0 - 0.5}]    ;# pads below the switches
+set bus1 [expr {$bus2 - 2.4}]
+set heads [expr {$bus1 - 2.1}]  ;# top heads of the resistors
 set pulldowns 20
 set sw_line 6.0
 set swn_line 4.2
@@ -46,26 +47,29 @@ foreach x [list $cb1 $cb2] {
 }
 
 # SWITCHES
-# Each takes its outer fingers above onto a pad and its inner fingers below onto a bus. The pads
-# rise to TopMetal2 with rf_in, vss_rf and rf_out. The buses carry n1 and n2 on TopMetal2 and
-# mid on Metal5.
+# Five 10 um fingers at 0.51 um pitch, each switch at the west end of its column, where its gate
+# lead stands over its gate resistor. Three strips, the west one among them, go up onto a pad and
+# the other three down onto a bus. The pads rise to TopMetal2 with rf_in, vss_rf and rf_out. The
+# buses carry n1 and n2 on TopMetal2 and mid on Metal5.
 foreach {name x} [list s1 $s1 s3 $centre s2 $s2] {
-    lassign [mos sg13_lv_nmos 50 0.13 10 $x $row] sbar dbar gend
-    stack 2 7 [expr {$x - 2.65}] $pad1 [expr {$x + 2.65}] $pad2
+    lassign [mos sg13_lv_nmos 50 0.13 5 [expr {$x - 1.275}] $row] sbar dbar gend
+    set west($name) [lindex $dbar 0]
+    set east($name) [lindex $sbar 2]
+    stack 2 7 $west($name) $pad1 $east($name) $pad2
     set gate($name) $gend
 }
-stack 2 7 [expr {$s1 - 2.65}] $bus1 [expr {$s1 + 2.65}] $bus2
-stack 2 7 [expr {$s2 - 2.65}] $bus1 [expr {$s2 + 2.65}] $bus2
-stack 2 5 [expr {$centre - 2.65}] $bus1 [expr {$centre + 2.65}] $bus2
+stack 2 7 $west(s1) $bus1 $east(s1) $bus2
+stack 2 7 $west(s2) $bus1 $east(s2) $bus2
+stack 2 5 $west(s3) $bus1 $east(s3) $bus2
 
 # rf_in and rf_out from the pads straight to the edges on TopMetal2. Each pin's own capacitance
 # to the substrate couples the pins through the ground return, so nothing more is hung on them.
-rect m7 0 $pad1 [expr {$s1 + 2.65}] $pad2
-rect m7 [expr {$s2 - 2.65}] $pad1 $width $pad2
+rect m7 0 $pad1 $east(s1) $pad2
+rect m7 $west(s2) $pad1 $width $pad2
 
 # n1 and n2 across the top plate strips, mid across the middle column to both bottom plates
-rect m7 [expr {$s1 - 2.65}] $bus1 [expr {$cb1 + 22.4}] $bus2
-rect m7 [expr {$cb2 - 22.4}] $bus1 [expr {$s2 + 2.65}] $bus2
+rect m7 $west(s1) $bus1 [expr {$cb1 + 22.4}] $bus2
+rect m7 [expr {$cb2 - 22.4}] $bus1 $east(s2) $bus2
 rect m5 [expr {$cb1 + 41}] $bus1 [expr {$cb2 - 41}] $bus2
 
 # vss_rf from S3 straight to its pin, and on down the middle column between the blocks as a

@@ -14,18 +14,19 @@ set cs4_side 57.7
 set margin 4.0                  ;# ring edge to the capacitors' Metal5
 set captop [expr {$margin + $cs4_side + 1.2}]
 set height [expr {$captop + 3.7}]
-set row [expr {$height - 9.1}]  ;# switch row
-set heads [expr {$row - 7.5}]   ;# top heads of the resistors
-set pad1 [expr {$row + 3}]      ;# source pads above the switches
-set pad2 [expr {$row + 5.6}]
-set bus1 [expr {$row - 5.4}]    ;# drain buses below the switches
-set bus2 [expr {$row - 3}]
-set drive 6                     ;# bsh and csh pads
+set finger 10                   ;# switch finger width
+set row [expr {$height - 6.6 - $finger / 2.0}]  ;# switch row
+set pad1 [expr {$row + $finger / 2.0 + 0.5}]    ;# source pads above the switches
+set pad2 [expr {$pad1 + 2.6}]
+set bus2 [expr {$row - $finger / 2.0 - 0.5}]    ;# drain buses below the switches
+set bus1 [expr {$bus2 - 2.4}]
+set heads [expr {$bus1 - 2.1}]  ;# top heads of the resistors
+set drive 4.5                   ;# bsh and csh pads
 
 set cs4 [expr {$margin + ($cs4_side + 1.2) / 2}]
-set s4 [expr {$margin + $cs4_side + 1.2 + 9.5}]
-set s6 [expr {$s4 + 18.3}]
-set cx [expr {$s6 + 10.3 + 1.5 + ($cx_side + 1.2) / 2}]
+set s4 [expr {$margin + $cs4_side + 1.2 + 6.95}]
+set s6 [expr {$s4 + 11.55}]
+set cx [expr {$s6 + 5.2 + 1.5 + ($cx_side + 1.2) / 2}]
 set width [expr {$cx + ($cx_side + 1.2) / 2 + $margin}]
 
 # TIE RING
@@ -46,9 +47,9 @@ foreach {net x side} [list base $cs4 $cs4_side coll $cx $cx_side] {
 }
 
 # SWITCHES
-# 5 um fingers at 0.51 um pitch. The outer strips rise to the source pad, so that each drain
+# 10 um fingers at 0.51 um pitch. The outer strips rise to the source pad, so that each drain
 # (b4, x) takes the inner strips and the least junction.
-foreach {name x w nf} [list s4 $s4 100 20 s6 $s6 200 40] {
+foreach {name x w nf} [list s4 $s4 100 10 s6 $s6 200 20] {
     lassign [mos sg13_lv_nmos $w 0.13 $nf $x $row] sbar dbar gend
     set half [expr {$nf * 0.255 + 0.1}]
     stack 2 7 [expr {$x - $half}] $pad1 [expr {$x + $half}] $pad2
@@ -71,15 +72,18 @@ rect m5 [lindex $bus(s6) 0] $bus1 [expr {$cx - $cx_side / 2}] $bus2
 
 # RESISTORS
 # 39 um segments. Each gate resistor stands under its gate lead, and its bias resistor, five
-# segments, under the drain bus beside it.
+# segments, under the drain bus beside it. The bias riser is set from the bus and not from the
+# row, because the switch's lower gate bar moves with the finger width and a riser at a fixed
+# offset shorts it to the drain strips. The lower head of each gate resistor lies on its drive
+# pad.
 foreach {switch gates bias} {s4 rg4 rb4 s6 rg6 rbx} {
     lassign $gate($switch) gx gy
     lassign [resistor 0.5 39 1 $gx $heads] top($gates) bottom($gates)
     lassign [resistor 0.5 195 5 [expr {$gx + 4.2}] $heads] top($bias) bottom($bias)
     wire m1 0.3 $gx $gy $gx $heads
     lassign $top($bias) x y
-    rect m1 [expr {$x - 0.23}] $y [expr {$x + 0.23}] [expr {$row - 4.8}]
-    via 1 2 $x [expr {$row - 5.1}]
+    rect m1 [expr {$x - 0.23}] $y [expr {$x + 0.23}] [expr {$bus1 + 0.6}]
+    via 1 2 $x [expr {$bus1 + 0.3}]
     lassign $bottom($bias) x y
     wire m1 0.3 $x $y $x 1.5
 }
