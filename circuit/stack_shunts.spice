@@ -22,8 +22,8 @@ xrb4 b4 vss vss rppd w=0.5e-6 l=195e-6
 * the switch works behind its own DC block. A capacitor rather than a hard short leaves rf_out a
 * capacitive branch that balances the inductive one at rf_in. 18 um by 18 um (about 0.5 pF) with
 * every cell of the IP extracted and the path's DC blocks between its switches: at ss_hot the worst
-* bypass S22 is -11.7 dB and S11 -12.9 dB, where 23 um took S22 to -12.1 dB at tt and 16 um left
-* S11 short of -12.5 dB. 200 um is about 3.2 ohm. In high gain its off capacitance is part of the
+* bypass S22 is -11.9 dB and S11 -13.2 dB. 19 um gave -11.3 and -12.7 dB there (with Lb 1.68 nH
+* and Lc 1.4 nH), and 23 um took S22 to -12.1 to -12.4 dB at tt. 200 um is about 3.2 ohm. In high gain its off capacitance is part of the
 * tank, and Lc is tuned with it in place. Closed in high gain, it mutes the stack's wake-up.
 xcx coll x cap_cmim w=18e-6 l=18e-6
 xs6 x g6 vss_rf vss sg13_lv_nmos w=200e-6 l=0.13e-6 ng=20 as=41e-12 ad=38e-12 ps=228.2e-6 pd=207.6e-6

@@ -110,14 +110,16 @@ mode_control, bypass_switch and stack_shunts are drawn as leaf cells of their ow
 | Cell | Size | Area | Row |
 |---|---|---|---|
 | mode_control | 169.6 um by 110.2 um | 18,687 um2 | drive_max_v, the greatest level of sw, swn and bsh over the four states, 1.209 V at ff_cold against 1.32 V |
-| bypass_switch | 203.2 um by 94.7 um | 19,243 um2 | path_s12, -31.7 dB at worst (ff_cold) against -26 dB |
-| stack_shunts | 127.7 um by 66.6 um | 8,505 um2 | shunt_r, the greater real part from base and from coll to ground with both shunts closed, 8.1 ohm at worst (ss_cold) against 10 ohm |
+| bypass_switch | 203.2 um by 94.7 um | 19,243 um2 | path_s12, -32.0 dB at worst (ff_cold) against -26 dB |
+| stack_shunts | 111.3 um by 66.6 um | 7,413 um2 | shunt_r, the greater real part from base and from coll to ground with both shunts closed, 7.5 ohm at worst (ss_cold) against 10 ohm |
 
 The figures are from `signoff run` of each configuration on 2026-12-25, on the extracted cells. In mode_control the rppd take 54 % of the area and the cap_cmim sit over them.
 
 bypass_switch was first drawn with its DC blocks at the pins. Each block's Metal5 bottom plate then put about 60 fF from its pin side to vss, and with the switches' own capacitance the two pins formed a high-pass T through the 0.1 nH in vss: the open path's S12 reached -13.7 dB at 20 GHz (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). The blocks now sit between S1 and S2 with both bottom plates on the middle node, which S3 grounds in high gain. The extraction carries nothing from rf_in to rf_out, 3.1 fF from each pin to vss, 17.6 fF from each pin to its inner node, and 117 fF from the middle node to vss. The pins carry the switches' drains, so they must take no DC from the board.
 
-stack_shunts puts more capacitance on the stack than its schematic did. With both shunts open at tt the extracted cell presents 133 fF at the base and 144 fF at the collector, against 54 and 85 fF on the schematic: S4's node behind its block carries 37 fF of the block's bottom plate and 34 fF from the finger metal to vss_rf. With it the input's real part stays near 30 ohm whatever Le, and Lb, Lc and Cx were retuned to 1.72 nH, 1.44 nH and 18 um (failure note "Output match detuned by the drawn bypass path").
+The RF switches of both cells are drawn in 10 um fingers, since ngspice simulates each drawn finger as a device of its own: on the IP's mode deck cut to 0.1 us at tt, 5 um fingers took the analysis from 16.7 s with the shunts' schematic to 24 to 30 s, and 10 um fingers brought it to 16.8 s (single runs on 2026-12-25 on a machine whose load varied).
+
+stack_shunts puts more capacitance on the stack than its schematic did. With both shunts open at tt the first drawing (5 um fingers) presented 133 fF at the base and 144 fF at the collector, against 54 and 85 fF on the schematic: S4's node behind its block carries 37 fF of the block's bottom plate and 34 fF from the finger metal to vss_rf. With it the input's real part stays near 30 ohm whatever Le, and Lb, Lc and Cx were retuned to 1.72 nH, 1.44 nH and 18 um (failure note "Output match detuned by the drawn bypass path").
 
 ## Real-number model
 
