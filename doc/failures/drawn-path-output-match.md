@@ -32,6 +32,6 @@ Cx is 0.4 pF (16 um square) and Lc 1.6 nH.
 
 ## Second round: the path redrawn and the stack shunts drawn
 
-With the path's blocks moved between its switches and stack_shunts taken from its extraction, the first `signoff sim signoff/caelum_lna.toml rf --corner tt` on 2026-12-25 (Lb 1.75 nH, Lc 1.6 nH, Cx 20 um) gave a high-gain S22 of -8.87 dB against the s22 row's -10 dB, with its dip at 5.39 GHz. The drawn collector shunt puts about 60 fF more on the collector than its schematic, and the drawn base shunt about 80 fF more on the base: the extraction carries 37 fF of the 5 pF block's bottom plate and 34 fF from S4's finger metal to vss_rf on b4, which sits on the base through the block. The base's extra capacitance holds the input's real part near 30 ohm, so that Le from 0.2 to 0.45 nH moved it by less than 3 ohm, and the high-gain S11 dip reaches only about -12 dB.
+With the path's blocks moved between its switches and stack_shunts taken from its extraction, the first `signoff sim signoff/caelum_lna.toml rf --corner tt` on 2026-12-25 (Lb 1.75 nH, Lc 1.6 nH, Cx 20 um) gave a high-gain S22 of -8.87 dB against the s22 row's -10 dB, with its dip at 5.39 GHz. The drawn collector shunt puts about 60 fF more on the collector than its schematic, and the drawn base shunt about 80 fF more on the base: the extraction carries 37 fF of the 5 pF block's bottom plate and 34 fF from S4's finger metal to vss_rf on b4, which sits on the base through the block. The base's extra capacitance holds the input's real part near 30 ohm, so that Le from 0.24 to 0.45 nH moved it by less than 3 ohm, and the high-gain S11 dip reaches only about -12 dB.
 
 The retune ran the same bench at single corners on the working tree. Lb, Lc and Cx were swept over 1.6 to 1.72 nH, 1.38 to 1.46 nH and 18 to 23 um. Lc 1.44 nH balances the high-gain S22 between ss_hot (-13.2 dB) and ff_cold (-12.3 dB), Cx at 18 um balances the bypass S11 and S22 at ss_hot (-12.9 and -11.7 dB), and Lb 1.72 nH centres the S11 dip. Le stays at 0.24 nH.
