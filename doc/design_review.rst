@@ -235,7 +235,7 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 45
      - byp_s11 kept 0.78 dB of margin at ss_hot and 0.16 dB at a crossing, and the drawn path would add capacitance at the pins.
      - risks byp_s11
-     - With the drawn path beside the core, the added capacitance fell at rf_out and took byp_s22 to -9.0 dB at ss_hot and the high-gain S22 to -8.6 dB at ff_cold once Cx was cut, and Cx went from 0.9 to 0.4 pF and Lc from 1.5 to 1.6 nH. With the path's blocks moved between its switches and the shunts drawn, the extracted shunts add about 80 fF at the base and 60 fF at the collector, and Lb 1.72 nH, Lc 1.44 nH and Cx 18 um re-centre both modes (failure note "Output match detuned by the drawn bypass path"). In single-corner runs at ss_hot byp_s11 is -12.9 dB and byp_s22 -11.7 dB, short of the plan's -14 dB, because the input's real part stays near 30 ohm with the drawn base shunt. Cin, Cout and Rq are still schematics.
+     - With the drawn path beside the core, the added capacitance fell at rf_out and took byp_s22 to -9.0 dB at ss_hot and the high-gain S22 to -8.6 dB at ff_cold once Cx was cut, and Cx went from 0.9 to 0.4 pF and Lc from 1.5 to 1.6 nH. With the path's blocks moved between its switches and the shunts drawn, the extracted shunts add about 80 fF at the base and 60 fF at the collector, and Lb 1.72 nH, Lc 1.44 nH and Cx 18 um re-centre both modes (failure note "Output match detuned by the drawn bypass path"). In the CI run of commit 279160e byp_s11 is -13.15 dB and byp_s22 -11.89 dB at ss_hot, short of the plan's -14 dB, because the input's real part stays near 30 ohm with the drawn base shunt. Cin, Cout and Rq are still schematics.
      - byp_s11, byp_s22, byp_s21, s11 and s22 rows with the extracted path and shunts
    * - 53
      - path_s12 was judged on the rf bench's schematic copy of bypass_switch, which would pass while the drawn path was never judged.
