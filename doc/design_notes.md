@@ -115,7 +115,7 @@ mode_control, bypass_switch and stack_shunts are drawn as leaf cells of their ow
 
 The figures are from `signoff run` of each configuration on 2026-12-25, on the extracted cells. In mode_control the rppd take 54 % of the area and the cap_cmim sit over them.
 
-bypass_switch was first drawn with its DC blocks at the pins. Each block's Metal5 bottom plate then put about 60 fF from its pin side to vss, and with the switches' own capacitance the two pins formed a high-pass T through the 0.1 nH in vss: the open path's S12 reached -13.7 dB at 20 GHz (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). The blocks now sit between S1 and S2 with both bottom plates on the middle node, which S3 grounds in high gain. The extraction of that drawing with 5 um fingers carried nothing from rf_in to rf_out, 3.1 fF from each pin to vss, 17.6 fF from each pin to its inner node, and 117 fF from the middle node to vss; with 10 um fingers each pin carries about 1 fF less in all. The pins carry the switches' drains, so they must take no DC from the board.
+bypass_switch was first drawn with its DC blocks at the pins. Each block's Metal5 bottom plate then put about 60 fF from its pin side to vss, and with the switches' own capacitance the two pins formed a high-pass T through the 0.1 nH in vss: the open path's S12 reached -13.7 dB at 20 GHz (failure note "Drawn bypass path loses its own isolation to the DC blocks' bottom plates"). The blocks now sit between S1 and S2 with both bottom plates on the middle node, which S3 grounds in high gain. The extraction of that drawing with 5 um fingers carried nothing from rf_in to rf_out, 3.1 fF from each pin to vss, 17.6 fF from each pin to its inner node, and 117 fF from the middle node to vss; with 10 um fingers each pin carries 1.0 to 1.5 fF less wiring capacitance in all. The pins carry the switches' drains, so they must take no DC from the board.
 
 The RF switches of both cells are drawn in 10 um fingers, since ngspice simulates each drawn finger as a device of its own: on the IP's mode deck cut to 0.1 us at tt, 5 um fingers took the analysis from 16.7 s with the shunts' schematic to 24 to 30 s, and 10 um fingers brought it to 16.8 s (single runs on 2026-12-25 on a machine whose load varied).
 
