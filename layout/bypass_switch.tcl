@@ -19,11 +19,7 @@ set cb2 148.0
 set s2 194.6                    ;# east column
 set finger 10                   ;# switch finger width
 set row [expr {$height - 8.7 - $finger / 2.0}]  ;# switch row
-set pad1 [expr {$row + $finger / 2.0 + 0.5}]    ;# pads above the switches
-set pad2 [expr {$pad1 + 2.6}]
-set bus2 [expr {$row - $finger / 2.0 - 0.5}]    ;# pads below the switches
-set bus1 [expr {$bus2 - 2.4}]
-set heads [expr {$bus1 - 2.1}]  ;# top heads of the resistors
+lassign [switch_rails $row $finger] pad1 pad2 bus1 bus2 heads
 set pulldowns 20
 set sw_line 6.0
 set swn_line 4.2

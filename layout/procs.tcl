@@ -121,6 +121,16 @@ proc mos {device w l nf x y} {
     return [list $source $drain [list [expr {$x0 - 0.8}] $gy]]
 }
 
+# Rails of a row of switches drawn by mos with fingers of the given width, centred on row: the pad
+# above and the bus below that take its strap bars, and the resistor heads under the bus.
+# Returns pad1 pad2 bus1 bus2 heads.
+proc switch_rails {row finger} {
+    set pad1 [expr {$row + $finger / 2.0 + 0.5}]
+    set bus2 [expr {$row - $finger / 2.0 - 0.5}]
+    set bus1 [expr {$bus2 - 2.4}]
+    return [list $pad1 [expr {$pad1 + 2.6}] $bus1 $bus2 [expr {$bus1 - 2.1}]]
+}
+
 # rppd of total length l in n equal segments joined in series on Metal1, its top heads at
 # y. Returns the two end heads, both on top when n is even.
 proc resistor {w l n x y} {

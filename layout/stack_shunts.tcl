@@ -16,11 +16,7 @@ set captop [expr {$margin + $cs4_side + 1.2}]
 set height [expr {$captop + 3.7}]
 set finger 10                   ;# switch finger width
 set row [expr {$height - 6.6 - $finger / 2.0}]  ;# switch row
-set pad1 [expr {$row + $finger / 2.0 + 0.5}]    ;# source pads above the switches
-set pad2 [expr {$pad1 + 2.6}]
-set bus2 [expr {$row - $finger / 2.0 - 0.5}]    ;# drain buses below the switches
-set bus1 [expr {$bus2 - 2.4}]
-set heads [expr {$bus1 - 2.1}]  ;# top heads of the resistors
+lassign [switch_rails $row $finger] pad1 pad2 bus1 bus2 heads   ;# source pads, drain buses
 set drive 4.5                   ;# bsh and csh pads
 
 set cs4 [expr {$margin + ($cs4_side + 1.2) / 2}]
