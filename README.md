@@ -19,7 +19,7 @@ caelum-lna is a 5.8 GHz low-noise amplifier, delivered as hard IP for the receiv
 
  pd, byp ── mode_control ── pd_int (core), sw (S1, S2), swn (S3, gate pull-downs), bsh (S4), csh (S6)
 ```
-The decoupling, its snubber, the Q2 base bypasses (2 pF) and the collector damper return on vss_rf with the shunts; the bias and the substrate return on vss. The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml), without the inductors. mode_control, the bypass path (bypass_switch) and the base and collector shunts (stack_shunts) are drawn as leaf cells of their own, 18,687 um2, 19,243 um2 and 7,413 um2 (their area_um2 figures in signoff/mode_control.toml, signoff/bypass_switch.toml and signoff/stack_shunts.toml). The IP's rows simulate the bypass path and the shunts from their extractions beside the core, and mode_control from its schematic: its extraction has 158 resistor segments, each a device of its own in ngspice, and with it the mode bench ran 2.1 times as long at tt. None of the three is placed in a macro yet, and Cin, Cout and Rq are still schematics.
+The decoupling, its snubber, the Q2 base bypasses (2 pF) and the collector damper return on vss_rf with the shunts; the bias and the substrate return on vss. The core is 244 um by 246 um, 0.060 mm2 (lna_core.area_um2 of signoff/lna_core.toml in the CI run of 279160e), without the inductors. mode_control, the bypass path (bypass_switch) and the base and collector shunts (stack_shunts) are drawn as leaf cells of their own, 18,687 um2, 19,243 um2 and 7,413 um2 (their area_um2 figures in signoff/mode_control.toml, signoff/bypass_switch.toml and signoff/stack_shunts.toml, same run). The IP's rows simulate the bypass path and the shunts from their extractions beside the core, and mode_control from its schematic: its extraction has 158 resistor segments, each a device of its own in ngspice, and with it the IP's mode bench ran 2.1 times as long at tt (single `signoff sim` runs of scratch configurations on 2026-12-25, extracted against schematic mode_control, the failure note "Extracted mode_control doubles the IP's transient run time"). None of the three is placed in a macro yet, and Cin, Cout and Rq are still schematics.
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
 

@@ -48,7 +48,7 @@ Q1 keeps 0.564 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask.
 
 The benches return vss, vss_in and vss_rf to the board through {lgnd} each, 0 at the locked corners and 0.05 and 0.1 nH in the own rows k_ground and delta_ground. The own row s12_ground holds the high-gain S12 to the s12 row's -35 dB with the same returns. Only those three rows run with ground return.
 
-The output current returns to the board through whichever ground holds the tank's decoupling. With the decoupling, the Q2 base bypasses and the damper on vss, which the mirror and the bias share, S12 with 0.1 nH in each return was -30.4 dB at tt and -29.6 dB at ff_cold. On copies of the extracted rf deck we moved them to vss_rf one group at a time (ff_cold, 0.1 nH): the Q2 base bypasses and the damper alone gave -33.5 dB, adding the decoupling and the snubber -35.3 dB with k at 3.1, and the decoupling and the snubber without the others left k at 0.61 at tt. The core now returns all five on vss_rf. The Q2 base bypasses and the damper reach the core's vss_rf strip over a bus of 45 um of 7.3 um TopMetal2, and caelum_lna holds its 30 pH between the pins q2_return and vss_rf; with 100 pH there instead, k at ff_cold with 0.1 nH fell to 1.75 and S12 stayed at -35.6 dB. `signoff sim` of the rf bench at single corners on 2026-12-25 gave s12_ground at -35.3 dB at ff_cold, -35.8 dB at ss_cold, -36.1 dB at tt and -36.9 dB at ss_hot, the least k with 0.1 nH 2.57 at ff_cold, and the s22 row met at every corner; with 0.1 nH the high-gain S22 at tt is -9.4 dB, which no row judges. Three parts of the design serve the stability rows.
+The output current returns to the board through whichever ground holds the tank's decoupling. With the decoupling, the Q2 base bypasses and the damper on vss, which the mirror and the bias share, S12 with 0.1 nH in each return was -30.4 dB at tt and -29.6 dB at ff_cold. On copies of the extracted rf deck we moved them to vss_rf one group at a time (ff_cold, 0.1 nH): the Q2 base bypasses and the damper alone gave -33.5 dB, adding the decoupling and the snubber -35.3 dB with k at 3.1, and the decoupling and the snubber without the others left k at 0.61 at tt. The core now returns all five on vss_rf. The Q2 base bypasses and the damper reach the core's vss_rf strip over a bus of 45 um of 7.3 um TopMetal2, and caelum_lna holds its 30 pH between the pins q2_return and vss_rf; with 100 pH there instead, k at ff_cold with 0.1 nH fell to 1.75 and S12 stayed at -35.6 dB. `signoff sim` of the rf bench at single corners on 2026-12-25, on the extracted cells of commit f7d52fd, gave s12_ground at -35.3 dB at ff_cold, -35.8 dB at ss_cold, -36.1 dB at tt and -36.9 dB at ss_hot, the least k with 0.1 nH 2.57 at ff_cold, and the s22 row met at every corner; with 0.1 nH the high-gain S22 at tt is -9.4 dB, which no row judges. Three parts of the design serve the stability rows.
 
 - The supply snubber damps the 1.5 GHz resonance of the bond wire with the decoupling. Without it k was 0.38 with 0.1 nH of return.
 - Le returns through its own pin, vss_in, so that the supply and tank currents do not flow in the emitter's return. A single return gave -11 dB of in-band S11 with 0.1 nH.
