@@ -19,6 +19,7 @@ BAND_POINTS = 21
 COMPARED = {"m100": -100e6, "0": 0.0, "p100": 100e6}  # model gain names and their offsets
 FIT_TOLERANCE_DB = 0.05
 MODEL = ROOT / "model" / "caelum_lna.sv"
+SHIPPED = ROOT / "model" / "params"  # the files the radio team simulates with, one a corner
 CHARACTERISER = ROOT / "benches" / "model_char.sv"
 PORTS = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
@@ -141,6 +142,18 @@ def model_run(folder, parameters):
     return printed(result.stdout, names)
 
 
+def shipped_error_db(folder, corner, circuit_gain, shipped=SHIPPED):
+    """(model S21, abs dB error against circuit_gain) at 5.8 GHz, with the committed parameter file of the corner."""
+    parameters = Path(shipped) / f"{corner}.params"
+    if not parameters.is_file():
+        raise BenchError(f"{parameters} not found, so the model as shipped can't be run at {corner}")
+    folder = Path(folder) / "shipped"
+    folder.mkdir(exist_ok=True)
+    figures = model_run(folder, parameters)
+    gain = complex(figures["gain_0_re"], figures["gain_0_im"])
+    return gain, worst_error_db({"0": gain}, {"0": circuit_gain})[1]
+
+
 # BENCH
 
 def main():
@@ -165,6 +178,7 @@ def main():
     model_gain = {name: complex(model[f"gain_{name}_re"], model[f"gain_{name}_im"]) for name in COMPARED}
     circuit_gain = {name: at(on, "s_2_1", CARRIER + offset) for name, offset in COMPARED.items()}
     worst_at, error = worst_error_db(model_gain, circuit_gain)
+    shipped_gain, shipped_error = shipped_error_db(where.folder, corner, circuit_gain["0"])
 
     print(f"circuit: {1e3 * on['supply_a']:.4g} mA on, {1e6 * off['supply_a']:.4g} uA in power-down (extracted)")
     print(f"fit: pole {fit[2].real / 1e9:.4g}{fit[2].imag / 1e9:+.4g}j GHz, zero {fit[1].real / 1e9:.4g}{fit[1].imag / 1e9:+.4g}j GHz, "
@@ -175,6 +189,8 @@ def main():
     print(f"nf_db = {model['nf_db']:.4f}")
     print(f"slope_im3 = {linearity['slope_im3']:.4f}")
     print(f"s21_extracted_db = {db(circuit_gain['0']):.4f}")
+    print(f"shipped_s21_db = {db(shipped_gain):.4f}")
+    print(f"shipped_s21_error_db = {shipped_error:.4f}")
     print(f"nf_extracted_db = {on['nf_db']:.4f}")
     print(f"iip3_schematic_dbm = {linearity['iip3_dbm']:.3f}")
     print(f"s21_pd_db = {model['s21_pd_db']:.3f}")

@@ -115,3 +115,42 @@ def test_parameter_file_needs_the_carrier_in_each_sweep():
     off["frequency"] = np.array([5.7e9])
     with pytest.raises(BenchError, match="no point"):
         model.parameter_lines("tt", block(False), off, (GAIN, ZERO, POLE), -4.2)
+
+
+# SHIPPED PARAMETER FILES
+
+CASES = ROOT / "tests" / "cases"
+KNOWN_S21 = complex(8.660254037844386, 5.0)  # model_known.params: 20 dB at 30 deg
+
+
+def shipped(tmp_path, case):
+    folder = tmp_path / "params"
+    folder.mkdir()
+    (folder / "tt.params").write_text((CASES / case).read_text())
+    return folder
+
+
+def test_shipped_file_is_run_by_the_model_and_held_against_the_circuit(tmp_path):
+    folder = shipped(tmp_path, "model_known.params")
+    gain, error = model.shipped_error_db(tmp_path, "tt", KNOWN_S21, folder)
+    assert model.db(gain) == pytest.approx(20.0, abs=0.01)
+    assert error == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_shipped_error_counts_a_factor_of_two_either_way(tmp_path, scale):
+    folder = shipped(tmp_path, "model_known.params")
+    _, error = model.shipped_error_db(tmp_path, "tt", scale * KNOWN_S21, folder)
+    assert error == pytest.approx(6.0206, abs=0.01)
+
+
+def test_shipped_file_missing_for_the_corner_fails(tmp_path):
+    folder = shipped(tmp_path, "model_known.params")
+    with pytest.raises(BenchError, match="ss_hot.params not found"):
+        model.shipped_error_db(tmp_path, "ss_hot", KNOWN_S21, folder)
+
+
+def test_shipped_file_garbled_fails(tmp_path):
+    folder = shipped(tmp_path, "model_garbled_junk.params")
+    with pytest.raises(BenchError, match="exited with"):
+        model.shipped_error_db(tmp_path, "tt", KNOWN_S21, folder)
