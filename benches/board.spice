@@ -4,10 +4,20 @@
 lbond vdd_board vcc_bond {lbond}
 rbond vcc_bond vcc_pin {rbond}
 vamm vcc_pin vcc 0
-riref vdd_board iref 100k
 rpd pd_drive pd 1k
 rbyp byp_drive byp 1k
-xdut rf_in rf_out vcc vss vss_in vss_rf iref pd byp caelum_lna
+xdut rf_in rf_out vcc vss vss_in vss_rf iref_pin pd byp caelum_lna
+
+* IREF PIN
+* The pin takes the deck's source and nothing else, so that exactly iref flows into it. The ammeter
+* reads what the pin takes. The SoC's source is a PMOS mirror output, whose drain junction to its
+* supply keeps the pin from rising a diode drop above vdd_board. The junction is reverse biased by
+* 0.45 V or more in operation and by the whole supply in power-down, so it draws a few pA at most,
+* but without it gmin and source stepping lost the operating point of the ripple bench at ss_cold:
+* a stepped iref had nowhere to go while the mirror was still off.
+viref_pin iref iref_pin 0
+dsource iref vdd_board source_junction
+.model source_junction d(is=1e-15)
 
 * NODE LEAKAGE AND SOLVER
 * A node joined only through the channels of off transistors, such as the one between the two

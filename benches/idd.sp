@@ -17,9 +17,8 @@ caelum-lna supply current in normal operation, power-down and bypass
 
 * SUPPLY AND BIAS
 vsup vdd_board 0 {vdd}
-iref vdd_board iref_source pwl(0 {iref} {t_iref_off} {iref} {t_iref_off + iref_edge} 0
+iref vdd_board iref pwl(0 {iref} {t_iref_off} {iref} {t_iref_off + iref_edge} 0
 + {t_iref_on} 0 {t_iref_on + iref_edge} {iref})
-viref iref_source iref 0
 vpd pd_drive 0 pwl(0 0 {t_pd_rise} 0 {t_pd_rise + edge} {vdd} {t_pd_fall} {vdd} {t_pd_fall + edge} 0)
 vbyp byp_drive 0 pwl(0 0 {t_byp_rise} 0 {t_byp_rise + edge} {vdd})
 
@@ -36,12 +35,12 @@ set num_threads=1
 optran 0 1 1 100n 10u 10u
 set wr_singlescale
 set wr_vecnames
-save i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(byp_drive) v(xdut.base)
+save i(vamm) i(viref_pin) v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(byp_drive) v(xdut.base)
 + v(xdut.emit) v(xdut.xcore.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.hs)
 * Steps of at most 2 ns through the stack's turn-off and wake. With 20 ns, Q1's solution was lost
 * within 300 ns of a pd edge in 7 of 50 runs at corners and samples, and with 10 ns in 2 of 50.
 tran 5n 66u 0 2n
-wrdata idd.txt i(vamm) i(viref) @riref[i] v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(byp_drive)
+wrdata idd.txt i(vamm) i(viref_pin) v(iref) l.xdut.xout.xlc.l1#branch v(pd_drive) v(byp_drive)
 + v(xdut.base) v(xdut.emit) v(xdut.xcore.mid) v(xdut.coll) v(xdut.xcore.vb2) v(xdut.xcore.hs)
 .endc
 .end

@@ -9,8 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from caelum.netlist import core_emitters  # noqa: E402
 
 SUPPLY = "i(vamm)"
-IREF_SOURCE = "i(viref)"
-IREF_SHUNT = "@riref[i]"
+IREF = "i(viref_pin)"
 IREF_PIN = "v(iref)"
 TANK = "l.xdut.xout.xlc.l1#branch"
 PD = "v(pd_drive)"
@@ -43,21 +42,21 @@ def held_window(time, levels, window, name):
 
 def measure():
     data = read_columns(run_folder() / "idd.txt",
-                        ["time", SUPPLY, IREF_SOURCE, IREF_SHUNT, IREF_PIN, TANK, PD, BYP, *BIAS_NODES.values()])
+                        ["time", SUPPLY, IREF, IREF_PIN, TANK, PD, BYP, *BIAS_NODES.values()])
     time = data["time"]
 
     # EDGES
     drive_level = 0.5 * data[PD].max()
-    reference_level = 0.5 * data[IREF_SOURCE].max()
+    reference_level = 0.5 * data[IREF].max()
     pd_rise = crossing(time, data[PD], drive_level, rising=True)
     pd_fall = crossing(time, data[PD], drive_level, rising=False, after=pd_rise)
     byp_rise = crossing(time, data[BYP], drive_level, rising=True)
-    iref_on = crossing(time, data[IREF_SOURCE], reference_level, rising=True, after=byp_rise)
+    iref_on = crossing(time, data[IREF], reference_level, rising=True, after=byp_rise)
 
     # WINDOWS
     def state(pd, byp, iref):
         return {"pd": (data[PD], drive_level, pd), "byp": (data[BYP], drive_level, byp),
-                "iref": (data[IREF_SOURCE], reference_level, iref)}
+                "iref": (data[IREF], reference_level, iref)}
 
     normal = held_window(time, state(False, False, True), (pd_rise - GUARD - NORMAL_SPAN, pd_rise - GUARD),
                          "normal")
@@ -71,7 +70,7 @@ def measure():
 
     # OPERATION
     supply = settled_mean(time, data[SUPPLY], *normal, SETTLED)
-    reference = settled_mean(time, data[IREF_SOURCE] + data[IREF_SHUNT], *normal, SETTLED)
+    reference = settled_mean(time, data[IREF], *normal, SETTLED)
     reference_pin = settled_mean(time, data[IREF_PIN], *normal, SETTLED)
     stack = settled_mean(time, data[TANK], *normal, SETTLED)
     cells = run_folder() / "cells.spice"

@@ -12,7 +12,8 @@ caelum-lna wake-up and gain of a 5.8 GHz tone
 * SUPPLY AND BIAS
 * The run starts in power-down with iref already on, as the SoC turns iref on before pd falls.
 vsup vdd_board 0 {vdd}
-iref vdd_board iref {iref}
+iref vdd_board iref_source {iref}
+viref_source iref_source iref 0
 vpd pd_drive 0 pwl(0 {vdd} {t_pd_fall} {vdd} {t_pd_fall + edge} 0)
 vbyp byp_drive 0 0
 
@@ -26,10 +27,11 @@ set num_threads=1
 optran 0 1 1 100n 10u 10u
 set wr_singlescale
 set wr_vecnames
-save v(rf_source) v(rf_out) v(pd_drive)
-* 16 steps a period at most, so that the tone is resolved throughout. The wake-up takes under
-* 1 us at every corner, so 2 us leaves the final window a settled gain.
-tran 10p 2.0u 0 10.8p
-wrdata tran.txt v(rf_source) v(rf_out) v(pd_drive)
+save v(rf_source) v(rf_out) v(pd_drive) i(viref_source) i(viref_pin)
+* 16 steps a period at most, so that the tone is resolved throughout. The gain's last 0.5 dB
+* settles with a tail of about 0.45 us at ss_cold, so the run goes on to 4 us: at 2 us the
+* final window still crept and put the wake 0.13 us early there.
+tran 10p 4.0u 0 10.8p
+wrdata tran.txt v(rf_source) v(rf_out) v(pd_drive) i(viref_source) i(viref_pin)
 .endc
 .end

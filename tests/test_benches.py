@@ -311,8 +311,7 @@ def idd_run(folder, standby_tau=1e-6, standby_ua=4.0, standby_byp_ua=4.5, bypass
     write_wrdata(folder / "idd.txt", {
         "time": time,
         "i(vamm)": np.where(normal, 5e-3, np.where(pd, standby, bypass)),
-        "i(viref)": np.where(reference_on, 1e-4, 0),
-        "@riref[i]": np.where(normal, 6e-6, 18e-6),
+        "i(viref_pin)": np.where(reference_on, 1e-4, 0),
         "v(iref)": np.where(normal, 1.1, 0.05),
         "l.xdut.xout.xlc.l1#branch": np.where(normal, 4.9e-3, 1e-9),
         "v(pd_drive)": np.where(pd, 1.8, 0),
@@ -333,10 +332,10 @@ def test_idd_post_averages_each_mode(tmp_path, monkeypatch, capsys, kind):
     assert found["idd_ma"] == pytest.approx(5.0, rel=1e-6)
     assert found["ipd_ua"] == pytest.approx(4.5, rel=1e-4)
     assert found["byp_idd_ua"] == pytest.approx(7.0, rel=1e-4)
-    assert found["iref_ua"] == pytest.approx(106.0, rel=1e-6)
+    assert found["iref_ua"] == pytest.approx(100.0, rel=1e-6)
     assert found["viref_v"] == pytest.approx(1.1, rel=1e-6)
     # Q1 holds 24 emitters and the reference 2 in both cases, so M is 12
-    assert found["mirror_ratio"] == pytest.approx(4.9e-3 / (12 * 106e-6), rel=1e-6)
+    assert found["mirror_ratio"] == pytest.approx(4.9e-3 / (12 * 100e-6), rel=1e-6)
 
 
 @pytest.mark.parametrize("standby_ua, standby_byp_ua, worst", [(4.0, 5.0, "high"), (5.0, 4.0, "low")])
@@ -368,7 +367,7 @@ def test_idd_post_refuses_a_run_that_ends_before_its_bypass_window(tmp_path, mon
 def test_idd_post_refuses_iref_left_on_in_power_down(tmp_path, monkeypatch, capsys):
     idd_run(tmp_path)
     lines = (tmp_path / "idd.txt").read_text().splitlines()
-    column = lines[0].split().index("i(viref)")
+    column = lines[0].split().index("i(viref_pin)")
     rows = [line.split() for line in lines[1:]]
     for row in rows:
         row[column] = "1e-4"
@@ -733,7 +732,7 @@ def test_vce_post_refuses_a_bypass_tone_too_short_for_the_stack_current(tmp_path
 
 # TRAN POST
 
-def tran_run(folder, tau):
+def tran_run(folder, tau, pin_excess=0.0):
     # 12 points a period for 1.2 us, with pd falling at 0.1 us and the tone growing to 20 dB
     period = 1 / FREQUENCY
     time = np.arange(0, 1.2e-6, period / 12)
@@ -745,6 +744,8 @@ def tran_run(folder, tau):
         "v(rf_source)": source * np.sin(2 * np.pi * FREQUENCY * time),
         "v(rf_out)": envelope * np.sin(2 * np.pi * FREQUENCY * time + 1.0),
         "v(pd_drive)": np.interp(time, [0, fall, fall + 1e-9, 1.2e-6], [1.8, 1.8, 0, 0]),
+        "i(viref_source)": np.full(time.size, 1e-4),
+        "i(viref_pin)": np.full(time.size, 1e-4 + pin_excess),
     })
     return folder
 
@@ -758,6 +759,18 @@ def test_tran_post_gain_and_wake(tmp_path, monkeypatch, capsys):
 
 def test_tran_post_refuses_a_run_that_has_not_settled(tmp_path, monkeypatch, capsys):
     assert_post_fails(tran_post, tran_run(tmp_path, 1e-6), monkeypatch, capsys)
+
+
+def test_tran_post_refuses_a_final_window_that_creeps_by_a_hundredth_of_a_db(tmp_path, monkeypatch, capsys):
+    # a 0.14 us tail still moves the gain by about 0.01 dB from 1.0 to 1.2 us
+    assert_post_fails(tran_post, tran_run(tmp_path, 0.14e-6), monkeypatch, capsys, match="still moves by 0.01")
+
+
+@pytest.mark.parametrize("excess", [4.5e-6, -4.5e-6])
+def test_tran_post_refuses_a_pin_fed_beside_the_source(tmp_path, monkeypatch, capsys, excess):
+    # 100 kohm from a 1.65 V board to a pin at 1.2 V adds 4.5 uA
+    assert_post_fails(tran_post, tran_run(tmp_path, 0.1e-6, pin_excess=excess), monkeypatch, capsys,
+                      match=f"iref pin takes {excess * 1e6:+.3f} uA")
 
 
 def test_tran_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
