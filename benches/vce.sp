@@ -54,7 +54,9 @@ bbyp byp_drive 0 v = v(vdd_board) * v(byp_level)
 * Available from 50 ohm at 5.8 GHz, -25 dBm in operation and 0 dBm in bypass and in
 * power-down, the largest input of each mode. In power-down it is the radio's own transmit
 * leakage through the T/R switch.
-.param tone_dbm = {max(byp_on, powered_down) ? 0 : -25}
+.param tone_gain_dbm = -25
+.param tone_off_dbm = 0
+.param tone_dbm = {max(byp_on, powered_down) ? tone_off_dbm : tone_gain_dbm}
 .param tone_amplitude = {tone_on * sqrt(8 * 50 * 1e-3 * pwr(10, tone_dbm / 10))}
 vtone rf_source 0 sin(0 {tone_amplitude} 5.8g)
 rsource rf_source rf_in 50

@@ -81,7 +81,7 @@ def test_conditions_come_from_the_corners_rows_and_deck(data):
     assert data["vdd"] == (1.65, 1.95)
     assert data["temp"] == (-40, 85)
     assert data["iref"] == pytest.approx(100e-6)
-    assert data["tone_dbm"] == -25
+    assert (data["tone_gain_dbm"], data["tone_off_dbm"]) == (-25, 0)
     assert data["ramp"] == pytest.approx(10e-6)
     assert (data["iref_lead"], data["iref_lag"]) == (pytest.approx(1e-6), pytest.approx(4e-6))
 
@@ -136,6 +136,8 @@ def test_document_names_its_run_and_marks_itself_generated(data):
     assert lines[2].endswith("Do not edit by hand.")
     assert "| Wake-up | gain within 0.5 dB of its final value at most 0.97 us after pd falls, at tt" in text
     assert "| iref pin voltage | up to 1.190 V, at ss_hot |" in text
+    assert "| Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm |" in text
+    assert "| Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm |" in text
     assert "244.0 um by 246.0 um, 0.0600 mm2" in text
     assert "![The drawn core](lna_core.png)" in text
 
@@ -259,8 +261,8 @@ def test_deck_parameter_given_twice_fails(run_copy):
 
 
 def test_vce_runs_that_differ_fail(run_copy):
-    replace_in(run_copy / "spec/vce/ss_hot_temp_85_vdd_1.95/run.sp", ".param tone_dbm = -25", ".param tone_dbm = -20")
-    with pytest.raises(DatasheetError, match="set tone_dbm to different values"):
+    replace_in(run_copy / "spec/vce/ss_hot_temp_85_vdd_1.95/run.sp", ".param tone_gain_dbm = -25", ".param tone_gain_dbm = -20")
+    with pytest.raises(DatasheetError, match="set tone_gain_dbm to different values"):
         datasheet.collect_run(run_copy, CONFIG)
 
 

@@ -383,7 +383,8 @@ def collect_run(folder, config_path=CONFIG):
         "iref": corner_parameter(run.config, "iref"),
         "viref": worst_of(run, "viref"),
         "wake": worst_of(run, "wake"),
-        "tone_dbm": vce_parameter(run, "tone_dbm"),
+        "tone_gain_dbm": vce_parameter(run, "tone_gain_dbm"),
+        "tone_off_dbm": vce_parameter(run, "tone_off_dbm"),
         "ramp": vce_parameter(run, "t_ramp"),
         "iref_lead": vce_parameter(run, "iref_lead"),
         "iref_lag": vce_parameter(run, "iref_lag"),
@@ -481,7 +482,7 @@ def plot_ground(data, footer, limit):
         axes.plot(lgnds, data["ground"][corner], "o-", color=colour, label=corner)
     axes.axhline(limit, color="0.5", linestyle="--", linewidth=1, label=f"limit {limit:g} dB")
     axes.set_xticks(lgnds)
-    axes.set_xlabel("Ground return in each of vss and vss_in (nH)")
+    axes.set_xlabel("Ground return in each of vss, vss_in and vss_rf (nH)")
     axes.set_ylabel("Worst S11, 5.7 to 5.9 GHz (dB)")
     axes.set_title("In-band input match against the ground return")
     axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1))
@@ -531,14 +532,20 @@ def plots(data):
 # DOCUMENT
 
 PINS = [
-    ("rf_in", "RF input", "50 ohm, DC-blocked on chip by Cin"),
-    ("rf_out", "RF output", "50 ohm, DC-blocked on chip by Cout"),
+    ("rf_in", "RF input", "50 ohm. Cin blocks DC towards the stack, but the bypass path's S1 has its drain on the "
+                          "pin, so the pin must carry no DC from the board"),
+    ("rf_out", "RF output", "50 ohm. Cout blocks DC towards the stack, and S2's drain sits on the pin, so the pin "
+                            "must carry no DC from the board"),
     ("vcc", "supply", "Shared with a digital baseband and reached through a bond wire"),
-    ("vss", "ground", "Substrate, bias, decoupling and output ground"),
+    ("vss", "ground", "Substrate and bias ground"),
     ("vss_in", "ground", "Return of the emitter inductor Le alone, so that no supply or tank current flows "
                          "in the input stage's return"),
+    ("vss_rf", "ground", "Return of the RF shunts S3, S4 and S6, the supply decoupling and its snubber, the Q2 base "
+                         "bypasses and the collector damper, apart from vss. It must not be tied to the substrate "
+                         "in the IP."),
     ("iref", "bias input", "Reference current into the pin from the SoC's bias generator"),
-    ("pd", "control", "Power-down, active high, CMOS levels from 0 to vcc, always driven"),
+    ("pd", "control", "Power-down, active high, CMOS levels from 0 to vcc, always driven. It overrides byp."),
+    ("byp", "control", "Bypass, active high, CMOS levels from 0 to vcc, always driven"),
 ]
 
 MODEL_PORTS = [
@@ -595,9 +602,13 @@ def conditions_lines(data):
         f"| tran bench, {row_source(run, 'wake')} |",
         f"| iref around pd edges | flowing from {data['iref_lead'] * 1e6:g} us before pd falls until "
         f"{data['iref_lag'] * 1e6:g} us after pd rises, or longer | the vce bench's sequence |",
-        f"| Largest input in operation | {data['tone_dbm']:g} dBm at 5.8 GHz from 50 ohm | the vce bench's tone |",
+        f"| Largest input in high gain | {data['tone_gain_dbm']:g} dBm at 5.8 GHz from 50 ohm | the vce bench's tone |",
+        f"| Largest input in bypass | {data['tone_off_dbm']:g} dBm at 5.8 GHz from 50 ohm | the vce bench's tone |",
+        f"| Largest input in power-down | {data['tone_off_dbm']:g} dBm at 5.8 GHz from 50 ohm with pd held high once "
+        f"the stack is off, or with pd changing while byp is high. From high gain, pd changes with the input at "
+        f"{data['tone_gain_dbm']:g} dBm or less | the vce bench's tones |",
         f"| Supply ramp | from 0 V over {data['ramp'] * 1e6:g} us or longer, with pd high | the vce bench's ramp |",
-        f"| Ground return | {lgnds[0] * 1e9:g} to {max(lgnds) * 1e9:g} nH in each of vss and vss_in "
+        f"| Ground return | {lgnds[0] * 1e9:g} to {max(lgnds) * 1e9:g} nH in each of vss, vss_in and vss_rf "
         f"| the rows with lgnd |",
     ]
 
@@ -663,7 +674,7 @@ def model_lines(data):
         "extracted core from 5.7 to 5.9 GHz. S11, S12 and S22 are their values at 5.8 GHz, in each mode. A cubic "
         "term set by IIP3 compresses the output and saturates above it, the noise figure is added as seeded "
         "Gaussian noise, and pd selects the power-down S-parameters and supply current. The wake time is not "
-        "modelled.",
+        "modelled, and the model has no bypass mode yet.",
         "",
     ]
     if model is None:
@@ -712,8 +723,10 @@ def document(data, run_folder):
         "the bipolar noise-parameter equations so that the real part of its optimum noise impedance is 50 ohm. "
         "A beta-helper mirror biases it from the SoC's reference current, an sg13_hv switch powers it down, and an "
         "RC-filtered supply and bias keep ripple from a digital baseband on the same rail off the carrier. "
-        "The drawn core holds the transistors, the bias and the decoupling. Lb, Le and Lc (Q = 10), with Cin and "
-        "an LC output match to 50 ohm, lie outside it.",
+        "A bypass gain step turns the stack off and joins rf_in to rf_out through a T network of NMOS switches. "
+        "The drawn core holds the transistors, the bias and the decoupling, and mode_control, the bypass path "
+        "and the stack's shunts are drawn cells of their own. Lb, Le and Lc (Q = 10), with Cin and an LC output "
+        "match to 50 ohm, lie outside the core.",
         "",
         "## Pins",
         "",
@@ -733,8 +746,9 @@ def document(data, run_folder):
         "",
         f"Every row at its worst corner, sample, supply, temperature or ground return, from the {run.name}. "
         "The margin is the distance to the nearer limit in the row's unit. Extracted figures are from the "
-        "capacitance-only extraction of the drawn core with the lumped inductors, Cin and Cout around it. "
-        "The schematic rows check the noise-parameter sizing on the input device alone.",
+        "capacitance-only extraction of the drawn core, the bypass path and the stack's shunts, with the lumped "
+        "inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them. The schematic rows "
+        "check the noise-parameter sizing on the input device alone, and the bypass IIP3 on the schematic.",
         "",
         "### Specification rows",
         "",
@@ -750,7 +764,7 @@ def document(data, run_folder):
     lines += [
         "## Curves",
         "",
-        f"Each curve is at every locked corner, from the {run.name}, on the {extracted} core.",
+        f"Each curve is in high gain at every locked corner, from the {run.name}, on the {extracted} core.",
         "",
         "![S-parameters from 0.1 to 20 GHz](datasheet_sparameters.png)",
         "",
@@ -765,7 +779,7 @@ def document(data, run_folder):
         "",
         "![Worst in-band S11 against the ground return](datasheet_ground_return.png)",
         "",
-        "The ground return is a series inductance in each of vss and vss_in, as in the k_ground and "
+        "The ground return is a series inductance in each of vss, vss_in and vss_rf, as in the k_ground and "
         "delta_ground rows.",
         "",
         "![Supply sideband terms](datasheet_sidebands.png)",
