@@ -104,14 +104,14 @@ Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspic
 | Reference (iref) | 100 uA into the pin, flowing from 1 us or more before pd falls until 4 us or more after pd rises |
 | Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm |
 | Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm |
-| Largest input in power-down | 0 dBm at 5.8 GHz from 50 ohm, the radio's own transmit leakage while the receiver is off, with pd held or changing in either mode |
+| Largest input in power-down | 0 dBm at 5.8 GHz from 50 ohm, the radio's own transmit leakage while the receiver is off, with pd held high once the stack is off, or with pd changing while byp is high. From high gain, pd changes with the input at -25 dBm or less, because 0 dBm that arrives as pd rises from high gain takes Q2's collector-emitter voltage above the vce row's 1.5 V while the stack turns off |
 | Ground return | 0 to 0.1 nH in each of vss, vss_in and vss_rf. The rows k_ground, delta_ground and s12_ground run with 0.05 and 0.1 nH and hold there; every other row runs with none |
 
 ## Pins
 
 | Pin | Kind | Description |
 |---|---|---|
-| rf_in | RF input | 50 ohm. It takes up to -25 dBm in high gain and 0 dBm in bypass and in power-down. Cin blocks DC towards the stack, but the bypass path's S1 has its drain on the pin, held at 0 V through 100 kohm in bypass, so the pin must carry no DC from the board |
+| rf_in | RF input | 50 ohm. It takes up to -25 dBm in high gain and while pd changes from high gain, and 0 dBm in bypass and in power-down once the stack is off. Cin blocks DC towards the stack, but the bypass path's S1 has its drain on the pin, held at 0 V through 100 kohm in bypass, so the pin must carry no DC from the board |
 | rf_out | RF output | 50 ohm. Cout blocks DC towards the stack, and S2's drain sits on the pin as S1's does on rf_in, so the pin must carry no DC from the board |
 | vcc | supply | 1.65 to 1.95 V, shared with a digital baseband, reached through a bond wire |
 | vss | ground | substrate and bias ground |
