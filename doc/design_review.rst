@@ -252,3 +252,18 @@ The plan was reviewed twice before the circuit existed, from the requirements an
      - risks k_ground, path_s12
      - S3 in bypass_switch and S4 and S6 in stack_shunts return on vss_rf, a pin of their own that does not tap the substrate, each on its own TopMetal2 strap to the pin, and every bench returns vss_rf through lgnd. In the core the decoupling, the snubber, the Q2 base bypasses and the damper return on a vss_rf strip along its east edge, and the bypasses' bus to it is a port pair with its estimated 30 pH in caelum_lna. The core has no pin shield yet, and the routes from each leaf cell to the pins are not drawn until the macro is.
      - path_s12 rows, k_ground and delta_ground rows, LVS of bypass_switch and stack_shunts (vss_rf apart from vss, and the s4_source_on_vss fault)
+   * - 54
+     - The shipped model files put S21 0.5 to 1.5 dB above the extracted core and power-down S21 near -40 dB, predating the bypass mode.
+     - claim false
+     - The model bench also runs the committed files, which were copied again.
+     - model_shipped row
+   * - 55
+     - 100 kohm beside every bench's iref source fed the pin 4.5 uA more at ss_cold, so the stated wake (0.79 us) was 0.37 us short.
+     - claim false
+     - The pin takes its source alone, and tran runs 4 us.
+     - wake row
+   * - 56
+     - The operating conditions allowed 0 dBm across pd edges from high gain, where Q2 passes 1.5 V while the stack turns off.
+     - claim false
+     - From high gain, pd changes with -25 dBm or less.
+     - README operating conditions, pending row

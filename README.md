@@ -23,7 +23,7 @@ The decoupling, its snubber, the Q2 base bypasses (2 pF) and the collector dampe
 
 ![The drawn core, written by make layout-png](doc/lna_core.png)
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-off run with the main curves at every corner, the operating conditions, the model's figures and an estimate of the inductors' area. It is still the one generated from the high-gain sign-off run of 2026-12-24 11:06 UTC, before the bypass mode and the retune of Lb, Le, Lc and Cout, so its figures are not those of the table below. Its generator can't yet read the vce bench with the bypass input (it stops on a deck that sets tone_dbm more than once), and the datasheet takes both modes in the next issue.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-off run with the main curves at every corner, the operating conditions, the model's figures and an estimate of the inductors' area. Its curves and its model section cover high gain and power-down, and the bypass mode appears in its results tables only.
 
 ## Results
 
@@ -141,7 +141,7 @@ caelum_lna #(.PARAM_FILE("model/params/tt.params"), .SEED(7)) lna (
   .a2_re(a2_re), .a2_im(a2_im), .b2_re(b2_re), .b2_im(b2_im), .i_vcc(i_vcc));
 ```
 
-The model bench writes those files at every corner of each sign-off run from the extracted core's S-parameters, noise and currents and the schematic's two-tone IIP3, then runs the model on them. The model_s21 row holds its S21 within 0.5 dB of the extracted core's. The wake time after pd falls is not modelled, and the model has no bypass mode yet.
+The model bench writes a parameter file at every corner of each sign-off run from the extracted core's S-parameters, noise and currents and the schematic's two-tone IIP3, and runs the model on it. The model_s21 row holds that run's S21 within 0.5 dB of the extracted core's. The bench also runs the model on the committed model/params/CORNER.params, and the model_shipped row holds those files to the same 0.5 dB, so that the files in the repository can't fall behind the circuit. `make datasheet` copies the run's files into model/params/. The wake time after pd falls is not modelled, and the model has no bypass mode yet.
 
 ## Layout of the project
 
