@@ -27,54 +27,55 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 279160e on 2026-12-25, alone on the machine; the commits after it change only documents and a comment. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 444 tests passed, and signoff/pending holds only the isolated well that the extraction can't carry and the CI time. The run took 42 min 6 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
+Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 0482b74, started on 2026-12-25 at 23:39 UTC, alone on the machine and with the locked limits beside the clone; the commits after it change only documents and the first comment line of each model/params file, which names the run. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 452 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, and the pd edges from high gain with a tone, which no bench runs yet. The run took 38 min 16 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-25 12:07 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-26 00:16 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| main_tt | >= 10 dB | 14.49 | 4.49 | tt | extracted | met |
-| main_all | >= 10 dB | 12.27 | 2.27 | ss_hot | extracted | met |
-| s21 | >= 10 dB | 12.39 | 2.39 | ss_hot | extracted | met |
-| nf | <= 3.8 dB | 2.251 | 1.55 | ss_hot | extracted | met |
-| s11 | <= -8 dB | -9.347 | 1.35 | ss_hot | extracted | met |
-| k | >= 1 | 10.55 | 9.55 | ss_hot | extracted | met |
-| delta | <= 1 | 0.9778 | 0.0222 | ff_cold | extracted | met |
-| ripple_sideband | <= -50 dBc | -67.68 | 17.7 | ff_cold | extracted | met |
-| idd | <= 9 mA | 3.258 | 5.74 | tt | extracted | met |
+| main_tt | >= 10 dB | 14.1 | 4.1 | tt | extracted | met |
+| main_all | >= 10 dB | 11.89 | 1.89 | ss_hot | extracted | met |
+| s21 | >= 10 dB | 12.06 | 2.06 | ss_hot | extracted | met |
+| nf | <= 3.8 dB | 2.295 | 1.51 | ss_hot | extracted | met |
+| s11 | <= -8 dB | -9.094 | 1.09 | ss_hot | extracted | met |
+| k | >= 1 | 10.77 | 9.77 | ss_hot | extracted | met |
+| delta | <= 1 | 0.9781 | 0.0219 | ff_cold | extracted | met |
+| ripple_sideband | <= -50 dBc | -67.56 | 17.6 | ff_cold | extracted | met |
+| idd | <= 9 mA | 3.02 | 5.98 | tt | extracted | met |
 | vce | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
-| bias_loop | >= 45 deg | 86.29 | 41.3 | ff_cold | extracted | met |
+| bias_loop | >= 45 deg | 85.95 | 41 | ff_cold | extracted | met |
 | noise_fit | <= 0.3 dB | 0.0331 | 0.267 | ss_hot | schematic | met |
-| s21_mismatch | >= 10 dB | 14.38 | 4.38 | tt sample 3 | extracted | met |
-| nf_mismatch | <= 3.8 dB | 1.633 | 2.17 | tt sample 3 | extracted | met |
-| idd_mismatch | <= 9 mA | 3.616 | 5.38 | tt sample 2 | extracted | met |
-| model_s21 | <= 0.5 dB | 0.004 | 0.496 | ff_cold | model | met |
-| iip3 (stretch) | >= -12 dBm | -5.273 | 6.73 | ff_cold | model | met |
-| nf_stretch (stretch) | <= 3.2 dB | 1.604 | 1.6 | tt | extracted | met |
+| s21_mismatch | >= 10 dB | 14.01 | 4.01 | tt sample 3 | extracted | met |
+| nf_mismatch | <= 3.8 dB | 1.668 | 2.13 | tt sample 3 | extracted | met |
+| idd_mismatch | <= 9 mA | 3.366 | 5.63 | tt sample 2 | extracted | met |
+| model_s21 | <= 0.5 dB | 0.0044 | 0.496 | ff_cold | model | met |
+| iip3 (stretch) | >= -12 dBm | -5.879 | 6.12 | ff_cold | model | met |
+| nf_stretch (stretch) | <= 3.2 dB | 1.638 | 1.56 | tt | extracted | met |
 | ipd | <= 10 uA | 8.278 | 1.72 | ff_cold | extracted | met |
 | byp_idd | <= 10 uA | 8.282 | 1.72 | ff_cold | extracted | met |
 | vlv | <= 1.32 V | 1.286 | 0.0341 | ss_cold temp=85 vdd=1.95 | extracted | met |
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 49.51 | 2.01 | tt | schematic | met |
-| wake | <= 2 us | 0.7945 | 1.21 | ss_cold | extracted | met |
-| byp_change | <= 2 us | 1.52 | 0.48 | ss_cold | extracted | met |
-| byp_overshoot | <= 1 dB | 0.06556 | 0.934 | ss_cold | extracted | met |
-| byp_order | <= 5 % | 0.07237 | 4.93 | ss_hot | extracted | met |
+| wake | <= 2 us | 1.165 | 0.835 | ss_cold | extracted | met |
+| byp_change | <= 2 us | 1.71 | 0.29 | ss_cold | extracted | met |
+| byp_overshoot | <= 1 dB | 0.06822 | 0.932 | ss_cold | extracted | met |
+| byp_order | <= 5 % | 0.07317 | 4.93 | ss_hot | extracted | met |
 | vce_pd | <= 1.5 V | 1.39 | 0.11 | ss_cold temp=-40 vdd=1.95 | extracted | met |
-| mirror | >= 0.9, <= 1.1 | 0.9505 | 0.0505 | ss_hot | extracted | met |
-| viref | <= 1.35 V | 1.198 | 0.152 | ss_cold | extracted | met |
-| wake_peak | <= 9 mA | 5.997 | 3 | ff_cold temp=85 vdd=1.95 | extracted | met |
-| k_ground | >= 1 | 2.565 | 1.56 | ff_cold lgnd=1e-10 | extracted | met |
-| delta_ground | <= 1 | 0.9778 | 0.0222 | ff_cold lgnd=5e-11 | extracted | met |
-| s12 | <= -35 dB | -52.05 | 17.1 | ss_hot | extracted | met |
-| s12_ground | <= -35 dB | -35.31 | 0.312 | ff_cold lgnd=1e-10 | extracted | met |
-| s22 | <= -10 dB | -12.33 | 2.33 | ff_cold | extracted | met |
+| mirror | >= 0.9, <= 1.1 | 0.9494 | 0.0494 | ss_hot | extracted | met |
+| viref | <= 1.35 V | 1.196 | 0.154 | ss_cold | extracted | met |
+| wake_peak | <= 9 mA | 5.062 | 3.94 | ff_cold temp=85 vdd=1.95 | extracted | met |
+| k_ground | >= 1 | 2.684 | 1.68 | ff_cold lgnd=1e-10 | extracted | met |
+| delta_ground | <= 1 | 0.9781 | 0.0219 | ff_cold lgnd=5e-11 | extracted | met |
+| s12 | <= -35 dB | -52.07 | 17.1 | ss_hot | extracted | met |
+| s12_ground | <= -35 dB | -35.48 | 0.48 | ff_cold lgnd=1e-10 | extracted | met |
+| s22 | <= -10 dB | -12.34 | 2.34 | ff_cold | extracted | met |
 | path_s12 | <= -26 dB | -32.03 | 6.03 | ff_cold | extracted | met |
 | byp_s21 | >= -6 dB | -5.318 | 0.682 | ss_hot | extracted | met |
-| byp_step | >= 15 dB | 17.7 | 2.7 | ss_hot | extracted | met |
-| byp_s11 | <= -10 dB | -13.15 | 3.15 | ss_hot | extracted | met |
-| byp_s22 | <= -10 dB | -11.89 | 1.89 | ss_hot | extracted | met |
+| byp_step | >= 15 dB | 17.38 | 2.38 | ss_hot | extracted | met |
+| byp_s11 | <= -10 dB | -13.16 | 3.16 | ss_hot | extracted | met |
+| byp_s22 | <= -10 dB | -11.88 | 1.88 | ss_hot | extracted | met |
 | byp_iip3 | >= 10 dBm | 20.16 | 10.2 | ss_hot | schematic | met |
+| model_shipped | <= 0.5 dB | 0.0033 | 0.497 | ff_cold | model | met |
 <!-- end of results -->
 
 ## Using it

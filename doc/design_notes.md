@@ -33,16 +33,16 @@ The vb2 filter corner is 3.5 MHz and the Cf node's is above 2 MHz, both over the
 
 ## Bias at each corner
 
-From the idd bench on the extracted core. The stack current is the DC current in Lc.
+From the idd bench on the extracted core in the `.ci/run` sign-off of commit 0482b74 (`signoff run` 2026-12-26 00:16 UTC), with iref alone into the pin. The stack current is the DC current in Lc.
 
 | Corner | Supply current | Stack | Q1 Vbe | Q1 Vce | Q2 Vce | vb2 | iref pin | Mirror ratio |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.24 mA | 3.15 mA | 0.772 V | 0.764 V | 1.007 V | 1.571 V | 1.027 V | 0.975 |
-| ss_cold | 3.07 mA | 3.00 mA | 0.845 V | 0.564 V | 1.058 V | 1.437 V | 1.198 V | 0.957 |
-| ss_hot | 3.10 mA | 3.01 mA | 0.719 V | 0.615 V | 1.007 V | 1.375 V | 1.028 V | 0.946 |
-| ff_cold | 3.34 mA | 3.24 mA | 0.834 V | 0.872 V | 1.048 V | 1.734 V | 1.076 V | 0.993 |
+| tt | 3.02 mA | 2.94 mA | 0.770 V | 0.769 V | 1.012 V | 1.573 V | 1.022 V | 0.980 |
+| ss_cold | 2.95 mA | 2.89 mA | 0.844 V | 0.567 V | 1.065 V | 1.439 V | 1.196 V | 0.962 |
+| ss_hot | 2.92 mA | 2.85 mA | 0.717 V | 0.623 V | 1.009 V | 1.380 V | 1.020 V | 0.949 |
+| ff_cold | 3.09 mA | 3.00 mA | 0.833 V | 0.875 V | 1.056 V | 1.735 V | 1.073 V | 1.000 |
 
-Q1 keeps 0.564 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask. The start-up clamp takes a quarter of the helper's current in operation, 2 to 5 % of iref, and the 14 ohm that Rre carries beyond M times Le's DC resistance centres the mirror ratio against it (doc/crossings.md has the run before that change). Over the ten mismatch samples at tt the supply current spans 3.09 to 3.42 mA, S21 15.55 to 15.93 dB and the noise figure 1.44 to 1.51 dB. The mirror row runs without mismatch.
+Q1 keeps 0.567 V at 1.65 V and -40 C, above the 0.5 V that the design rules ask. The start-up clamp takes a quarter of the helper's current in operation, 2 to 5 % of iref, and the 14 ohm that Rre carries beyond M times Le's DC resistance centres the mirror ratio against it (doc/crossings.md has the run before that change). Over the ten mismatch samples at tt in the same run the supply current spans 2.83 to 3.37 mA, S21 14.01 to 14.61 dB and the noise figure 1.61 to 1.67 dB. The mirror row runs without mismatch.
 
 ## Stability in the package
 
@@ -65,13 +65,13 @@ With no return inductance k stays above 18 from 0.1 to 40 GHz at every locked co
 
 ## Power-down and wake-up
 
-pd passes through two sg13_hv inverters first, so every gate and RC below sees a sharp edge. pd high opens the head switch at once, opens both legs of the cascode divider, and grounds vcc_sw through an sg13_hv NMOS, so the helper drain falls through its filter resistor. A series pair of sg13_hv NMOS, gated by pd and by a 200 ns delayed copy of it, grounds ref after that. In power-down every helper terminal is at 0 V, the hold divider keeps vb2 near 0.65 vcc, and the supply draws 3.7 to 5.5 uA.
+pd passes through two sg13_hv inverters first, so every gate and RC below sees a sharp edge. pd high opens the head switch at once, opens both legs of the cascode divider, and grounds vcc_sw through an sg13_hv NMOS, so the helper drain falls through its filter resistor. A series pair of sg13_hv NMOS, gated by pd and by a 200 ns delayed copy of it, grounds ref after that. In power-down every helper terminal is at 0 V, the hold divider keeps vb2 near 0.65 vcc, and the supply draws 5.0 to 7.3 uA with byp low (idd bench, same run).
 
-pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up clamp from ref, and the mirror loop settles with Rref Cm. The tran bench measures the gain within 0.5 dB of its final value 0.73 to 0.97 us after pd falls.
+pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up clamp from ref, and the mirror loop settles with Rref Cm. With iref alone into the pin, the tran bench measures the gain within 0.5 dB of its settled value 0.23 us (tt) to 1.16 us (ss_cold) after pd falls, in the `.ci/run` sign-off of commit 0482b74 (`signoff run` 2026-12-26 00:16 UTC). At ss_cold the last 0.5 dB follows a tail of about 0.45 us, so the run goes on to 4 us, where its last 200 ns move by 0.0015 dB.
 
-The supply peaks at 3.2 to 5.9 mA after pd falls at -40 C and at 3.6 to 8.3 mA at 85 C, with vcc at 1.95 V, against a settled 3 to 3.4 mA. The worst case, 8.3 mA at ff and 85 C, leaves 0.7 mA to the wake_peak row's 9 mA.
+With vcc at 1.95 V the supply peaks at 2.99 to 3.09 mA after a wake at -40 C and at 2.96 to 5.06 mA at 85 C (vce bench, same run). The worst case, 5.06 mA at ff and 85 C after byp falls, leaves 3.9 mA to the wake_peak row's 9 mA.
 
-The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or more after pd rises, the sequence that the vce bench runs. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. With vcc at 1.95 V the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the tone is 1.38 V (ff_cold), and the worst sg13_lv terminal pair is 1.04 V (ff, 85 C).
+The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or more after pd rises, the sequence that the vce bench runs. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. In the same run, with vcc at 1.95 V, the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the -25 dBm tone is 1.31 V (ff, -40 C), and the worst sg13_lv terminal pair is 1.29 V (S2's Vgd at ss and 85 C, 10 ns after pd rises with 0 dBm in bypass).
 
 ## Bypass gain step
 
@@ -123,11 +123,11 @@ stack_shunts puts more capacitance on the stack than its schematic did. With bot
 
 ## Real-number model
 
-The model bench fits S21 of the extracted core from 5.7 to 5.9 GHz with one pole and one zero about 5.8 GHz, by linear least squares on 21 points. The fitted pole has a half-bandwidth of 1.3 GHz and sits 0.5 to 0.8 GHz below the carrier, which is the low Q of the input and output networks, and the fit is within 1e-4 dB of the circuit at every point. The model realises it exactly on its 50 ps envelope step, taking a1 as linear between samples (doc/failures/model-held-input-lag.md). A single -40 dBm tone through the model then lands within 0.003 dB of the extracted S21 at 5.7, 5.8 and 5.9 GHz at every locked corner, against the model_s21 row's 0.5 dB. The residue is the model's own compression at -40 dBm.
+The model bench fits S21 of the extracted core from 5.7 to 5.9 GHz with one pole and one zero about 5.8 GHz, by linear least squares on 21 points. The fitted pole has a half-bandwidth of 1.25 to 1.31 GHz and sits between 0.30 GHz below and 0.08 GHz above the carrier, which is the low Q of the input and output networks, and the fit is within 1e-4 dB of the circuit at every point. The model realises it exactly on its 50 ps envelope step, taking a1 as linear between samples (doc/failures/model-held-input-lag.md). A single -40 dBm tone through the model then lands within 0.0044 dB of the extracted S21 at 5.7, 5.8 and 5.9 GHz at every locked corner, against the model_s21 row's 0.5 dB. The committed files in model/params/ hold that run's values, and the model_shipped row, which runs them, reads within 0.0033 dB at 5.8 GHz. The residue is the model's own compression at -40 dBm.
 
-IIP3 comes from a two-tone transient of the schematic at a fixed 3 ps step, which the IM3 needs (doc/failures/two-tone-step-control.md). Two tones of -40 and -30 dBm at 5.7 and 5.9 GHz give an IM3 slope of 2.95 to 2.99 and an IIP3 of -2.21 to -2.59 dBm over the locked corners, 9.4 dB above the stretch row. The worse side moves from 2f2-f1 to 2f1-f2 at ss_hot. The model's cubic term puts IM3 equal to the fundamental at that input, so its own two-tone run reads within 0.02 dB of the schematic.
+IIP3 comes from a two-tone transient of the schematic at a fixed 3 ps step, which the IM3 needs (doc/failures/two-tone-step-control.md). Two tones of -40 and -30 dBm at 5.7 and 5.9 GHz give an IM3 slope of 2.94 to 2.97 and an IIP3 of -3.96 to -5.85 dBm over the locked corners, 6.1 dB above the stretch row, with 2f2-f1 the worse side at every corner. The model's cubic term puts IM3 equal to the fundamental at that input, so its own two-tone run reads within 0.03 dB of the schematic.
 
-The noise figure and both supply currents come from the same extracted runs as S21. In power-down the model passes the core's S-parameters with pd high, an isolation of 39.5 to 40.5 dB, and draws the power-down current. The figures are from the `signoff run` of 11:06 UTC on 2026-12-24, in a clean clone of commit 28e0b55. The datasheet's model section has them at each corner.
+The noise figure and both supply currents come from the same extracted runs as S21. In power-down the model passes the core's S-parameters with pd high, an isolation of 64.9 to 67.8 dB with S3 and S4 closed, and draws the power-down current. The figures are from the `.ci/run` sign-off of commit 0482b74 (`signoff run` 2026-12-26 00:16 UTC). The datasheet's model section has them at each corner.
 
 ## Layout
 
