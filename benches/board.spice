@@ -12,9 +12,9 @@ xdut rf_in rf_out vcc vss vss_in vss_rf iref_pin pd byp caelum_lna
 * The pin takes the deck's source and nothing else, so that exactly iref flows into it. The ammeter
 * reads what the pin takes. The SoC's source is a PMOS mirror output, whose drain junction to its
 * supply keeps the pin from rising a diode drop above vdd_board. The junction is reverse biased by
-* 0.45 V or more in operation and by the whole supply in power-down, so it draws a few pA at most,
-* but without it gmin and source stepping lost the operating point of the ripple bench at ss_cold:
-* a stepped iref had nowhere to go while the mirror was still off.
+* 0.45 V or more in every mode, so it draws a few pA at most, but without it gmin and source
+* stepping lost the operating point of the ripple bench at ss_cold: a stepped iref had nowhere to
+* go while the mirror was still off.
 viref_pin iref iref_pin 0
 dsource iref vdd_board source_junction
 .model source_junction d(is=1e-15)
