@@ -8,4 +8,4 @@ riref gave the solver a path for iref while the mirror was off. Without it, the 
 
 ## Fix
 
-benches/board.spice models the SoC's source as the PMOS output that it is, with its drain junction to its supply (dsource, is = 1e-15) beside the 0 V ammeter at the pin. It keeps the pin within a diode drop of vdd_board, and it is reverse biased by 0.45 V or more in every mode, so it draws a few pA. With it the ripple bench ran at all four locked corners with no transient operating point, and its S21 at the split points matched the run that had reached them through the transient operating point to six digits.
+benches/board.spice models the SoC's source as the PMOS output that it is, with its drain junction to its supply (dsource, is = 1e-15) beside the 0 V ammeter at the pin. It keeps the pin within a diode drop of vdd_board, and it is reverse biased by 0.45 V or more in every mode, so it draws a few pA. With it the ripple bench ran at all four locked corners with no transient operating point. On the ss_cold deck its figures at the plus and minus splits, which the deck without the junction had reached by gmin stepping, matched to six digits, and at the zero split, which that deck reached only through the transient operating point, they differed in the fourth.
