@@ -138,6 +138,7 @@ def test_document_names_its_run_and_marks_itself_generated(data):
     assert "| iref pin voltage | up to 1.190 V, at ss_hot |" in text
     assert "| Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm |" in text
     assert "| Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm |" in text
+    assert "-25 dBm or less | the vce bench's tones, but for pd edges from high gain with a tone, which no bench runs" in text
     assert "244.0 um by 246.0 um, 0.0600 mm2" in text
     assert "![The drawn core](lna_core.png)" in text
 

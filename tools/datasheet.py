@@ -606,7 +606,8 @@ def conditions_lines(data):
         f"| Largest input in bypass | {data['tone_off_dbm']:g} dBm at 5.8 GHz from 50 ohm | the vce bench's tone |",
         f"| Largest input in power-down | {data['tone_off_dbm']:g} dBm at 5.8 GHz from 50 ohm with pd held high once "
         f"the stack is off, or with pd changing while byp is high. From high gain, pd changes with the input at "
-        f"{data['tone_gain_dbm']:g} dBm or less | the vce bench's tones |",
+        f"{data['tone_gain_dbm']:g} dBm or less | the vce bench's tones, but for pd edges from high gain with a tone, "
+        f"which no bench runs yet (signoff/pending) |",
         f"| Supply ramp | from 0 V over {data['ramp'] * 1e6:g} us or longer, with pd high | the vce bench's ramp |",
         f"| Ground return | {lgnds[0] * 1e9:g} to {max(lgnds) * 1e9:g} nH in each of vss, vss_in and vss_rf "
         f"| the rows with lgnd |",

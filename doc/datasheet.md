@@ -34,7 +34,7 @@ The figures are from the `signoff run` 2026-12-26 00:16 UTC of signoff/caelum_ln
 | iref around pd edges | flowing from 1 us before pd falls until 4 us after pd rises, or longer | the vce bench's sequence |
 | Largest input in high gain | -25 dBm at 5.8 GHz from 50 ohm | the vce bench's tone |
 | Largest input in bypass | 0 dBm at 5.8 GHz from 50 ohm | the vce bench's tone |
-| Largest input in power-down | 0 dBm at 5.8 GHz from 50 ohm with pd held high once the stack is off, or with pd changing while byp is high. From high gain, pd changes with the input at -25 dBm or less | the vce bench's tones |
+| Largest input in power-down | 0 dBm at 5.8 GHz from 50 ohm with pd held high once the stack is off, or with pd changing while byp is high. From high gain, pd changes with the input at -25 dBm or less | the vce bench's tones, but for pd edges from high gain with a tone, which no bench runs yet (signoff/pending) |
 | Supply ramp | from 0 V over 10 us or longer, with pd high | the vce bench's ramp |
 | Ground return | 0 to 0.1 nH in each of vss, vss_in and vss_rf | the rows with lgnd |
 
