@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from iip3 import two_tone
+from iip3 import DRAWN_CELLS, two_tone
 from measure import BenchError, read_columns, value_at
 from rf_post import noise_figure_db
 from spice_run import ROOT, SpiceError, deck_lines, netlist_texts, printed, run, setting
+from caelum.netlist import Netlist
 from caelum.spice import read_wrdata
 
 CARRIER = 5.8e9
@@ -71,6 +72,18 @@ def worst_error_db(model, circuit):
 
 # BLOCK SIMULATIONS
 
+def check_extracted(netlist_text, cells=DRAWN_CELLS):
+    """Refuse a configured netlist that lacks one of the drawn cells that the rf bench simulates from its extraction.
+
+    netlist_texts() would take a missing cell from its schematic, and the model would then be
+    characterised on a circuit other than the one that the s21 row judges.
+    """
+    missing = [cell for cell in cells if cell not in Netlist(netlist_text).subckts]
+    if missing:
+        raise BenchError(f"the bench's netlist does not hold {', '.join(missing)}; list every drawn cell in the "
+                         f"model bench's cell key, so that the model is characterised on the extracted IP")
+
+
 def block_run(where, texts, pd):
     """S-parameters, the supply current and, in operation, the noise figure, from one deck on the configured netlist."""
     mode = "pd" if pd else "on"
@@ -117,8 +130,8 @@ def parameter_lines(corner, on, off, fit, iip3_dbm):
     for name, value in values.items():
         if not math.isfinite(value):
             raise BenchError(f"the model parameter {name} is not finite")
-    lines = [f"# caelum-lna model at corner {corner}, written by benches/model.py from the extracted core's S-parameters,",
-             "# noise and supply currents, and the schematic's two-tone IIP3"]
+    lines = [f"# caelum-lna model at corner {corner}, written by benches/model.py from the S-parameters, noise and supply",
+             "# currents of the IP with its core, bypass path and stack shunts extracted, and the schematic's two-tone IIP3"]
     return lines + [f"{name} = {value:.9g}" for name, value in values.items()]
 
 
@@ -158,6 +171,7 @@ def shipped_error_db(folder, corner, circuit_gain, shipped=SHIPPED):
 
 def main():
     where = setting()
+    check_extracted(where.netlist.read_text())
     texts = netlist_texts(where)
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if not corner:
@@ -180,7 +194,8 @@ def main():
     worst_at, error = worst_error_db(model_gain, circuit_gain)
     shipped_gain, shipped_error = shipped_error_db(where.folder, corner, circuit_gain["0"])
 
-    print(f"circuit: {1e3 * on['supply_a']:.4g} mA on, {1e6 * off['supply_a']:.4g} uA in power-down (extracted)")
+    print(f"circuit: {1e3 * on['supply_a']:.4g} mA on, {1e6 * off['supply_a']:.4g} uA in power-down "
+          f"(extracted {', '.join(DRAWN_CELLS)})")
     print(f"fit: pole {fit[2].real / 1e9:.4g}{fit[2].imag / 1e9:+.4g}j GHz, zero {fit[1].real / 1e9:.4g}{fit[1].imag / 1e9:+.4g}j GHz, "
           f"within {misfit:.4f} dB from 5.7 to 5.9 GHz; the model's greatest error is at offset {worst_at}")
     print(f"s21_error_db = {error:.4f}")

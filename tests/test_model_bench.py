@@ -154,3 +154,30 @@ def test_shipped_file_garbled_fails(tmp_path):
     folder = shipped(tmp_path, "model_garbled_junk.params")
     with pytest.raises(BenchError, match="exited with"):
         model.shipped_error_db(tmp_path, "tt", KNOWN_S21, folder)
+
+
+# CONFIGURED NETLIST
+
+def cells_text(*names):
+    return "".join(f".subckt {name} a b\nr1 a b 1k\n.ends {name}\n" for name in names)
+
+
+def test_netlist_with_every_drawn_cell_is_taken():
+    model.check_extracted(cells_text("stack_shunts", "lna_core", "bypass_switch"))
+
+
+@pytest.mark.parametrize("left_out", ["bypass_switch", "stack_shunts"])
+def test_netlist_without_a_drawn_cell_fails_and_names_it(left_out):
+    names = [name for name in model.DRAWN_CELLS if name != left_out]
+    with pytest.raises(BenchError, match=f"does not hold {left_out};"):
+        model.check_extracted(cells_text(*names))
+
+
+def test_netlist_of_the_core_alone_names_both_missing_cells():
+    with pytest.raises(BenchError, match="does not hold bypass_switch, stack_shunts;"):
+        model.check_extracted(cells_text("lna_core"))
+
+
+def test_empty_netlist_fails():
+    with pytest.raises(BenchError, match="does not hold lna_core, bypass_switch, stack_shunts;"):
+        model.check_extracted("")
