@@ -43,7 +43,7 @@ crossings: venv
 results: venv
 	$(PY) tools/results_table.py
 
-# The model bench at one corner on the drawn core (make layout first). Its parameter file lands
+# The model bench at one corner on the drawn core, bypass path and stack shunts (make layout first). Its parameter file lands
 # in build/signoff/caelum_lna.sim.model/spec/model/$(CORNER)
 CORNER ?= tt
 model: venv

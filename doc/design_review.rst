@@ -267,3 +267,8 @@ The plan was reviewed twice before the circuit existed, from the requirements an
      - claim false
      - From high gain, pd changes with -25 dBm or less.
      - README operating conditions, pending row
+   * - 57
+     - The model was fitted with schematic bypass path and stack shunts, 0.5 to 0.7 dB above the s21 row's circuit.
+     - claim false
+     - The model bench runs all three cells extracted; files copied again.
+     - model_shipped row

@@ -671,8 +671,10 @@ def model_lines(data):
         "|---|---|---|",
         *[f"| {port} | {direction} | {text} |" for port, direction, text in MODEL_PORTS],
         "",
-        "S21 is the fitted response s21 (1 + j df/fz) / (1 + j df/fp) at the offset df from 5.8 GHz, fitted to the "
-        "extracted core from 5.7 to 5.9 GHz. S11, S12 and S22 are their values at 5.8 GHz, in each mode. A cubic "
+        "S21 is the fitted response s21 (1 + j df/fz) / (1 + j df/fp) at the offset df from 5.8 GHz, fitted from "
+        "5.7 to 5.9 GHz to the IP as the rf bench runs it, with its core, bypass path and stack shunts extracted. "
+        "S11, S12 and S22 are their values at 5.8 GHz, in each mode, and the noise figure and supply currents come "
+        "from the same circuit. A cubic "
         "term set by IIP3 compresses the output and saturates above it, the noise figure is added as seeded "
         "Gaussian noise, and pd selects the power-down S-parameters and supply current. The wake time is not "
         "modelled, and the model has no bypass mode yet.",

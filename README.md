@@ -27,7 +27,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, and the model rows, which are the real-number model's figures (its S21 against the extracted core's, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 0482b74, started on 2026-12-25 at 23:39 UTC, alone on the machine and with the locked limits beside the clone; the commits after it change only documents, a comment in benches/board.spice, the first comment line of each model/params file, which names the run, and one row of text that the datasheet generator writes, with its test. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 452 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, and the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short. The run took 38 min 16 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
+Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, ripple_sideband and bias_loop, whose command benches run the extracted core with the bypass path and the stack shunts as their schematics (signoff/pending), and the model rows, which are the real-number model's figures (its S21 against the IP's with the core, bypass path and stack shunts extracted, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 0482b74, started on 2026-12-25 at 23:39 UTC, alone on the machine and with the locked limits beside the clone; the commits after it change only documents, a comment in benches/board.spice, the first comment line of each model/params file, which names the run, and one row of text that the datasheet generator writes, with its test. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 452 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, and the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short. The run took 38 min 16 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 Figures from the `signoff run` 2026-12-26 00:16 UTC of signoff/caelum_lna.toml.
@@ -91,7 +91,7 @@ From a fresh clone:
 | `make layout-png` | Rewrites doc/lna_core.png from the drawn core. |
 | `make sizing` | The noise-parameter sizing of the input device, which rewrites doc/noise_sizing.md and its plot. |
 | `make crossings` | The corner crossings that CI leaves out, recorded in doc/crossings.md. |
-| `make model` | The model bench at one corner (CORNER=tt by default): the extracted core's S-parameters, noise and currents, the schematic's two-tone IIP3, the parameter file and the model's run in Icarus. It needs `make layout` first. |
+| `make model` | The model bench at one corner (CORNER=tt by default): the S-parameters, noise and currents of the IP with its core, bypass path and stack shunts extracted, the schematic's two-tone IIP3, the parameter file and the model's run in Icarus. It needs `make layout` first. |
 | `make datasheet` | Rewrites doc/datasheet.md, its plots and model/params/ from the last `make signoff`. |
 
 Tools, all on the PATH or under PDK_ROOT: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, Magic, Netgen and KLayout, the IHP SG13G2 kit (ihp-sg13g2) under PDK_ROOT, Icarus Verilog 13 (12 can't compile the model's parameter reader), Python 3.11 with numpy, scipy, scikit-rf, matplotlib, klayout and pytest (installed into build/venv by `make venv` from requirements.txt), GNU make and patch. CI runs `.ci/run`, which installs what it uses, runs `make test`, `make layout` and `make rules`, then `make signoff`, and prints signoff/pending.
@@ -134,7 +134,7 @@ mode_control orders the changes. When byp rises the stack is powered down at onc
 
 ## Real-number model
 
-model/caelum_lna.sv is a complex-envelope model around 5.8 GHz for the radio's top-level simulations in Icarus Verilog 13 (`iverilog -g2012`). Each port carries a wave as a pair of reals in sqrt(W). S21 is a pole-zero response fitted to the extracted core from 5.7 to 5.9 GHz, S11, S12 and S22 are reflection and isolation terms, a cubic term set by IIP3 compresses and then saturates the output, the noise figure is added as seeded noise, and pd switches to the power-down S-parameters and supply current. It reads one parameter file for its corner and stops with an error on a missing or garbled file:
+model/caelum_lna.sv is a complex-envelope model around 5.8 GHz for the radio's top-level simulations in Icarus Verilog 13 (`iverilog -g2012`). Each port carries a wave as a pair of reals in sqrt(W). S21 is a pole-zero response fitted from 5.7 to 5.9 GHz to the IP with its core, bypass path and stack shunts extracted, S11, S12 and S22 are reflection and isolation terms, a cubic term set by IIP3 compresses and then saturates the output, the noise figure is added as seeded noise, and pd switches to the power-down S-parameters and supply current. It reads one parameter file for its corner and stops with an error on a missing or garbled file:
 
 ```systemverilog
 caelum_lna #(.PARAM_FILE("model/params/tt.params"), .SEED(7)) lna (
@@ -142,7 +142,7 @@ caelum_lna #(.PARAM_FILE("model/params/tt.params"), .SEED(7)) lna (
   .a2_re(a2_re), .a2_im(a2_im), .b2_re(b2_re), .b2_im(b2_im), .i_vcc(i_vcc));
 ```
 
-The model bench writes a parameter file at every corner of each sign-off run from the extracted core's S-parameters, noise and currents and the schematic's two-tone IIP3, and runs the model on it. The model_s21 row holds that run's S21 within 0.5 dB of the extracted core's. The bench also runs the model on the committed model/params/CORNER.params, and the model_shipped row holds those files to the same 0.5 dB, so that the files in the repository can't fall behind the circuit. `make datasheet` copies the run's files into model/params/. The wake time after pd falls is not modelled, and the model has no bypass mode yet.
+The model bench writes a parameter file at every corner of each sign-off run from the S-parameters, noise and currents of the IP as the rf bench runs it, with the core, bypass path and stack shunts extracted, and from the schematic's two-tone IIP3, and runs the model on it. The model_s21 row holds that run's S21 within 0.5 dB of that circuit's. The bench also runs the model on the committed model/params/CORNER.params, and the model_shipped row holds those files to the same 0.5 dB, so that the files in the repository can't fall behind the circuit. `make datasheet` copies the run's files into model/params/. The wake time after pd falls is not modelled, and the model has no bypass mode yet.
 
 ## Layout of the project
 
