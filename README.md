@@ -27,10 +27,10 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, ripple_sideband and bias_loop, whose command benches run the extracted core with the bypass path and the stack shunts as their schematics (signoff/pending), and the model rows, which are the real-number model's figures (its S21 against the IP's with the core, bypass path and stack shunts extracted, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 0482b74, started on 2026-12-25 at 23:39 UTC, alone on the machine and with the locked limits beside the clone; the commits after it change only documents, a comment in benches/board.spice, the first comment line of each model/params file, which names the run, and one row of text that the datasheet generator writes, with its test. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 452 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, and the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short. The run took 38 min 16 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
+Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, ripple_sideband and bias_loop, whose command benches run the extracted core with the bypass path and the stack shunts as their schematics (signoff/pending), and the model rows, which are the real-number model's figures (its S21 against the IP's with the core, bypass path and stack shunts extracted, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 4942d07, started on 2026-12-26 at 04:32 UTC, alone on the machine and with the locked limits beside the clone; the commit after it changes only documents, the first comment line of each model/params file, which names the run, and the CI time in signoff/pending. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 457 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short, and the ripple and loop benches, which run the bypass path and the stack shunts as their schematics. The run took 42 min 4 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-26 00:16 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-26 05:12 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -49,8 +49,8 @@ Figures from the `signoff run` 2026-12-26 00:16 UTC of signoff/caelum_lna.toml.
 | s21_mismatch | >= 10 dB | 14.01 | 4.01 | tt sample 3 | extracted | met |
 | nf_mismatch | <= 3.8 dB | 1.668 | 2.13 | tt sample 3 | extracted | met |
 | idd_mismatch | <= 9 mA | 3.366 | 5.63 | tt sample 2 | extracted | met |
-| model_s21 | <= 0.5 dB | 0.0044 | 0.496 | ff_cold | model | met |
-| iip3 (stretch) | >= -12 dBm | -5.879 | 6.12 | ff_cold | model | met |
+| model_s21 | <= 0.5 dB | 0.0043 | 0.496 | ff_cold | model | met |
+| iip3 (stretch) | >= -12 dBm | -5.873 | 6.13 | ff_cold | model | met |
 | nf_stretch (stretch) | <= 3.2 dB | 1.638 | 1.56 | tt | extracted | met |
 | ipd | <= 10 uA | 8.278 | 1.72 | ff_cold | extracted | met |
 | byp_idd | <= 10 uA | 8.282 | 1.72 | ff_cold | extracted | met |

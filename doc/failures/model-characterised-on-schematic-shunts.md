@@ -13,3 +13,4 @@ model_s21 and model_shipped both held the model against the circuit that had wri
 - The model bench lists all three drawn cells, `cell = ["lna_core", "bypass_switch", "stack_shunts"]`, so that its S-parameters, noise figure and supply currents come from the IP as the rf bench runs it. IIP3 still comes from the schematic's two-tone run. benches/model.py stops with an error when the netlist it is given lacks the extraction of a drawn cell, and tests/test_model_bench.py holds that.
 - Before the parameter files were written again, a `signoff sim` run of the mended bench at tt on 2026-12-26 gave the committed files 14.743 dB against 14.218 dB extracted, an error of 0.5246 dB, and the model_shipped row missed there.
 - In the `make signoff` run of the working tree on 2026-12-26 (`signoff run` 04:22 UTC), with the bench mended and the old files still in model/params/, model_shipped missed at tt, ss_cold and ss_hot with 0.5246, 0.638 and 0.7147 dB and held at ff_cold with 0.2269 dB. The bench's extracted S21 was 14.22, 14.49, 12.06 and 16.20 dB and its noise figure 1.64, 1.35, 2.29 and 1.11 dB, equal to the s21 and nf rows of the same run. `make datasheet` wrote model/params/ and the datasheet again from that run; at ss_hot the files now hold S11 at -9.3 dB, S22 at -16.1 dB and a noise figure of 2.29 dB.
+- The `.ci/run` sign-off of commit 4942d07 in a clean clone (`signoff run` 2026-12-26 05:12 UTC) ran the written files: model_shipped read 0.0028, 0.0026, 0.0022 and 0.0033 dB at tt, ss_cold, ss_hot and ff_cold, and model_s21 0.0038, 0.0037, 0.0032 and 0.0043 dB. `make datasheet` copied that run's files, whose values are those of the run before.
