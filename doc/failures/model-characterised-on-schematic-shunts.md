@@ -1,10 +1,10 @@
 # The model was characterised with the schematic bypass path and stack shunts
 
-The specification holds the model's S21 within 0.5 dB of the extracted transistors at each corner. The model run in Icarus on the committed model/params/CORNER.params, against S21 at 5.8 GHz of the IP with lna_core, bypass_switch, stack_shunts and mode_control all from their extractions, the Q = 10 inductors with Cin, Cout and Rq, 50 ohm at both ports and the supply through 1 nH and 0.1 ohm, gave 14.75 against 14.23 dB at tt, 15.13 against 14.50 dB at ss_cold, 12.78 against 12.07 dB at ss_hot and 16.43 against 16.21 dB at ff_cold: errors of 0.52, 0.63, 0.71 and 0.22 dB. At ss_hot the files also put S11 at -12.0 dB against -9.3 dB, S22 at -29.0 against -16.1 dB and the noise figure at 2.13 against 2.29 dB. The sign-off run of commit 0482b74 showed the gap in its own figures: the datasheet's model table gave 12.78 dB of extracted S21 at ss_hot, where the s21 row of the same run gave 12.06 dB.
+The specification holds the model's S21 within 0.5 dB of the extracted transistors at each corner. The fault was reported with an S-parameter run of its own, outside the project's sign-off runs: the model run in Icarus on the committed model/params/CORNER.params, against S21 at 5.8 GHz of the IP with lna_core, bypass_switch, stack_shunts and mode_control all from their extractions, the Q = 10 inductors with Cin, Cout and Rq, 50 ohm at both ports and the supply through 1 nH and 0.1 ohm, gave 14.75 against 14.23 dB at tt, 15.13 against 14.50 dB at ss_cold, 12.78 against 12.07 dB at ss_hot and 16.43 against 16.21 dB at ff_cold: errors of 0.52, 0.63, 0.71 and 0.22 dB. At ss_hot the files also put S11 at -12.0 dB against -9.3 dB, S22 at -29.0 against -16.1 dB and the noise figure at 2.13 against 2.29 dB. The sign-off run of commit 0482b74 showed the gap in its own figures: the datasheet's model table gave 12.78 dB of extracted S21 at ss_hot, where the s21 row of the same run gave 12.06 dB.
 
 ## Cause
 
-The model bench was a command bench with `cell = "lna_core"`, so the netlist that the sign-off command handed it held lna_core's extraction alone, and netlist_texts() in benches/spice_run.py took bypass_switch and stack_shunts from their schematics in circuit/. The drawn stack shunts put more capacitance on Q1's base and the collector than their schematic (design notes, Drawn leaf cells), which costs 0.5 to 0.7 dB of S21 at 5.8 GHz and moves S11 and S22. The same S-parameter run with only bypass_switch and stack_shunts set back to their schematics gives 14.75 dB at tt and 12.79 dB at ss_hot, the model bench's figures; mode_control's extraction moves S21 by 0.001 dB.
+The model bench was a command bench with `cell = "lna_core"`, so the netlist that the sign-off command handed it held lna_core's extraction alone, and netlist_texts() in benches/spice_run.py took bypass_switch and stack_shunts from their schematics in circuit/. The drawn stack shunts put more capacitance on Q1's base and the collector than their schematic (design notes, Drawn leaf cells), which costs 0.5 to 0.7 dB of S21 at 5.8 GHz and moves S11 and S22. In the report's run, setting only bypass_switch and stack_shunts back to their schematics gave 14.75 dB at tt and 12.79 dB at ss_hot, the model bench's figures, and mode_control's extraction moved S21 by 0.001 dB; the project's own runs below give the extracted side.
 
 model_s21 and model_shipped both held the model against the circuit that had written its parameters, so both read 0.004 dB. No row compared the model with the circuit that the s21 row judges.
 
