@@ -123,7 +123,7 @@ stack_shunts puts more capacitance on the stack than its schematic did. With bot
 
 ## Real-number model
 
-The model bench fits S21 from 5.7 to 5.9 GHz of the IP as the rf bench runs it, with the core, bypass path and stack shunts extracted, with one pole and one zero about 5.8 GHz, by linear least squares on 21 points. The fitted pole has a half-bandwidth of 1.12 to 1.19 GHz and sits between 0.09 and 0.43 GHz below the carrier, which is the low Q of the input and output networks, and the fit is within 1e-4 dB of the circuit at every point. The model realises it exactly on its 50 ps envelope step, taking a1 as linear between samples (doc/failures/model-held-input-lag.md). A single -40 dBm tone through the model then lands within 0.0043 dB of the extracted S21 at 5.7, 5.8 and 5.9 GHz at every locked corner, against the model_s21 row's 0.5 dB, and the extracted S21 at 5.8 GHz is the s21 row's figure at each corner. The committed files in model/params/ hold that run's values, and the model_shipped row, which runs them, reads within 0.0033 dB at 5.8 GHz. The residue is the model's own compression at -40 dBm.
+The model bench fits S21 from 5.7 to 5.9 GHz with one pole and one zero about 5.8 GHz, on the IP as the rf bench runs it (core, bypass path and stack shunts extracted), by linear least squares on 21 points. The fitted pole has a half-bandwidth of 1.12 to 1.19 GHz and sits between 0.09 and 0.43 GHz below the carrier, which is the low Q of the input and output networks, and the fit is within 1e-4 dB of the circuit at every point. The model realises it exactly on its 50 ps envelope step, taking a1 as linear between samples (doc/failures/model-held-input-lag.md). A single -40 dBm tone through the model then lands within 0.0043 dB of the extracted S21 at 5.7, 5.8 and 5.9 GHz at every locked corner, against the model_s21 row's 0.5 dB, and the extracted S21 at 5.8 GHz is the s21 row's figure at each corner. The committed files in model/params/ hold that run's values, and the model_shipped row, which runs them, reads within 0.0033 dB at 5.8 GHz. The residue is the model's own compression at -40 dBm.
 
 IIP3 comes from a two-tone transient of the schematic at a fixed 3 ps step, which the IM3 needs (doc/failures/two-tone-step-control.md). Two tones of -40 and -30 dBm at 5.7 and 5.9 GHz give an IM3 slope of 2.94 to 2.97 and an IIP3 of -3.96 to -5.85 dBm over the locked corners, 6.1 dB above the stretch row, with 2f2-f1 the worse side at every corner. The model's cubic term puts IM3 equal to the fundamental at that input, so its own two-tone run reads within 0.03 dB of the schematic.
 
