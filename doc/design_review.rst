@@ -260,7 +260,7 @@ The plan was reviewed twice before the circuit existed, from the requirements an
    * - 55
      - 100 kohm beside every bench's iref source fed the pin 4.5 uA more at ss_cold, so the stated wake (0.79 us) was 0.37 us short.
      - claim false
-     - The pin takes its source alone, and tran runs 4 us.
+     - The pin takes its source alone, and the wake is timed to the settled gain of a run from the operating point with pd low.
      - wake row
    * - 56
      - The operating conditions allowed 0 dBm across pd edges from high gain, where Q2 passes 1.5 V while the stack turns off.

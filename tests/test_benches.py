@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,67 @@ def test_no_bench_selects_klu():
                  for line in path.read_text().splitlines() if not line.lstrip().startswith(("*", "#"))
                  if re.search(r"option", line, re.IGNORECASE) and re.search(r"\bklu\b", line, re.IGNORECASE)]
     assert selecting == []
+
+
+# RUN LENGTH
+# signoff stops an ngspice run after its bench's minutes, 30 unless the bench sets more. A
+# transient's cost goes with its count of time points, so each deck's transients together are held
+# to POINTS_PER_MINUTE of its time-out, counted at the largest step that each allows. On one 2 GHz
+# core the IP's RF transients ran about 10,000 points a minute and the vce deck 8,300 of its count.
+POINTS_PER_MINUTE = 6_000
+DEFAULT_MINUTES = 30
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?s?", word.lower())
+    if match is None:
+        raise ValueError(f"not a number: {word}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def timepoints(text):
+    """Time points of every tran line of a deck, at its largest step (tmax, or else tstep)."""
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].lower() != "tran":
+            continue
+        numbers = [spice_number(word) for word in words[1:5] if word.lower() != "uic"]
+        step, stop = numbers[0], numbers[1]
+        start = numbers[2] if len(numbers) > 2 else 0.0
+        largest = numbers[3] if len(numbers) > 3 else step
+        total += (stop - start) / largest
+    return total
+
+
+def test_timepoints_of_known_lines():
+    assert timepoints("tran 10p 2.4u 0 17.2p\nTRAN 1n 14u 0 2n\n* tran 1n 1 0 1p\n") == pytest.approx(
+        2.4e-6 / 17.2e-12 + 7000)
+    assert timepoints("tran 2n 10u") == pytest.approx(5000)
+    with pytest.raises(ValueError):
+        timepoints("tran 10x 1u")
+
+
+def deck_minutes():
+    """Each deck's time-out in minutes, the least that any configuration gives it."""
+    minutes = {}
+    for path in [*sorted((ROOT / "signoff").glob("*.toml")), *sorted((ROOT / "crossings").glob("*.toml"))]:
+        for bench in tomllib.loads(path.read_text()).get("bench", []):
+            if "deck" in bench:
+                name = Path(bench["deck"]).name
+                minutes[name] = min(minutes.get(name, math.inf), bench.get("minutes", DEFAULT_MINUTES))
+    return minutes
+
+
+def test_no_deck_runs_more_time_points_than_its_time_out_allows():
+    minutes = deck_minutes()
+    assert minutes["tran.sp"] == DEFAULT_MINUTES and minutes["mode.sp"] > DEFAULT_MINUTES
+    decks = {path.name: timepoints(path.read_text()) for path in sorted((ROOT / "benches").glob("*.sp"))}
+    assert decks["mode.sp"] > 250_000 and decks["vce.sp"] > 100_000
+    over = {name: round(count) for name, count in decks.items()
+            if count > POINTS_PER_MINUTE * minutes.get(name, DEFAULT_MINUTES)}
+    assert over == {}
 
 
 def test_every_deck_and_deck_writer_ramps_its_operating_point():
@@ -732,21 +794,31 @@ def test_vce_post_refuses_a_bypass_tone_too_short_for_the_stack_current(tmp_path
 
 # TRAN POST
 
-def tran_run(folder, tau, pin_excess=0.0):
-    # 12 points a period for 1.2 us, with pd falling at 0.1 us and the tone growing to 20 dB
+def tran_columns(time, fall, envelope, pin_excess=0.0):
+    source = math.sqrt(8 * 50 * 1e-7)
+    high = 1.8 if fall is not None else 0.0
+    fall = fall if fall is not None else 0.0
+    return {
+        "time": time,
+        "v(rf_source)": source * np.sin(2 * np.pi * FREQUENCY * time),
+        "v(rf_out)": envelope * source * np.sin(2 * np.pi * FREQUENCY * time + 1.0),
+        "v(pd_drive)": np.interp(time, [0, fall, fall + 1e-9, time[-1]], [high, high, 0, 0]),
+        "i(viref_source)": np.full(time.size, 1e-4),
+        "i(viref_pin)": np.full(time.size, 1e-4 + pin_excess),
+    }
+
+
+def tran_run(folder, tau, pin_excess=0.0, reference_gain=5.0, reference_creep=0.0):
+    # 12 points a period: the wake run for 1.2 us, with pd falling at 0.1 us and the tone growing to
+    # 20 dB, and the reference run for 0.15 us at reference_gain (5 is 20 dB) times a creep to its end
     period = 1 / FREQUENCY
     time = np.arange(0, 1.2e-6, period / 12)
     fall = 0.1e-6
-    source = math.sqrt(8 * 50 * 1e-7)
-    envelope = 5 * source * np.maximum(1 - np.exp(-np.clip(time - fall - 0.5e-9, 0, None) / tau), 1e-3)
-    write_wrdata(folder / "tran.txt", {
-        "time": time,
-        "v(rf_source)": source * np.sin(2 * np.pi * FREQUENCY * time),
-        "v(rf_out)": envelope * np.sin(2 * np.pi * FREQUENCY * time + 1.0),
-        "v(pd_drive)": np.interp(time, [0, fall, fall + 1e-9, 1.2e-6], [1.8, 1.8, 0, 0]),
-        "i(viref_source)": np.full(time.size, 1e-4),
-        "i(viref_pin)": np.full(time.size, 1e-4 + pin_excess),
-    })
+    envelope = 5 * np.maximum(1 - np.exp(-np.clip(time - fall - 0.5e-9, 0, None) / tau), 1e-3)
+    write_wrdata(folder / "tran.txt", tran_columns(time, fall, envelope, pin_excess))
+    awake = np.arange(0, 0.15e-6, period / 12)
+    write_wrdata(folder / "tran_awake.txt",
+                 tran_columns(awake, None, reference_gain * (1 + reference_creep * awake / awake[-1])))
     return folder
 
 
@@ -757,13 +829,36 @@ def test_tran_post_gain_and_wake(tmp_path, monkeypatch, capsys):
     assert found["wake_us"] == pytest.approx(expected, abs=0.01)
 
 
+def test_tran_post_wakes_to_the_reference(tmp_path, monkeypatch, capsys):
+    # a reference 0.09 dB above the wake run's end: the wake is the time to within 0.5 dB of it,
+    # 0.41 dB short of the end, and the gain is the wake run's own
+    found = run_post(tran_post, tran_run(tmp_path, 0.1e-6, reference_gain=5 * 10 ** (0.09 / 20)), monkeypatch, capsys)
+    assert found["gain_db"] == pytest.approx(20, abs=0.01)
+    expected = 0.1 * math.log(1 / (1 - 10 ** (-0.41 / 20)))
+    assert found["wake_us"] == pytest.approx(expected, abs=0.01)
+
+
 def test_tran_post_refuses_a_run_that_has_not_settled(tmp_path, monkeypatch, capsys):
     assert_post_fails(tran_post, tran_run(tmp_path, 1e-6), monkeypatch, capsys)
 
 
-def test_tran_post_refuses_a_final_window_that_creeps_by_a_hundredth_of_a_db(tmp_path, monkeypatch, capsys):
-    # a 0.14 us tail still moves the gain by about 0.01 dB from 1.0 to 1.2 us
-    assert_post_fails(tran_post, tran_run(tmp_path, 0.14e-6), monkeypatch, capsys, match="still moves by 0.01")
+@pytest.mark.parametrize("apart_db", [0.15, -0.15])
+def test_tran_post_refuses_a_run_that_ends_away_from_the_reference(tmp_path, monkeypatch, capsys, apart_db):
+    run = tran_run(tmp_path, 0.1e-6, reference_gain=5 * 10 ** (apart_db / 20))
+    assert_post_fails(tran_post, run, monkeypatch, capsys, match=f"{-apart_db:+.3f} dB from the reference")
+
+
+def test_tran_post_refuses_a_reference_that_creeps_by_a_hundredth_of_a_db(tmp_path, monkeypatch, capsys):
+    # 0.22 % over the reference run is about 0.019 dB, 0.012 dB of it in the last 100 ns
+    run = tran_run(tmp_path, 0.1e-6, reference_creep=0.0022)
+    assert_post_fails(tran_post, run, monkeypatch, capsys, match="reference gain still moves by 0.01")
+
+
+def test_tran_post_refuses_a_reference_with_pd_high(tmp_path, monkeypatch, capsys):
+    run = tran_run(tmp_path, 0.1e-6)
+    lines = (run / "tran.txt").read_text()
+    (run / "tran_awake.txt").write_text(lines)
+    assert_post_fails(tran_post, run, monkeypatch, capsys, match="reference run, which must hold it low")
 
 
 @pytest.mark.parametrize("excess", [4.5e-6, -4.5e-6])
@@ -771,6 +866,12 @@ def test_tran_post_refuses_a_pin_fed_beside_the_source(tmp_path, monkeypatch, ca
     # 100 kohm from a 1.65 V board to a pin at 1.2 V adds 4.5 uA
     assert_post_fails(tran_post, tran_run(tmp_path, 0.1e-6, pin_excess=excess), monkeypatch, capsys,
                       match=f"iref pin takes {excess * 1e6:+.3f} uA")
+
+
+def test_tran_post_refuses_a_missing_reference(tmp_path, monkeypatch, capsys):
+    run = tran_run(tmp_path, 0.1e-6)
+    (run / "tran_awake.txt").unlink()
+    assert_post_fails(tran_post, run, monkeypatch, capsys, match="tran_awake.txt is missing")
 
 
 def test_tran_post_refuses_a_missing_file(tmp_path, monkeypatch, capsys):
