@@ -26,11 +26,16 @@ test: venv
 sizing: venv
 	$(PY) -m caelum.sizing
 
-# The configurations run side by side, each into its own log, which is printed once all are done
+# The leaf cells' configurations run side by side, and then the IP's alone with every core, so that
+# none of its long transients shares a core with another configuration's work. Each writes its own
+# log, and the logs are printed once all are done.
+IP_CONFIG := signoff/caelum_lna.toml
+LEAF_CONFIGS := $(filter-out $(IP_CONFIG),$(CONFIGS))
 signoff: venv
 	@mkdir -p build; status=0; pids=""; \
-	for config in $(CONFIGS); do (signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1) & pids="$$pids $$!"; done; \
+	for config in $(LEAF_CONFIGS); do (signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1) & pids="$$pids $$!"; done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	signoff run $(IP_CONFIG) > build/$$(basename $(IP_CONFIG) .toml).signoff.log 2>&1 || status=1; \
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 clean:

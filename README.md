@@ -84,7 +84,7 @@ From a fresh clone:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | The main job: `signoff run` on every configuration in signoff/. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. It needs `make layout` first. |
+| `make signoff` | The main job: `signoff run` on every configuration in signoff/, the leaf cells' side by side and then the IP's alone. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. It needs `make layout` first. |
 | `make test` | The project's own tests (pytest): the noise-parameter equations on a hand-worked device, every measurement that a bench's script makes, the benches' netlist edits, the layout rule measures, the datasheet's readings, and the model's self-checking testbench in Icarus with its refused parameter files and a copy of the model with the cubic term's sign flipped, which must fail. |
 | `make layout` | Draws the core with Magic (layout/lna_core.tcl) around the kit's npn13G2 cells, and mode_control, bypass_switch and stack_shunts, into build/layout/CELL.gds. |
 | `make rules` | The project's own measure of the kit's rules LU.b and the wide-line spacing on Metal1 to TopMetal2, on every drawn cell. |
