@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 import types
 from pathlib import Path
 
@@ -15,6 +18,11 @@ pya = types.ModuleType("pya")
 pya.__dict__.update(vars(tl))
 pya.__dict__.update(vars(db))
 sys.modules["pya"] = pya
+# It also writes each module, preprocessed, to the temporary folder under the module's own name and
+# deletes it once loaded, so two runs at once (the sign-off's fault builds) take each other's
+# files. Each run loads the library from a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="kit_cells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # CELLS
