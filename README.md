@@ -27,15 +27,15 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, ripple_sideband and bias_loop, whose command benches run the extracted core with the bypass path and the stack shunts as their schematics (signoff/pending), and the model rows, which are the real-number model's figures (its S21 against the IP's with the core, bypass path and stack shunts extracted, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 4942d07, started on 2026-12-26 at 04:32 UTC, alone on the machine and with the locked limits beside the clone; the commits after it change only documents, the first comment line of each model/params file, which names the run, and the CI time in signoff/pending. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 457 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short, and the ripple and loop benches, which run the bypass path and the stack shunts as their schematics. The run took 42 min 4 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
+Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, ripple_sideband and bias_loop, whose command benches run the extracted core with the bypass path and the stack shunts as their schematics (signoff/pending), and the model rows, which are the real-number model's figures (its S21 against the IP's with the core, bypass path and stack shunts extracted, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 1fe7e5c, started on 2026-12-27 at 01:03 UTC, alone on an 8-core machine with 2.0 GHz cores and with the locked limits beside the clone; the commits after it change only documents, the first comment line of each model/params file, which names the run, and the CI time in signoff/pending. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 466 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short, and the ripple and loop benches, which run the bypass path and the stack shunts as their schematics. The run took 74 min 31 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
-Figures from the `signoff run` 2026-12-26 05:12 UTC of signoff/caelum_lna.toml.
+Figures from the `signoff run` 2026-12-27 02:14 UTC of signoff/caelum_lna.toml.
 
 | Row | Limit | Worst | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| main_tt | >= 10 dB | 14.1 | 4.1 | tt | extracted | met |
-| main_all | >= 10 dB | 11.89 | 1.89 | ss_hot | extracted | met |
+| main_tt | >= 10 dB | 13.88 | 3.88 | tt | extracted | met |
+| main_all | >= 10 dB | 11.59 | 1.59 | ss_hot | extracted | met |
 | s21 | >= 10 dB | 12.06 | 2.06 | ss_hot | extracted | met |
 | nf | <= 3.8 dB | 2.295 | 1.51 | ss_hot | extracted | met |
 | s11 | <= -8 dB | -9.094 | 1.09 | ss_hot | extracted | met |
@@ -56,7 +56,7 @@ Figures from the `signoff run` 2026-12-26 05:12 UTC of signoff/caelum_lna.toml.
 | byp_idd | <= 10 uA | 8.282 | 1.72 | ff_cold | extracted | met |
 | vlv | <= 1.32 V | 1.286 | 0.0341 | ss_cold temp=85 vdd=1.95 | extracted | met |
 | rsopt | >= 47.5 ohm, <= 52.5 ohm | 49.51 | 2.01 | tt | schematic | met |
-| wake | <= 2 us | 1.165 | 0.835 | ss_cold | extracted | met |
+| wake | <= 2 us | 1.169 | 0.831 | ss_cold | extracted | met |
 | byp_change | <= 2 us | 1.71 | 0.29 | ss_cold | extracted | met |
 | byp_overshoot | <= 1 dB | 0.06822 | 0.932 | ss_cold | extracted | met |
 | byp_order | <= 5 % | 0.07317 | 4.93 | ss_hot | extracted | met |

@@ -67,9 +67,9 @@ With no return inductance k stays above 18 from 0.1 to 40 GHz at every locked co
 
 pd passes through two sg13_hv inverters first, so every gate and RC below sees a sharp edge. pd high opens the head switch at once, opens both legs of the cascode divider, and grounds vcc_sw through an sg13_hv NMOS, so the helper drain falls through its filter resistor. A series pair of sg13_hv NMOS, gated by pd and by a 200 ns delayed copy of it, grounds ref after that. In power-down every helper terminal is at 0 V, the hold divider keeps vb2 near 0.65 vcc, and the supply draws 5.0 to 7.3 uA with byp low (idd bench, same run).
 
-pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up clamp from ref, and the mirror loop settles with Rref Cm. With iref alone into the pin, the tran bench measures the gain within 0.5 dB of its settled value 0.23 us (tt) to 1.16 us (ss_cold) after pd falls, in the `.ci/run` sign-off of commit 0482b74 (`signoff run` 2026-12-26 00:16 UTC). At ss_cold the last 0.5 dB follows a tail of about 0.45 us, so the run goes on to 4 us, where its last 200 ns move by 0.0015 dB.
+pd low releases the ref clamp at once and turns the head switch on through a 20 ns gate RC. vb2 settles with 45 ns. hs and Cf charge through the helper and through the start-up clamp from ref, and the mirror loop settles with Rref Cm. With iref alone into the pin, the tran bench measures the gain within 0.5 dB of its settled value 0.23 us (tt) to 1.17 us (ss_cold) after pd falls, in the `.ci/run` sign-off of commit 1fe7e5c (`signoff run` 2026-12-27 02:14 UTC). The settled value is the gain of a second run from the operating point with pd low. At ss_cold the last tenths of a dB close on it with a time constant near 0.54 us, and the wake run's last 200 ns, 2.5 us after pd falls, were 0.051 dB short of it.
 
-With vcc at 1.95 V the supply peaks at 2.99 to 3.09 mA after a wake at -40 C and at 2.96 to 5.06 mA at 85 C (vce bench, same run). The worst case, 5.06 mA at ff and 85 C after byp falls, leaves 3.9 mA to the wake_peak row's 9 mA.
+With vcc at 1.95 V the supply peaks at 2.99 to 3.09 mA after a wake at -40 C and at 2.96 to 5.06 mA at 85 C (vce bench, the `.ci/run` sign-off of 0482b74). The worst case, 5.06 mA at ff and 85 C after byp falls, leaves 3.9 mA to the wake_peak row's 9 mA.
 
 The SoC must keep iref flowing from 1 us or more before pd falls until 4 us or more after pd rises, the sequence that the vce bench runs. The vce bench steps iref in that order, ramps the supply from 0 over 10 us with pd following it before waking, and drives the largest input in operation (-25 dBm at 5.8 GHz) for 30 ns. In the same run, with vcc at 1.95 V, the worst HBT voltage is 1.39 V (Q2 at the end of the supply ramp at ss, -40 C), the worst with the -25 dBm tone is 1.31 V (ff, -40 C), and the worst sg13_lv terminal pair is 1.29 V (S2's Vgd at ss and 85 C, 10 ns after pd rises with 0 dBm in bypass).
 
