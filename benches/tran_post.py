@@ -18,6 +18,8 @@ TOLERANCE_DB = 0.5
 # the tank has filled: its last 100 ns must hold within 0.005 dB.
 REFERENCE_SPAN = 100e-9
 REFERENCE_SPREAD_DB = 0.005
+# The window starts no earlier than this into the reference run, where the tank has filled
+FILL_SPAN = 25e-9
 # The wake run's final window must come within a fifth of the tolerance of the reference, or the
 # run ended too early, or the operating point is not the state that the wake-up settles to.
 AGREEMENT_DB = 0.1
@@ -55,7 +57,7 @@ def settled_reference():
         raise BenchError(f"pd rises to {data[PD].max():.3f} V in the reference run, which must hold it low")
     starts, ends, gain = gain_windows(data)
     window = ends > ends[-1] - REFERENCE_SPAN
-    if starts[window][0] < ends[-1] - 2 * REFERENCE_SPAN:
+    if starts[window][0] < data["time"][0] + FILL_SPAN:
         raise BenchError("the reference run is too short for its window")
     spread = gain[window].max() - gain[window].min()
     if spread > REFERENCE_SPREAD_DB:

@@ -854,6 +854,14 @@ def test_tran_post_refuses_a_reference_that_creeps_by_a_hundredth_of_a_db(tmp_pa
     assert_post_fails(tran_post, run, monkeypatch, capsys, match="reference gain still moves by 0.01")
 
 
+def test_tran_post_refuses_a_reference_run_too_short_for_its_window(tmp_path, monkeypatch, capsys):
+    run = tran_run(tmp_path, 0.1e-6)
+    lines = (run / "tran_awake.txt").read_text().splitlines()
+    # 0.11 us of the 0.15 us run: the last 100 ns would begin 10 ns in, as the tank fills
+    (run / "tran_awake.txt").write_text("\n".join(lines[:1 + int(0.11e-6 * FREQUENCY * 12)]) + "\n")
+    assert_post_fails(tran_post, run, monkeypatch, capsys, match="reference run is too short")
+
+
 def test_tran_post_refuses_a_reference_with_pd_high(tmp_path, monkeypatch, capsys):
     run = tran_run(tmp_path, 0.1e-6)
     lines = (run / "tran.txt").read_text()
