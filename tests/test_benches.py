@@ -40,9 +40,10 @@ def test_no_bench_selects_klu():
 # RUN LENGTH
 # signoff stops an ngspice run after its bench's minutes, 30 unless the bench sets more. A
 # transient's cost goes with its count of time points, so each deck's transients together are held
-# to POINTS_PER_MINUTE of its time-out, counted at the largest step that each allows. On one 2 GHz
-# core the IP's RF transients ran about 10,000 points a minute and the vce deck 8,300 of its count.
-POINTS_PER_MINUTE = 6_000
+# to POINTS_PER_MINUTE of its time-out, counted at the largest step that each allows. On a 2.0 GHz
+# machine with up to eight runs at once, the tran and mode decks ran 8,900 to 10,700 points a minute
+# (CI run of 1fe7e5c) and the vce deck 5,700 to 6,900 of its count (CI run of 8c63b37).
+POINTS_PER_MINUTE = 4_000
 DEFAULT_MINUTES = 30
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -90,7 +91,7 @@ def deck_minutes():
 
 def test_no_deck_runs_more_time_points_than_its_time_out_allows():
     minutes = deck_minutes()
-    assert minutes["tran.sp"] == DEFAULT_MINUTES and minutes["mode.sp"] > DEFAULT_MINUTES
+    assert minutes["idd.sp"] == DEFAULT_MINUTES and minutes["mode.sp"] > DEFAULT_MINUTES
     decks = {path.name: timepoints(path.read_text()) for path in sorted((ROOT / "benches").glob("*.sp"))}
     assert decks["mode.sp"] > 250_000 and decks["vce.sp"] > 100_000
     over = {name: round(count) for name, count in decks.items()

@@ -27,7 +27,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), is generated from a sign-of
 
 ## Results
 
-Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, ripple_sideband and bias_loop, whose command benches run the extracted core with the bypass path and the stack shunts as their schematics (signoff/pending), and the model rows, which are the real-number model's figures (its S21 against the IP's with the core, bypass path and stack shunts extracted, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 1fe7e5c, started on 2026-12-27 at 01:03 UTC, alone on an 8-core machine with 2.0 GHz cores and with the locked limits beside the clone; the commits after it change only documents, the first comment line of each model/params file, which names the run, the CI time in signoff/pending, and the tran post script's refusal of a reference run too short for its window, which gives that run's tran figures unchanged on its files. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 466 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short, and the ripple and loop benches, which run the bypass path and the stack shunts as their schematics. The run took 74 min 31 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
+Every row of the locked limits and the project's own rows, at the worst corner, sample, supply and temperature or ground return that the row runs. The margin is the distance to the nearer limit, in the row's unit. The source is the extracted core, bypass path and stack shunts with the lumped inductors, Cin, Cout and Rq around them and the schematic of mode_control beside them, except noise_fit and rsopt, which check the sizing on the input device's schematic, byp_iip3, which is the schematic's two-tone run in bypass, ripple_sideband and bias_loop, whose command benches run the extracted core with the bypass path and the stack shunts as their schematics (signoff/pending), and the model rows, which are the real-number model's figures (its S21 against the IP's with the core, bypass path and stack shunts extracted, and its IIP3 from the schematic's two-tone run). The run is the one that `.ci/run` made with an empty HOME in a clean clone of commit 1fe7e5c, started on 2026-12-27 at 01:03 UTC, alone on an 8-core machine with 2.0 GHz cores and with the locked limits beside the clone; the commits after it change only documents, the first comment line of each model/params file, which names the run, the CI time in signoff/pending, the tran post script's refusal of a reference run too short for its window, which gives that run's tran figures unchanged on its files, and longer time-outs for the tran, vce and mode benches with the test that holds their decks to them. It ended in SIGNOFF PASS for all five configurations (caelum_lna, lna_core, mode_control, bypass_switch and stack_shunts), with the lock compared and 466 tests passed, and signoff/pending holds the isolated well that the extraction can't carry, the CI time, the pd edges from high gain with a tone, which no bench runs yet, the mode bench's final window after byp falls, which still creeps at ss_cold, so that byp_change there reads about 0.11 us short, and the ripple and loop benches, which run the bypass path and the stack shunts as their schematics. The run took 74 min 31 s, above the 30 minutes that CI aims at (see signoff/pending). The crossings in doc/crossings.md were not rerun on this circuit.
 
 <!-- results: written by tools/results_table.py, do not edit by hand -->
 Figures from the `signoff run` 2026-12-27 02:14 UTC of signoff/caelum_lna.toml.

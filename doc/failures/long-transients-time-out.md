@@ -17,10 +17,10 @@ ngspice spends about 5 ms a time point on the IP, three Newton iterations of 1,5
 ## Fix
 
 - The tran deck runs 2.5 us after pd falls, at 10 steps a carrier period as the mode deck and the vce deck's run across pd edges do, and a second run from the operating point with pd low gives the settled gain (its last 100 ns must hold within 0.005 dB). The wake is timed to within 0.5 dB of that gain, and the wake run's final window must come within 0.1 dB of it. `signoff sim` at ss_cold on one core (2026-12-26): with the wake run ending at 2.4 us, final window 13.955 dB against the reference 14.028 dB, closing on it with a time constant near 0.54 us; with the run ending at 2.6 us, as committed, 15 minutes for both runs, wake 1.170 us (1.165 us at 16 steps a period to 4 us in the CI run of 4942d07) and final window 13.977 dB. At ss_hot the gain read 11.60 dB against 11.89 dB at 16 steps a period: the coarser step reads the gain low, on the safe side of main_all's minimum.
-- The mode sequence stays one run. Splitting it at byp falling, with the exit run starting from the bypass operating point, was tried at ss_cold: the bypass gain there was -4.58 dB against -5.04 dB after the pd pulse, and byp_change 1.50 us against 1.71 us, so the exit from the operating point is a milder one than the sequence makes, and the split was not taken. The mode bench has `minutes = 60`.
+- The mode sequence stays one run. Splitting it at byp falling, with the exit run starting from the bypass operating point, was tried at ss_cold: the bypass gain there was -4.58 dB against -5.04 dB after the pd pulse, and byp_change 1.50 us against 1.71 us, so the exit from the operating point is a milder one than the sequence makes, and the split was not taken.
 - `make signoff` runs the leaf cells' configurations side by side first and then the IP's alone, so that no run of the IP shares a core with another configuration's work.
-- tests/test_benches.py holds each deck's transients to 6,000 time points a minute of its bench's time-out, counted at the largest step that each allows.
-- `.ci/run` of commit 1fe7e5c in a clean clone with an empty HOME, alone on this machine (2026-12-27, 01:03 to 02:17 UTC): SIGNOFF PASS for all five configurations. The IP's tran runs took 15 to 18 minutes with eight runs at once, and its mode runs 28.5 to 31.8 minutes with four to eight at once, over the 30 minutes that a bench has unless it sets more. The wake read 1.17 us at ss_cold, as before, and main_tt read 13.88 dB at tt against 14.1 dB at 16 steps a period in the CI run of 4942d07.
+- tests/test_benches.py holds each deck's transients to 4,000 time points a minute of its bench's time-out, counted at the largest step that each allows, and the benches set their time-outs to match: tran and vce 45 minutes, mode 75. With up to eight runs at once on this machine, tran and mode ran 8,900 to 10,700 points a minute and vce 5,700 to 6,900 of its count (CI runs below).
+- `.ci/run` of commit 1fe7e5c in a clean clone with an empty HOME, alone on this machine (2026-12-27, 01:03 to 02:17 UTC): SIGNOFF PASS for all five configurations. The IP's tran runs took 15 to 18 minutes with eight runs at once, and its mode runs 28.5 to 31.8 minutes with four to eight at once, over the 30 minutes that a bench has unless it sets more; the mode bench had `minutes = 60` in that run. In the CI run of 8c63b37 the vce runs took 20 to 24 minutes with up to eight at once, after which tran and vce were given 45 minutes and mode 75. The wake read 1.17 us at ss_cold, as before, and main_tt read 13.88 dB at tt against 14.1 dB at 16 steps a period in the CI run of 4942d07.
 
 ## Open
 
