@@ -31,7 +31,8 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_source) v(rf_out) v(pd_drive) i(viref_source) i(viref_pin)
 * 10 steps a period at most, as in the mode bench, where 12 gave the same change time and a high
-* gain 0.1 dB apart, so that no run comes near signoff's 30 minutes.
+* gain 0.1 dB apart. Both runs together stay within the bench's time-out at 4,000 time points a
+* minute (tests/test_benches.py); at ss_hot the gain reads about 0.3 dB under that of 16 steps.
 * Wake-up: pd falls at 0.1 us, and the run ends 2.5 us later. The gain's last tenths of a dB
 * close on the reference with a time constant near 0.54 us at ss_cold, 0.06 dB short at 2.4 us.
 tran 10p 2.6u 0 17.2p
